@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LOOPS = ("fona", "foffa", "fonb", "foffb")
+DEVICES = {"na": "idna", "nb": "idnb", "pa": "idpa", "pb": "idpb"}
+REQUIRED = (
+    "time", "emf", "vac1", "vac2", "iac1", "iac2", "vout", "ictl",
+    "g1a", "g3a", "g1b", "g3b", *DEVICES.values(), *LOOPS,
+)
+MIN_MOVE = 0.02          # V, smallest loop move counted
+SETTLE_BAND = 2.0        # PCE points
+SETTLE_SPAN = 4          # cycles in the running average
+RAIL_FRACTION = 0.95
+DRIFT_FRACTION = 0.05
+DRIFT_FLOOR = 0.01       # V
+
+
+class MeasureError(Exception):
+    pass
+
+
+# RAW FILE
+
+def read_raw(path):
+    # First plot only, as {name: array}
+    path = Path(path)
+    try:
+        blob = path.read_bytes()
+    except OSError as error:
+        raise MeasureError(f"cannot read raw file {path}: {error.strerror}") from None
+
+    header = {}
+    names = []
+    position = 0
+    in_variables = False
+    while True:
+        end = blob.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before 'Binary:' or 'Values:'")
+        line = blob[position:end].decode("latin-1").rstrip("\r")
+        position = end + 1
+
+        if in_variables and line[:1] in ("\t", " ") and line.strip():
+            fields = line.split()
+            if len(fields) < 3 or not fields[0].isdigit():
+                raise MeasureError(f"{path}: bad variable line {line!r}")
+            names.append(fields[1])
+            continue
+        in_variables = False
+
+        key, _, value = line.partition(":")
+        key = key.strip().lower()
+        if key == "variables":
+            in_variables = True
+        elif key in ("binary", "values"):
+            data_format = key
+            break
+        elif key:
+            header[key] = value.strip()
+
+    if "complex" in header.get("flags", "").lower():
+        raise MeasureError(f"{path}: complex data, a transient plot is expected")
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: missing or bad 'No. Variables' or 'No. Points'") from None
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    if data_format == "binary":
+        needed = 8 * count * points
+        if len(blob) - position < needed:
+            raise MeasureError(
+                f"{path}: truncated, {len(blob) - position} data bytes for "
+                f"{points} points of {count} variables ({needed} bytes)")
+        table = np.frombuffer(blob, dtype="<f8", count=count * points, offset=position)
+    else:
+        tokens = blob[position:].decode("latin-1").split()
+        step = count + 1
+        if len(tokens) < step * points:
+            raise MeasureError(
+                f"{path}: truncated, {len(tokens) // step} of {points} points in 'Values:'")
+        try:
+            table = np.array(tokens[:step * points], dtype=float).reshape(points, step)[:, 1:]
+        except ValueError as error:
+            raise MeasureError(f"{path}: bad number in 'Values:' ({error})") from None
+    table = np.asarray(table, dtype=float).reshape(points, count)
+
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[plain_name(name)] = table[:, index].copy()
+    return vectors
+
+
+def plain_name(name):
+    # ngspice writes let vectors as v(name) or i(name), depending on their type
+    name = name.lower()
+    if len(name) > 3 and name[1] == "(" and name[-1] == ")" and name[0] in "vi":
+        return name[2:-1]
+    return name
+
+
+def require(vectors, names=REQUIRED):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError("missing vector(s): " + ", ".join(missing))
+    time = vectors["time"]
+    if len(time) < 2:
+        raise MeasureError("raw file holds fewer than 2 points")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if not all(np.all(np.isfinite(vectors[name])) for name in names):
+        raise MeasureError("raw file holds NaN or infinite values")
+
+
+# SIGNAL HELPERS
+
+def crossings(t, y, rising=True):
+    below = y < 0
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    y0, y1 = y[index], y[index + 1]
+    return t[index] + (t[index + 1] - t[index]) * (-y0) / (y1 - y0)
+
+
+def integral(t, y, start, stop):
+    """Trapezoid integral of y from start to stop (arrays allowed), ends interpolated."""
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (y[1:] + y[:-1]) / 2)))
+
+    def up_to(x):
+        x = np.asarray(x, dtype=float)
+        index = np.clip(np.searchsorted(t, x, side="right") - 1, 0, len(t) - 2)
+        value = np.interp(x, t, y)
+        return cumulative[index] + (x - t[index]) * (y[index] + value) / 2
+
+    return up_to(stop) - up_to(start)
+
+
+def mean(t, y, start, stop):
+    start = np.asarray(start, dtype=float)
+    stop = np.asarray(stop, dtype=float)
+    return integral(t, y, start, stop) / (stop - start)
+
+
+def positive_part(t, y):
+    """max(0, y) with its zero crossings added as points, so the trapezoid rule stays exact."""
+    change = (y[:-1] < 0) != (y[1:] < 0)
+    index = np.nonzero(change)[0]
+    y0, y1 = y[index], y[index + 1]
+    zeros = t[index] + (t[index + 1] - t[index]) * (-y0) / (y1 - y0)
+    return np.insert(t, index + 1, zeros), np.maximum(np.insert(y, index + 1, 0.0), 0.0)
+
+
+def extreme_between(t, y, start, stop, pick=np.max):
+    inside = (t > start) & (t < stop)
+    ends = np.interp([start, stop], t, y)
+    return pick(np.concatenate((y[inside], ends)))
+
+
+# CYCLES
+
+def cycle_edges(vectors):
+    edges = crossings(vectors["time"], vectors["emf"], rising=True)
+    if len(edges) < 2:
+        raise MeasureError(f"emf has {len(edges)} rising zero crossing(s), no whole cycle")
+    return edges
+
+
+def window_edges(edges, cycles):
+    if len(edges) < cycles + 1:
+        raise MeasureError(
+            f"emf has {len(edges)} rising zero crossings, {cycles + 1} needed for {cycles} cycles")
+    return edges[-(cycles + 1):]
+
+
+# FIGURES
+
+def power_in(vectors):
+    return vectors["vac1"] * vectors["iac1"] + vectors["vac2"] * vectors["iac2"]
+
+
+def power_out(vectors, rl):
+    return vectors["vout"] ** 2 / rl
+
+
+def efficiency(vectors, window, rl):
+    t = vectors["time"]
+    energy_in = integral(t, power_in(vectors), window[0], window[-1])
+    if energy_in <= 0:
+        raise MeasureError("input energy over the window is not positive")
+    energy_out = integral(t, power_out(vectors, rl), window[0], window[-1])
+    return 100 * energy_out / energy_in
+
+
+def amplitude(vectors, window):
+    t = vectors["time"]
+    difference = np.abs(vectors["vac1"] - vectors["vac2"])
+    peaks = [extreme_between(t, difference, start, stop)
+             for start, stop in zip(window[:-1], window[1:])]
+    return float(np.mean(peaks))
+
+
+def conversion(vectors, window, vdd):
+    t = vectors["time"]
+    amp = amplitude(vectors, window)
+    vout = mean(t, vectors["vout"], window[0], window[-1])
+    return {
+        "vcr_pct": 100 * vout / amp,
+        "amp_v": amp,
+        "amp_err_pct": 100 * (amp - vdd) / vdd,
+    }
+
+
+def reverse_charge(vectors, window):
+    t = vectors["time"]
+    figures = {}
+    total_forward = total_backward = 0.0
+    for label, name in DEVICES.items():
+        forward = integral(*positive_part(t, vectors[name]), window[0], window[-1])
+        backward = integral(*positive_part(t, -vectors[name]), window[0], window[-1])
+        total_forward += forward
+        total_backward += backward
+        if forward > 0:
+            figures[f"reverse_{label}_pct"] = 100 * backward / forward
+    if total_forward <= 0:
+        raise MeasureError("no forward charge in any switch over the window")
+    return {"reverse_pct": 100 * total_backward / total_forward, **figures}
+
+
+def control_current(vectors, window, freq, qg):
+    t = vectors["time"]
+    ictl = mean(t, vectors["ictl"], window[0], window[-1])
+    return 1e3 * (ictl - 2 * freq * qg)
+
+
+def cycle_efficiency(vectors, edges, rl):
+    t = vectors["time"]
+    energy_out = integral(t, power_out(vectors, rl), edges[:-1], edges[1:])
+    energy_in = integral(t, power_in(vectors), edges[:-1], edges[1:])
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(energy_in > 0, 100 * energy_out / energy_in, np.nan)
+
+
+def settle_time(vectors, edges, rl, final_pce):
+    per_cycle = cycle_efficiency(vectors, edges, rl)
+    if len(per_cycle) < SETTLE_SPAN:
+        raise MeasureError(f"fewer than {SETTLE_SPAN} cycles in the run")
+    average = np.convolve(per_cycle, np.ones(SETTLE_SPAN) / SETTLE_SPAN, mode="valid")
+    ends = edges[SETTLE_SPAN:]
+
+    # A cycle without input energy counts as unsettled
+    outside = ~(np.abs(average - final_pce) <= SETTLE_BAND)
+    if not np.any(outside):
+        return 0.0
+    return 1e6 * ends[np.nonzero(outside)[0][-1]]
+
+
+def loop_overshoot(vectors, edges, window, frail):
+    t = vectors["time"]
+    overshoots = {}
+    problems = []
+    for name in LOOPS:
+        per_cycle = mean(t, vectors[name], edges[:-1], edges[1:])
+        in_window = mean(t, vectors[name], window[:-1], window[1:])
+        final = mean(t, vectors[name], window[0], window[-1])
+
+        if final > RAIL_FRACTION * frail or final < (1 - RAIL_FRACTION) * frail:
+            problems.append(f"{name} ends at {final:.4g} V, within 5% of a rail of 0 to {frail:g} V")
+        drift = abs(np.mean(in_window[-4:]) - np.mean(in_window[:4]))
+        if drift > max(DRIFT_FRACTION * abs(final), DRIFT_FLOOR):
+            problems.append(f"{name} drifts {1e3 * drift:.3g} mV over the window")
+
+        move = final
+        direction = 1.0 if move >= 0 else -1.0
+        excursion = max(0.0, float(np.max(direction * (per_cycle - final))))
+        overshoots[name] = 100 * excursion / max(abs(move), MIN_MOVE)
+    return overshoots, problems
+
+
+def turn_on_dip(vectors, window):
+    """Lowest terminal voltage from the other gate's fall to this gate's rise, in V."""
+    t = vectors["time"]
+    half = vectors["vout"] / 2
+    lowest = []
+    for this, other, terminal in (("g1a", "g1b", "vac1"), ("g1b", "g1a", "vac2")):
+        rises = crossings(t, vectors[this] - half, rising=True)
+        falls = crossings(t, vectors[other] - half, rising=False)
+        for rise in rises[(rises >= window[0]) & (rises < window[-1])]:
+            before = falls[falls < rise]
+            if len(before):
+                lowest.append(extreme_between(t, vectors[terminal], before[-1], rise, np.min))
+    if not lowest:
+        return None
+    return float(np.min(lowest))
+
+
+def pulse_counts(vectors, window):
+    t = vectors["time"]
+    counts = []
+    for gate in ("g1a", "g1b"):
+        rises = crossings(t, vectors[gate] - vectors["vout"] / 2, rising=True)
+        counts.append(np.diff(np.searchsorted(rises, window, side="left")))
+    return np.concatenate(counts)
+
+
+def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
+    if cycles < 4:
+        raise MeasureError("at least 4 window cycles are needed")
+    require(vectors)
+    edges = cycle_edges(vectors)
+    window = window_edges(edges, cycles)
+    figures = {}
+    messages = []
+
+    figures["pce_pct"] = efficiency(vectors, window, rl)
+    figures.update(conversion(vectors, window, vdd))
+
+    reverse = reverse_charge(vectors, window)
+    figures.update(reverse)
+    for label in DEVICES:
+        if f"reverse_{label}_pct" not in reverse:
+            messages.append(f"no reverse_{label}_pct: {DEVICES[label]} conducts no forward charge")
+
+    if qg is None:
+        messages.append("no ictl_ma: --qg not given")
+    else:
+        figures["ictl_ma"] = control_current(vectors, window, freq, qg)
+
+    figures["settle_us"] = settle_time(vectors, edges, rl, figures["pce_pct"])
+
+    overshoots, problems = loop_overshoot(vectors, edges, window, frail)
+    if problems:
+        messages.extend(f"no overshoot_pct: {problem}" for problem in problems)
+        messages.extend(f"overshoot_{name}_pct would be {value:.4g}"
+                        for name, value in overshoots.items())
+        figures["loops_ok"] = 0
+    else:
+        figures["overshoot_pct"] = max(overshoots.values())
+        figures.update({f"overshoot_{name}_pct": value for name, value in overshoots.items()})
+        figures["loops_ok"] = 1
+
+    dip = turn_on_dip(vectors, window)
+    if dip is None:
+        messages.append("no vac_on_min_mv: no gate turn-on after the other side's turn-off in the window")
+    else:
+        figures["vac_on_min_mv"] = 1e3 * dip
+
+    counts = pulse_counts(vectors, window)
+    figures["pulses_per_cycle_min"] = int(counts.min())
+    figures["pulses_per_cycle_max"] = int(counts.max())
+    figures["pulses_per_cycle"] = int(counts.max())
+    return figures, messages
+
+
+# COMMAND LINE
+
+def format_value(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Whole-rectifier figures from an ngspice raw file.")
+    parser.add_argument("raw", help="ngspice raw file (binary or ASCII)")
+    parser.add_argument("--rl", type=float, required=True, help="load resistance, ohm")
+    parser.add_argument("--vdd", type=float, required=True, help="target amplitude, V")
+    parser.add_argument("--freq", type=float, default=13.56e6, help="carrier, Hz")
+    parser.add_argument("--cycles", type=int, default=20, help="window length in EMF cycles")
+    parser.add_argument("--qg", type=float, help="gate charge of one side's enabled segments, C")
+    parser.add_argument("--frail", type=float, default=1.0, help="top of the loops' control range, V")
+    args = parser.parse_args(argv)
+
+    try:
+        vectors = read_raw(args.raw)
+        figures, messages = measure(vectors, args.rl, args.vdd, args.freq,
+                                    args.cycles, args.qg, args.frail)
+    except MeasureError as error:
+        print(f"measure: error: {error}", file=sys.stderr)
+        return 1
+
+    for message in messages:
+        print(f"measure: {message}", file=sys.stderr)
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {format_value(value)}")
+        else:
+            print(f"measure: no {name}: value is {value}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

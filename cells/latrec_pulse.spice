@@ -1,0 +1,40 @@
+.subckt latrec_pulse DEC G1 G3 VCTL VSS PON POFF
+
+* SWITCH THRESHOLD REPLICA
+* Same device type as the switch against a 1 uA pull-up, so GTHB falls within tens of mV of the switch's threshold.
+XNT GTHB G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XPT GTHB VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8  $ weak pull-up
+
+* PON = DEC and not past threshold
+XP1A PONB DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XP1B PONB GTHB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XN1A PONB DEC S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XN1B S1 GTHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XP2 PON PONB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XN2 PON PONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+
+* BOTH GATES DOWN
+* GOFF = NOR(G1, G3) rises after the later falling edge.
+XP3A P3 G1 VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XP3B GOFF G3 P3 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XN3A GOFF G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XN3B GOFF G3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+
+* POFF WIDTH
+* Three slow inverters give GOFFD about 1.5 ns after GOFF.
+XP5 D1 GOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XN5 D1 GOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2
+XC5 D1 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF
+XP6 D2 D1 VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XN6 D2 D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2
+XC6 D2 VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XP7 GOFFDB D2 VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
+XN7 GOFFDB D2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.25 as=0.25 pd=2 ps=2
+* POFF = GOFF and not yet GOFFD
+XP8A POFFB GOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XP8B POFFB GOFFDB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XN8A POFFB GOFF S8 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XN8B S8 GOFFDB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XP9 POFF POFFB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XN9 POFF POFFB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+.ends latrec_pulse
