@@ -361,6 +361,21 @@ def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
 
 # COMMAND LINE
 
+def read_number(path):
+    try:
+        text = Path(path).read_text().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        (value,) = text
+        value = float(value)
+    except ValueError:
+        raise MeasureError(f"{path}: one number expected, read {' '.join(text)[:60]!r}") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{path}: {value} is not a finite number")
+    return value
+
+
 def format_value(value):
     if isinstance(value, (int, np.integer)):
         return str(int(value))
@@ -375,14 +390,17 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, required=True, help="target amplitude, V")
     parser.add_argument("--freq", type=float, default=13.56e6, help="carrier, Hz")
     parser.add_argument("--cycles", type=int, default=20, help="window length in EMF cycles")
-    parser.add_argument("--qg", type=float, help="gate charge of one side's enabled segments, C")
+    charge = parser.add_mutually_exclusive_group()
+    charge.add_argument("--qg", type=float, help="gate charge of one side's enabled segments, C")
+    charge.add_argument("--qg-file", help="file holding that gate charge as one number, C")
     parser.add_argument("--frail", type=float, default=1.0, help="top of the loops' control range, V")
     args = parser.parse_args(argv)
 
     try:
+        qg = args.qg if args.qg_file is None else read_number(args.qg_file)
         vectors = read_raw(args.raw)
         figures, messages = measure(vectors, args.rl, args.vdd, args.freq,
-                                    args.cycles, args.qg, args.frail)
+                                    args.cycles, qg, args.frail)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ XMN1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=
 XMN2 SENSER IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 1.5 uA
 XMN3 HYSTR IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ 0.5 uA, about 70 mV of hysteresis
 XMN4 SENSEC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.8 l=4 ad=1.97 as=1.97 pd=14.2 ps=14.2  $ 1.7 uA
-XMN5 HYSTC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3  $ 0.3 uA, about 45 mV of hysteresis
+XMN5 HYSTC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3  $ 0.3 uA, about 50 mV of hysteresis
 XMN6 NOBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ 1 uA, beats the leaker and the coupling of XC1
 
 * OUTPUT MIRROR
@@ -35,7 +35,7 @@ XMN11 READY READYB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 XMP11 READY READYB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ output buffer
 
 * CALIBRATION READY DETECTOR
-XMPC SENSEC VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3.3 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ 2 uA at 1.65 V, ss -40 C
+XMPC SENSEC VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3.7 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ 1.7 uA at 1.63 V, ss -40 C
 XMN12 SENSEC CALRDYB HYSTC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ hysteresis switch
 XMN13 CALRDYB SENSEC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ minimum inverter
 XMP13 CALRDYB SENSEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ minimum inverter

@@ -1,9 +1,11 @@
-.subckt latrec_pulse DEC G1 G3 VCTL VSS PON POFF
+.subckt latrec_pulse DEC G1 G3 VCTL VSS PON POFF GTH
 
 * SWITCH THRESHOLD REPLICA
-* Same device type as the switch against a 1 uA pull-up, so GTHB falls within tens of mV of the switch's threshold.
+* Same device type as the switch against a weak pull-up, so GTHB falls about 0.1 V above the switch's threshold.
 XNT GTHB G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XPT GTHB VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.8 ps=1.8  $ weak pull-up
+XPT GTHB VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.21 as=0.21 pd=1.8 ps=1.8  $ about 8 uA, recovers within 5 ns of the gate falling
+XPG GTH GTHB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ to the comparator's blank
+XNG GTH GTHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * PON = DEC and not past threshold
 XP1A PONB DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5

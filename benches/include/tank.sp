@@ -1,11 +1,12 @@
 * Receiver tank, load and supplies around one latrec.
-* Needs params: vdd (amplitude to level), rl, sel (1 = 4X), emf0 (first EMF guess), cin (estimated rectifier input capacitance).
+* Needs params: vdd (amplitude to level), rl, sel (1 = 4X), ea start set by .ic, cin (estimated rectifier
+* input capacitance), tfreeze (end of the amplitude loop; 0 holds the EMF at its start value).
 
 .param fc = 13.56meg
-.param tfreeze = 14.5u
 
 * COIL AND TUNING
-Bemf e1 t2 v = v(ea) * sin(2 * pi * fc * time)
+* The EMF amplitude is EA plus a proportional term while the amplitude loop runs.
+Bemf e1 t2 v = (v(ea) + (time < tfreeze) * 0.4 * (vdd - v(hold))) * sin(2 * pi * fc * time)
 L1 e1 e2 1u
 Rcoil e2 t1 8.52
 Ctune t1 t2 {137.8p - cin}
@@ -15,12 +16,16 @@ Vam1 t1 vac1 0
 Vam2 t2 vac2 0
 
 * AMPLITUDE LOOP
-* The peak follower leaks with 5 us, so it reads about 0.4% high at the hold.
+* PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
+* while the difference falls through 30% of the target, so it holds each half cycle's peak.
+* The integral gain crosses over near 0.2 Mrad/s, and the proportional term's zero sits at
+* the 200 ohm output pole, so the loop stays damped at 200 ohm and 1 kohm.
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
-Bcharge 0 pk i = 1m * max(0, v(ad) - v(pk))
+Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
-Rpk pk 0 5meg
-Bloop 0 ea i = (time < tfreeze) * 0.5m * (vdd - v(pk))
+Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
+Chold hold 0 1p
+Bloop 0 ea i = (time < tfreeze) * 0.2m * (vdd - v(hold))
 Cea ea 0 1n
 
 * LOAD AND SUPPLIES

@@ -1,0 +1,56 @@
+* One settling run and its 20-cycle window, shared by the pce and vcr decks.
+* Needs params: vdd, rl, sel, cin, emf0, tstop. Writes run.raw and qg.txt in the run folder.
+
+.param tfreeze = 14.5u
+.include $ROOT/benches/include/tank.sp
+.include $ROOT/cells/latrec.spice
+
+xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
+
+* START
+* VOUT at 0.9 of the amplitude, every hold and filter at 0 V, the EMF at its estimate.
+.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
++ v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
++ v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
++ v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
+
+.save v(e1) v(t2) v(vac1) v(vac2) i(vam1) i(vam2) v(vout) i(vctl) i(vq1) i(vq3)
++ v(xdut.g1a) v(xdut.g3a) v(xdut.g1b) v(xdut.g3b)
++ v(xdut.xcal1.fon) v(xdut.xcal1.foff) v(xdut.xcal2.fon) v(xdut.xcal2.foff)
++ @m.xdut.xnsw1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xnsw1.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xnsw2.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xnsw2.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xpsw.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xpsw.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+.tran 0.5n {tstop} uic
+
+.control
+run
+
+* GATE CHARGE OF ONE SIDE
+* The replica's gates ramp at 14.6 us and are settled 100 ns later.
+meas tran qg1 integ i(vq1) from=14.6u to=14.7u
+meas tran qg3 integ i(vq3) from=14.6u to=14.7u
+let qg = qg1 + qg3
+echo "$&qg" > qg.txt
+
+* MEASUREMENT VECTORS
+* The model reports the channel current as a magnitude, so its direction is taken
+* from the terminal voltages, forward positive.
+let emf = v(e1) - v(t2)
+let iac1 = i(vam1)
+let iac2 = i(vam2)
+let ictl = i(vctl)
+let g1a = v(xdut.g1a)
+let g3a = v(xdut.g3a)
+let g1b = v(xdut.g1b)
+let g3b = v(xdut.g3b)
+let fona = v(xdut.xcal1.fon)
+let foffa = v(xdut.xcal1.foff)
+let fonb = v(xdut.xcal2.fon)
+let foffb = v(xdut.xcal2.foff)
+let idna = (abs(@m.xdut.xnsw1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xnsw1.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id])) * (1 - 2 * (v(vac1) gt 0))
+let idnb = (abs(@m.xdut.xnsw2.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xnsw2.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id])) * (1 - 2 * (v(vac2) gt 0))
+let idpa = abs(@m.xdut.xpsw.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]) * (2 * (v(vac1) gt v(vout)) - 1)
+let idpb = abs(@m.xdut.xpsw.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]) * (2 * (v(vac2) gt v(vout)) - 1)
+write run.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb
+.endc

@@ -1,0 +1,10 @@
+* LATREC pce bench: 200 ohm, 4X, settled from 0 V holds
+
+.param rl = 200
+.param sel = 1
+.param cin = 20p
+.param emf0 = {vdd * (0.27 + 140 / rl)}
+.param tstop = 16.1u
+
+.include $ROOT/benches/include/run.sp
+.end

@@ -1,0 +1,10 @@
+* LATREC vcr bench: 1 kohm, 1X, settled from 0 V holds
+
+.param rl = 1k
+.param sel = 0
+.param cin = 20p
+.param emf0 = {vdd * (0.27 + 140 / rl)}
+.param tstop = 16.1u
+
+.include $ROOT/benches/include/run.sp
+.end
