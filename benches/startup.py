@@ -9,20 +9,26 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, crossings, format_value, mean, pulse_counts, read_raw, window_edges
+from measure import (MeasureError, amplitude, crossings, format_value, mean, pulse_counts,
+                     read_raw, window_edges)
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "include" / "tank.sp"
 TOP = ROOT / "cells" / "latrec.spice"
 
 RL = 1000.0
+FREQ = 13.56e6
 CYCLES = 20
 TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
 FREEZE_US = 14.5
 WINDOW_US = 1.6           # 20 carrier cycles after the freeze, with margin
+EMF_TOLERANCE = 1e-4      # share of the amplitude
+VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
+
+# The run from 0 V lasts 30 us. A start that meets the 20 us limit then has 10 us more,
+# about two time constants of the passive charge at slow_cold, before its final VOUT is judged.
 START_US = 30.0
-VECTORS = ("time", "emf", "vout", "vctl", "g1a", "g1b", "ea")
 LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|aborted",
                        re.IGNORECASE)
 
@@ -62,7 +68,7 @@ def deck(title, header, netlist, emf0, tfreeze_us, tstop_us, start, raw):
 xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 
 {start}
-.save v(e1) v(t2) v(vout) v(vctl) v(ea) v(xdut.g1a) v(xdut.g1b)
+.save v(e1) v(t2) v(vac1) v(vac2) v(vout) v(vctl) v(xdut.g1a) v(xdut.g1b)
 
 .tran 0.5n {{tstop}} uic
 
@@ -71,7 +77,7 @@ run
 let emf = v(e1) - v(t2)
 let g1a = v(xdut.g1a)
 let g1b = v(xdut.g1b)
-write {raw} emf vout vctl v(ea) g1a g1b
+write {raw} emf vac1 vac2 vout vctl g1a g1b
 .endc
 .end
 """
@@ -115,6 +121,32 @@ def check_vectors(vectors, tstop, source):
 
 # MEASUREMENTS
 
+def emf_amplitude(vectors, start, stop):
+    """Least-squares amplitude of emf as A sin(2 pi FREQ t) from start to stop."""
+    # The amplitude is taken from the EMF itself rather than from the fixture's loop nodes,
+    # and the fit must be exact, so a fixture whose EMF is not a fixed sinusoid is caught.
+    t = vectors["time"]
+    inside = (t >= start) & (t <= stop)
+    carrier = np.sin(2 * np.pi * FREQ * t[inside])
+    emf = vectors["emf"][inside]
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few points to fit the EMF amplitude")
+    fitted = float(np.dot(emf, carrier) / np.dot(carrier, carrier))
+    error = float(np.max(np.abs(emf - fitted * carrier)))
+    if not error <= EMF_TOLERANCE * abs(fitted):
+        raise MeasureError(
+            f"the EMF from {1e6 * start:.4g} to {1e6 * stop:.4g} us is not a fixed sinusoid "
+            f"({1e3 * error:.3g} mV off an amplitude of {fitted:.4g} V)")
+    return fitted
+
+
+def check_emf(vectors, expected):
+    fitted = emf_amplitude(vectors, vectors["time"][0], vectors["time"][-1])
+    if not abs(fitted - expected) <= EMF_TOLERANCE * abs(expected):
+        raise MeasureError(f"the run from 0 V has an EMF of {fitted:.6g} V, "
+                           f"{expected:.6g} V was set")
+
+
 def last_window(vectors, cycles=CYCLES):
     edges = crossings(vectors["time"], vectors["emf"], rising=True)
     return window_edges(edges, cycles)
@@ -133,14 +165,21 @@ def first_reach(t, y, level):
 
 
 def first_pulse(vectors):
-    """Time of the first rising gate edge of either side through VOUT/2, or None."""
+    """Time of the first rising gate edge, either side, after the last cycle without one."""
+    # While VOUT is below about 0.3 V the drivers cannot hold the gates, and VAC couples
+    # them through VOUT/2 every cycle. Those edges are skipped because they end in a stretch
+    # of quiet cycles before the supply-ready detector releases the drivers.
     t = vectors["time"]
     rises = [crossings(t, vectors[gate] - vectors["vout"] / 2, rising=True)
              for gate in ("g1a", "g1b")]
-    rises = np.concatenate(rises)
-    if len(rises) == 0:
+    rises = np.sort(np.concatenate(rises))
+    edges = crossings(t, vectors["emf"], rising=True)
+    quiet = np.nonzero(np.diff(np.searchsorted(rises, edges)) == 0)[0]
+    start = edges[quiet[-1] + 1] if len(quiet) else t[0]
+    later = rises[rises >= start]
+    if len(later) == 0:
         return None
-    return float(rises.min())
+    return float(later[0])
 
 
 def one_pulse_problem(counts, run):
@@ -166,7 +205,8 @@ def levelled_figures(vectors, cycles=CYCLES):
     counts = pulse_counts(vectors, window)
     figures = {
         "levelled_vout_v": float(mean(vectors["time"], vectors["vout"], window[0], window[-1])),
-        "levelled_emf_v": float(vectors["ea"][-1]),
+        "levelled_amp_v": amplitude(vectors, window),
+        "levelled_emf_v": emf_amplitude(vectors, window[0], window[-1]),
         "levelled_pulses_min": int(counts.min()),
         "levelled_pulses_max": int(counts.max()),
     }
@@ -190,7 +230,7 @@ def startup_figures(vectors, levelled_vout, levelled_problems=(), cycles=CYCLES)
 
     pulse = first_pulse(vectors)
     if pulse is None:
-        notes.append("no vctl_first_pulse_v: no gate pulse in the run from 0 V")
+        notes.append("no vctl_first_pulse_v: no gate pulse after the last cycle without one")
     else:
         figures["vctl_first_pulse_v"] = float(np.interp(pulse, t, vectors["vctl"]))
 
@@ -254,9 +294,11 @@ def main(argv=None):
         figures, levelled_problems = levelled_figures(levelled)
 
         # RUN FROM 0 V
-        text = deck("from 0 V, 1 kohm, 1X", header, netlist, f"{figures['levelled_emf_v']:.9g}",
-                    0, args.start_us, ZERO_START, "start.raw")
+        emf0 = f"{figures['levelled_emf_v']:.9g}"
+        text = deck("from 0 V, 1 kohm, 1X", header, netlist, emf0, 0, args.start_us,
+                    ZERO_START, "start.raw")
         start = simulate(folder, "start", text, args.start_us)
+        check_emf(start, float(emf0))
         print(f"startup: both runs took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
         start_figures, notes = startup_figures(start, figures["levelled_vout_v"],
                                                levelled_problems)

@@ -4,6 +4,8 @@
 xpsw VAC1 VAC2 VOUT latrec_psw
 xnsw1 VAC1 G1A G3A VSS latrec_nsw
 xnsw2 VAC2 G1B G3B VSS latrec_nsw
+xstart1 VAC1 VAC2 VOUT READY VSS latrec_start
+xstart2 VAC2 VAC1 VOUT READY VSS latrec_start
 
 * BIAS AND SUPPLY READY
 xbias IBIAS VCTL VSS READY CALRDY IBC1 IBC2 IBL1 IBL2 latrec_bias

@@ -538,3 +538,35 @@ def test_cli_output_lines(tmp_path):
     result = run_cli(path, "--rl", RL, "--vdd", 3.0)
     assert "ictl_ma" not in parse_figures(result.stdout)
     assert "--qg" in result.stderr
+
+
+def test_cli_gate_charge_from_file(tmp_path):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, bench(edges=30))
+    charge = tmp_path / "qg.txt"
+    charge.write_text("5.0e-11\n")
+    by_file = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", charge, "--cycles", 10)
+    by_value = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg", 50e-12, "--cycles", 10)
+    assert by_file.returncode == 0, by_file.stderr
+    assert parse_figures(by_file.stdout)["ictl_ma"] == pytest.approx(
+        parse_figures(by_value.stdout)["ictl_ma"], abs=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "5e-11 6e-11", "charge", "nan"])
+def test_cli_gate_charge_file_garbled(tmp_path, text):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, bench(edges=30))
+    charge = tmp_path / "qg.txt"
+    charge.write_text(text)
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", charge, "--cycles", 10)
+    assert result.returncode != 0
+    assert "qg.txt" in result.stderr
+    assert "pce_pct" not in result.stdout
+
+
+def test_cli_gate_charge_file_missing(tmp_path):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, bench(edges=30))
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", tmp_path / "none.txt")
+    assert result.returncode != 0
+    assert "none.txt" in result.stderr

@@ -27,9 +27,9 @@ xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 run
 
 * GATE CHARGE OF ONE SIDE
-* The replica's gates ramp at 14.6 us and are settled 100 ns later.
-meas tran qg1 integ i(vq1) from=14.6u to=14.7u
-meas tran qg3 integ i(vq3) from=14.6u to=14.7u
+* The replica's gates ramp from 14.6 us and are settled 150 ns later.
+meas tran qg1 integ i(vq1) from=14.6u to=14.75u
+meas tran qg3 integ i(vq3) from=14.6u to=14.75u
 let qg = qg1 + qg3
 echo "$&qg" > qg.txt
 

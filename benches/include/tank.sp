@@ -5,8 +5,7 @@
 .param fc = 13.56meg
 
 * COIL AND TUNING
-* The EMF amplitude is EA plus a proportional term while the amplitude loop runs.
-Bemf e1 t2 v = (v(ea) + (time < tfreeze) * 0.4 * (vdd - v(hold))) * sin(2 * pi * fc * time)
+Bemf e1 t2 v = (v(ea) + v(pterm)) * sin(2 * pi * fc * time)
 L1 e1 e2 1u
 Rcoil e2 t1 8.52
 Ctune t1 t2 {137.8p - cin}
@@ -19,7 +18,8 @@ Vam2 t2 vac2 0
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
 * while the difference falls through 30% of the target, so it holds each half cycle's peak.
 * The integral gain crosses over near 0.2 Mrad/s, and the proportional term's zero sits at
-* the 200 ohm output pole, so the loop stays damped at 200 ohm and 1 kohm.
+* the 200 ohm output pole, so the loop stays damped at 200 ohm and 1 kohm. The proportional
+* term is smoothed over 50 ns and keeps its last value after tfreeze, so the EMF does not step.
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
 Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
@@ -27,6 +27,8 @@ Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(ho
 Chold hold 0 1p
 Bloop 0 ea i = (time < tfreeze) * 0.2m * (vdd - v(hold))
 Cea ea 0 1n
+Bprop 0 pterm i = (time < tfreeze) * 20u * (0.4 * (vdd - v(hold)) - v(pterm))
+Cprop pterm 0 1n
 
 * LOAD AND SUPPLIES
 Rload vout 0 {rl}
@@ -37,9 +39,9 @@ Esel selsrc 0 vctl 0 {sel}
 Rsel selsrc sel4x 10k
 
 * GATE CHARGE REPLICA
-* Gates ramp to VCTL during the measurement window with the drain at VSS.
+* Gates ramp to VCTL over 50 ns in the measurement window, with the drain at VSS.
 .param tq0 = {tfreeze + 100n}
-Bq gqs 0 v = v(vctl) * min(1, max(0, (time - tq0) / 5n))
+Bq gqs 0 v = v(vctl) * min(1, max(0, (time - tq0) / 50n))
 Vq1 gqs gq1 0
 Bq3 gq3s 0 v = {sel} * v(gqs)
 Vq3 gq3s gq3 0

@@ -1,0 +1,34 @@
+# LATREC: the main job and the tests, each with its own set-up.
+# Every bench target runs one bench at the typical corner; CORNER=slow_cold or fast_hot picks another.
+
+CONFIG = signoff/latrec.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: setup run test check pytest pce vcr droop startup ready plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@command -v ngspice >/dev/null || { echo "ngspice is missing"; exit 1; }
+	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
+
+# PCE, VCR and control current at typical, 200 ohm, 4X
+run: setup
+	signoff sim $(CONFIG) pce --corner tt --samples 0
+
+test: setup check pytest
+
+check:
+	signoff run $(CONFIG)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+pce vcr droop startup ready: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+plots: setup
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

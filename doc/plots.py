@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Draws the datasheet plots in doc/plots/ from the raw file of `make pce` (tt, 200 ohm, 4X)."""
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, read_raw  # noqa: E402
+
+RAW = ROOT / "build/signoff/latrec.sim.pce/spec/pce/tt/run.raw"
+OUT = ROOT / "doc/plots"
+STAMP = "made by doc/plots.py from the pce bench at tt (make pce)"
+
+
+def settling(vectors, path):
+    t = 1e6 * vectors["time"]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
+    top.plot(t, vectors["vout"], lw=0.6, color="tab:blue")
+    top.set_ylabel("VOUT (V)")
+    for name, label in (("fona", "on, side 1"), ("fonb", "on, side 2"),
+                        ("foffa", "off, side 1"), ("foffb", "off, side 2")):
+        bottom.plot(t, vectors[name], lw=0.8, label=label)
+    bottom.set_ylabel("loop filter (V)")
+    bottom.set_xlabel("time (us)")
+    bottom.legend(fontsize=7, ncol=2)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    top.set_title("Settling from 0 V holds, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
+    figure.text(0.99, 0.005, STAMP, ha="right", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def switching(vectors, path):
+    t = vectors["time"]
+    keep = t >= t[-1] - 2 / 13.56e6
+    t = 1e9 * (t[keep] - t[keep][0])
+    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5))
+    top.plot(t, vectors["vac1"][keep], label="VAC1")
+    top.plot(t, vectors["vac2"][keep], label="VAC2")
+    top.plot(t, vectors["vout"][keep], label="VOUT")
+    top.set_ylabel("V")
+    middle.plot(t, vectors["g1a"][keep], label="G1, side 1")
+    middle.plot(t, vectors["g1b"][keep], label="G1, side 2")
+    middle.set_ylabel("gate (V)")
+    for name, label in (("idna", "MN side 1"), ("idnb", "MN side 2"),
+                        ("idpa", "MP1"), ("idpb", "MP2")):
+        bottom.plot(t, 1e3 * vectors[name][keep], lw=0.8, label=label)
+    bottom.set_ylabel("channel current (mA)")
+    bottom.set_xlabel("time in the last two cycles (ns)")
+    for axis in (top, middle, bottom):
+        axis.legend(fontsize=7, ncol=4)
+        axis.grid(alpha=0.3)
+    top.set_title("Calibrated switching, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
+    figure.text(0.99, 0.005, STAMP, ha="right", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--raw", default=str(RAW), help="raw file of the pce bench")
+    args = parser.parse_args(argv)
+    try:
+        vectors = read_raw(args.raw)
+    except MeasureError as error:
+        print(f"plots: {error}; run 'make pce' first", file=sys.stderr)
+        return 1
+    OUT.mkdir(parents=True, exist_ok=True)
+    settling(vectors, OUT / "settling_tt.png")
+    switching(vectors, OUT / "switching_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,48 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was taken.
+
+## Turn-off about 12 ns late at 4X
+
+The common-gate comparator decides "off" slowly near its threshold, because the decision node charges from a few microamperes of net current. With IOFF at most about 5 uA at 4X, the off offset moved the trip point by only about 10 mV, which was not enough to cover that delay.
+The comparator now mirrors IOFF 1:4 into the decision node, so the calibration's own current stays small while the offset reaches about 20 uA at 4X and 80 uA at 1X.
+
+## On-loop dead zone
+
+ION had to exceed the 15 uA pull-up on the decision node before the ramp pulled it down at all, so the on-loop did nothing until its filter passed about 0.27 V.
+The pull-up is now cut by a series PMOS while the ramp runs, so any ION starts the ramp and the on delay falls smoothly from the late backstop.
+
+## Shoot-through from an early ramp
+
+An aborted pulse on one side started the other side's ramp early, and that switch closed while its VAC was still at VOUT with the PMOS on that side conducting. About 500 mA flowed from VOUT through MP and MN, VOUT fell below the READY threshold and the rectifier stayed passive.
+The decision latch is now set only while the own VAC is below about VCTL/2, so an early ramp can at worst close the switch a few nanoseconds before VAC reaches VSS.
+
+## Aborted pulses after a fixed blank
+
+The first blank ran about 3 ns from DEC rising. At 1 kohm and after an early turn-on, VAC was still above VSS when it ended, the comparator read "off", DEC fell, and the body diode carried the rest of the conduction. The early DEC fall then started the other side's ramp early, and the two sides alternated between short and long pulses.
+The blank now lasts until the switch gate is past a replica of its threshold and about 3 ns more (15 uA into 40 fF). A 1.5 ns extension was tried first and still left episodes of aborted pulses at 200 ohm.
+
+## Channel current read as a magnitude
+
+The switch model reports its channel current (`@m...[id]`) as a magnitude, so the first reverse-charge figures were zero or 90%.
+The benches now take the direction from the terminal voltages: an NMOS conducts forward while its VAC is below VSS, a PMOS while its VAC is above VOUT.
+
+## Bench amplitude loop oscillating
+
+The first amplitude loop integrated the output of a leaky peak follower (5 us decay). The follower lagged every fall of the amplitude, and with the output capacitor's pole the loop rang with a period of about 8 us, so VOUT swung between 2.4 and 2.9 V during the settling.
+The fixture now samples each half cycle's peak into a hold node and uses a PI loop whose zero sits at the 200 ohm output pole. The proportional term is smoothed over 50 ns and holds its value when the loop stops, so the EMF does not step at the start of the window.
+
+## CALRDY falling threshold on its limit
+
+At the slow corner the first CALRDY fell at 1.6005 V, on the 1.6 V limit of the calibration's headroom.
+The sensing PMOS was lengthened from 3.3 to 3.7 um, which moved the thresholds to 1.698 V rising and 1.637 V falling.
+
+## Supply-ready glitch without bias
+
+Without IBIAS, the leaker that pulls NOBIAS up was too slow below 1.3 V, and on a fast VCTL ramp the detector read "ready" for a moment.
+A 100 fF capacitor from VCTL couples NOBIAS up with the ramp, and with the reference present MN6 still holds it at VSS.
+
+## Transient step
+
+A `.tran 0.1n` line also sets the largest step to 0.1 ns, which made the whole-circuit run several times slower than needed.
+The decks use a 0.5 ns step and let the simulator shorten it at the edges.
