@@ -5,7 +5,7 @@ CONFIG = signoff/latrec.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup run test check pytest pce vcr droop startup ready plots clean
+.PHONY: setup run test check pytest pce vcr droop startup onforce ready plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,7 +24,7 @@ check:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-pce vcr droop startup ready: setup
+pce vcr droop startup onforce ready: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 plots: setup

@@ -1,0 +1,131 @@
+# LATREC
+
+LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a small start switch a side. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
+
+This is the first cut: every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads. Nothing is drawn yet, and there is no behavioural model yet.
+
+## Block diagram
+
+```
+            coil tank                                      VOUT (10 nF, RL)
+   VAC1 o-----+-----------------+--------[ latrec_psw: MP1 MP2 ]-----o VOUT
+   VAC2 o-----|---+-------------|---+                  |
+              |   |             |   |                VCTL (tied to VOUT)
+      [ latrec_nsw ] [ latrec_nsw ] |                  |
+      [ latrec_start ] x2       |   |         [ latrec_bias: IB, READY, CALRDY ]<--- IBIAS
+         G1 G3 ^                |   |                  |
+   side 1:  latrec_drv <--DEC1-- latrec_cmp <-- ION1, IOFF1 --+
+               |                   ^ OTHER = DEC2             |
+               +--> latrec_pulse --PON1, POFF1--> latrec_cal -+
+                        | GTH1 (blank end) --> latrec_cmp
+   side 2: the same, with DEC1 as OTHER
+   SEL4X o--> latrec_drv, latrec_cal (both sides)
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| VAC1, VAC2 | inout | rectifier terminals, to the receiver tank |
+| VOUT | output | rectified output, 10 nF and the load outside |
+| VCTL | input | supply of every control block, tied to VOUT |
+| VSS | ground | substrate and power return |
+| IBIAS | input | 10 uA sunk into an NMOS diode, sourced from VCTL |
+| SEL4X | input | switch width, high selects 4X, CMOS level referred to VCTL |
+
+| Cell | Function |
+|---|---|
+| latrec_psw | cross-coupled PMOS pair, 4 mm / 0.5 um each |
+| latrec_nsw | one side's NMOS, 0.9 mm (1X) and 2.7 mm (added in 4X) |
+| latrec_start | start switch a side, closed from the opposite terminal while READY is low |
+| latrec_cmp | common-gate comparator, ION ramp, arming and blanking latches |
+| latrec_drv | tapered driver for G1 and G3, SEL4X gating, READY hold |
+| latrec_pulse | PON until G1 passes a replica threshold, POFF after the later gate fall, GTH |
+| latrec_cal | samplers, hold pairs, on and off integrators, ION and IOFF converters |
+| latrec_bias | 10 uA reference, comparator and loop bias, READY and CALRDY detectors |
+
+## Results
+
+<!-- results: begin -->
+<!-- made by doc/results.py; do not edit by hand -->
+Figures from the whole `signoff run signoff/latrec.toml` made on 2026-12-22 with the cells and benches of this commit. Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status | Source |
+|---|---|---|---|---|---|---|
+| pce | at least 80 % | 89.15 | 90.12 | 88.12 | met | schematic |
+| pce_stretch | at least 88 % | 89.15 | - | - | met (stretch) | schematic |
+| vcr | at least 88 % | 93.85 | 97.03 | 91.17 | met | schematic |
+| function_tt | at least 80 % | 96 | - | - | met | schematic |
+| function | at least 80 % | 96 | 70.12 | 88.64 | not met | schematic |
+| settle | at most 10 us | 9.292 | 4.351 | 15.78 | not met | schematic |
+| cal_overshoot | at most 20 % | 16.82 | 23.3 | 27.41 | not met | schematic |
+| reverse | at most 2 % | 3.011 | - | - | not met | schematic |
+| droop | at most 2 mV | 0.05385 | 0.0597 | 0.09981 | met | schematic |
+| startup | at most 20 us | - | not measured | - | not met | - |
+| ictl | at most 0.8 mA | 0.6693 | - | - | met | schematic |
+| model | at most 2 points | not measured | - | - | not met | - |
+| ready_fall | at least 1.45 V | - | 1.487 | - | met | schematic |
+| calrdy_fall | at least 1.6 V | - | 1.637 | - | met | schematic |
+| calrdy_rise | at most 1.75 V | - | 1.698 | - | met | schematic |
+| acquire | at least 90 % | 100.5 | 100.1 | 100.1 | met | schematic |
+| pulses_max | at most 1 pulses | 1 | 1 | 1 | met | schematic |
+| pulses_min | at least 1 pulses | 1 | 0 | 1 | not met | schematic |
+| vcr_loops | at least 1 | 1 | 1 | 1 | met | schematic |
+| on_error_sign | at least 1 | 1 | - | - | met | schematic |
+| on_forced_25 | at most 1 pulses | 1 | - | - | met | schematic |
+| on_forced_50 | at most 1 pulses | 1 | - | - | met | schematic |
+| on_forced_100 | at most 1 pulses | 1 | - | - | met | schematic |
+<!-- results: end -->
+
+## Set-up and commands
+
+Both commands install the Python packages they need (`requirements.txt`) and check for the tools.
+
+```
+make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
+make test    # signoff run signoff/latrec.toml, whole, then the project's own tests
+```
+
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make plots` redraws `doc/plots/` from the last `make pce`.
+
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Run times
+
+Measured on this machine (8 cores), with one ngspice thread a run.
+
+@RUNTIMES@
+
+## Design notes
+
+### Switching sequence
+
+- Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, so the ramp's delay grows without bound as ION falls. DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop). The decision latch is set only while the own VAC is below about VCTL/2, so an early ramp cannot close the switch while the PMOS on its side still conducts.
+- Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more. The blank ends as soon as DEC falls.
+- Turn-off. While DEC is high, four times IOFF is injected into the decision node. The comparator then reads "off" while the current is still forward, by as much as the comparator and driver delays need.
+- Width. IOFF is four times larger in 1X than in 4X, and ION four times smaller, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads.
+
+### Calibration loops
+
+Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON runs from DEC rising until G1 crosses the replica threshold, so it holds VAC just before the channel forms. A PMOS-input integrator a loop (0.2 uA tail into 1.5 pF for the off loop, 80 nA into 2 pF for the on loop) moves its filter, and a degenerated PMOS pair with a mirror turns the filter voltage into IOFF or ION. Both converters give no current at 0 V of their filter and conduct from about 20 mV, with a full scale near 0.35 to 0.4 V. Every hold and filter starts at 0 V, and CALRDY low holds the filters there.
+
+The sampler takes VAC at VSS level, with no level shift: the hold pair is referred to VSS and the integrators have PMOS inputs, which work with inputs at and below VSS.
+
+| Node at VCTL 1.6 V, ss, -40 C | Needs | Has |
+|---|---|---|
+| sampling NMOS (8/0.5 um) at a VAC near VSS | gate drive above 0.9 V threshold | 1.6 V from PON and POFF |
+| integrator PMOS input pair, inputs near VSS | source-gate about 1.2 V plus 0.2 V for the tail | 1.6 V |
+| one pulse acquires a 100 mV step | at least 90% | 100.1% (droop bench, row acquire) |
+
+### Supply ready
+
+READY releases the drivers and CALRDY the loops' filters. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
+
+| Threshold (ready bench) | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| READY rising | 1.569 V | 1.473 V | 1.376 V |
+| READY falling | 1.487 V | 1.384 V | 1.283 V |
+| CALRDY rising | 1.698 V | 1.625 V | 1.543 V |
+| CALRDY falling | 1.637 V | 1.556 V | 1.469 V |
+
+### Bench conditions
+
+Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm. An amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 14.5 us, then holds it. A run starts with VOUT at 0.9 times the amplitude and every hold and filter at 0 V, and `benches/measure.py` measures its last 20 carrier cycles. The model reports the switches' channel current as a magnitude, so the benches take its direction from the terminal voltages.

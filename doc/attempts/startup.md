@@ -1,0 +1,13 @@
+# Start-up at the slow corner (row startup)
+
+The row asks for 90% of the final VOUT within 20 us from 0 V, at 2.0 V amplitude, 1 kohm, 1X, ss and -40 C. Each attempt was run with `signoff sim signoff/latrec.toml startup --corner slow_cold`.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | none (body diodes and the cross-coupled PMOS only) | The passive VOUT settles at 1.09 to 1.24 V, below READY's rising threshold of 1.57 V. The levelled run itself falls out of active switching at about 9 us and ends passive at 1.18 V. No t90 is printed. |
+| 2 | latrec_start added: a 300 um NMOS a side, gated from the opposite terminal through a 20 um PMOS while READY is low | Levelled VOUT 1.21 V, no gate pulses at the end of either run. The pass PMOS barely conducts with the opposite terminal near 1.3 V, so the start switch hardly closes. |
+| 3 | pass PMOS widened to 200 um, discharge NMOS to 40 um | The start switch now closes. From 0 V, VOUT reaches READY's threshold after about 5.8 us, but the uncalibrated active switching then loses charge faster than the passive path gave it. READY falls at 1.49 V, and VOUT cycles between about 1.46 and 1.57 V. Levelled VOUT 1.52 V, no t90. |
+| 3a | as 3, with a 600 um start switch disabled by CALRDY instead of READY | Levelled VOUT 1.52 V at an amplitude of 1.75 V, no gate pulses at the end. Not kept. |
+| 3b | as 3, with a 600 um start switch and one threshold (CALRDY) for the drivers and the loops | Levelled VOUT 1.52 V at 1.75 V amplitude, no gate pulses. Not kept. |
+
+The first cut keeps attempt 3. What stops the row is not the start any more, but active switching at VCTL between 1.5 and 1.75 V at ss and -40 C. There the comparator and driver are too slow for the conduction window. The off loop runs to its rail with the turn-off still late, and the latch guard (own VAC below about VCTL/2, about 0.8 V there) leaves less time than the 4 ns on path. The pce bench at 2.0 V and 200 ohm shows the same thing (row function at slow_cold). The next step is a faster off decision at low VCTL and a guard level that follows the on path. It belongs to the work on the corners.
