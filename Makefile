@@ -1,11 +1,9 @@
-# LATREC: the main job and the tests, each with its own set-up.
-# Every bench target runs one bench at the typical corner; CORNER=slow_cold or fast_hot picks another.
-
 CONFIG = signoff/latrec.toml
+# bench targets run at CORNER: tt, slow_cold or fast_hot
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup run test check pytest pce vcr droop startup onforce ready plots clean
+.PHONY: setup run test check pytest pce vcr droop startup onforce ready plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +27,10 @@ pce vcr droop startup onforce ready: setup
 
 plots: setup
 	$(PYTHON) doc/plots.py
+
+# README's table of results from the last `make check`; RUN names that run
+results:
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 clean:
 	rm -rf build

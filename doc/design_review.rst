@@ -3,9 +3,8 @@ Design review
 
 The plan of LATREC was reviewed twice by reading and hand calculation, before any circuit was
 simulated. This table keeps each fault that was shown with a failing case, the fix that the
-design carries, and the test or run that covers it. Figures name the run that made them; runs
-marked *sim* are ``signoff sim signoff/latrec.toml BENCH --corner CORNER`` on the schematic,
-and *CI* is the whole ``signoff run`` recorded in the README.
+design carries, and the test or run that covers it. "Whole run of 2026-12-22" is the
+``signoff run signoff/latrec.toml`` whose figures the README's table of results gives.
 
 First review
 ------------
@@ -25,7 +24,7 @@ First review
      - serious
      - ION drives a turn-on ramp on the decision node, started when the opposite side's DEC
        falls and armed by the own VAC. The comparator crossing stays as the late backstop.
-     - ``vac_on_min_mv`` in pce and vcr. @DR1@
+     - ``vac_on_min_mv`` in pce and vcr. Whole run of 2026-12-22: pce +48 mV at tt, +19 mV at slow_cold and -215 mV at fast_hot (3.0 V); vcr -308 mV at tt. A negative figure is a late turn-on in some cycle of the window. VCR 96.0% at tt, 200 ohm (row function_tt met).
    * - DR2
      - PON opened after G1 passed mid-rail, so the held on-error was the conducting drop
        whether the turn-on was early or late, and the on-loop had no zero.
@@ -33,7 +32,7 @@ First review
      - PON runs from DEC rising until G1 crosses a replica of the switch threshold
        (latrec_pulse).
      - onforce bench at tt, on control forced to 0, 25, 50 and 100% of its range: the held
-       on-error must change sign (row on_error_sign). @DR2@
+       on-error must change sign (row on_error_sign). Whole run of 2026-12-22: held on-error -113.5 mV at 0%, -112.5 mV at 25%, -51.4 mV at 50% and +28.7 mV at 100%, so it changes sign (met). The PON window closes about 0.4 ns after G1 crosses VOUT/2, later than the replica threshold, so the held error is much smaller than the VAC dip (-799 mV at 0%); this bias is still open.
    * - DR3
      - ION switched in while VAC was still near 0 V after turn-off, so an on offset fired the
        switch again with the current already reversed.
@@ -41,14 +40,14 @@ First review
      - The ramp acts only while armed (own VAC above about VCTL/2 since the last turn-off).
        The decision latch is also set only while the own VAC is below about VCTL/2.
      - onforce bench at tt, rows on_forced_25, on_forced_50 and on_forced_100 (one rising
-       gate edge a side a cycle); pce rows pulses_max and pulses_min. @DR3@
+       gate edge a side a cycle); pce rows pulses_max and pulses_min. Whole run of 2026-12-22: one rising edge a side a cycle at 0, 25, 50 and 100% (met), and at every corner's pce point but slow_cold at 2.0 V, where the rectifier falls back to passive (row pulses_min, pending).
    * - DR4
      - Reverse charge from terminal currents counted junction, overlap and gate charge.
      - serious
      - Channel current only, from the model's drain current with its direction taken from the
        terminal voltages; MP at 4 mm.
      - pce prints ``reverse_na_pct``, ``reverse_nb_pct``, ``reverse_pa_pct`` and
-       ``reverse_pb_pct``. @DR4@
+       ``reverse_pb_pct``. Whole run of 2026-12-22, tt: 1.42% and 1.50% for the NMOS, 2.83% and 2.80% for the PMOS, 2.15% in all; fast_hot at 3.0 V: 2.16% in all. Over the 8 mismatch samples at tt 1.73 to 3.01% against the 2% limit (row reverse, pending): the PMOS's backward conduction is about three times its 1.0% budget.
    * - DR5
      - Overshoot counted from 0 V through the mirror's dead zone, and a railed loop read 0%.
      - serious
@@ -64,25 +63,25 @@ First review
      - NMOS samplers at VSS level with the hold pair referred to VSS, so no level shift is
        needed; the droop bench checks acquisition first.
      - droop bench, row acquire at each corner's own temperature (VCTL 1.6 V at slow_cold).
-       @DR6@
+       Whole run of 2026-12-22: 100.1% at slow_cold (-40 C), 100.5% at tt and 100.1% at fast_hot; droop 0.05 to 0.10 mV a cycle at 85 C.
    * - DR7
      - At slow_cold and 2.0 V the on path is slower than the conduction below about 1.5 V of
        VCTL, and a start-up with dead drivers still passed the row.
      - serious
      - READY with hysteresis holds the switches and loops; the startup bench fails unless the
        levelled run and the end of the run from 0 V show one pulse a side a cycle.
-     - startup at slow_cold. @DR7@
+     - startup at slow_cold. Whole run of 2026-12-22: no t90. The passive VOUT was 1.09 to 1.24 V, below READY's rising threshold of 1.57 V, against the plan's 1.75 V, so a start switch a side was added (latrec_start). VOUT then reaches READY, but the uncalibrated switching pulls it back below READY's falling threshold, and the run ends with 0 to 1 pulses a side a cycle near 1.51 V (row startup, pending; attempts in doc/attempts/startup.md).
    * - DR8
      - Crossing a 0.9 V mirror threshold before any offset current flows puts the 10 us settle
        row at risk.
      - serious
      - Offset mirrors conduct from a 20 mV floor of their filters.
-     - pce ``settle_us`` at slow_cold and fast_hot. @DR8@
+     - pce ``settle_us`` at slow_cold and fast_hot. Whole run of 2026-12-22 at 3.0 V: 4.4 us at slow_cold, 9.3 us at tt, 15.8 us at fast_hot (row settle, pending at fast_hot).
    * - DR9
      - ictl subtracted one side's gate charge only.
      - minor
      - Subtract 2 x 13.56 MHz x Qg, Qg from a replica latrec_nsw in the same deck.
-     - pce ``ictl_ma`` at tt; unit test ``test_ictl_subtracts_gate_charge``. @DR9@
+     - pce ``ictl_ma`` at tt; unit test ``test_ictl_subtracts_gate_charge``. Whole run of 2026-12-22: 0.669 mA at tt against 0.8 mA; the unit test passes.
    * - DR10
      - A SEL4X change while running moves the trip current fourfold.
      - serious for the product, no row
@@ -93,13 +92,13 @@ First review
      - 16 us whole-circuit runs take 3 to 6 minutes each.
      - minor
      - signoff runs points side by side.
-     - One pce run at tt takes @CPU@ of CPU on one core, over the 4 minute budget; see the
-       README's run table.
+     - One pce run at tt takes 376 s of CPU on one core, over the 4 minute budget; the whole
+       sign-off run takes 1188 s on 8 cores (README, run times).
    * - DR12
      - The 4X gate charge is nearer 20 pC than 15 pC.
      - minor
      - Loss budget revised.
-     - pce at tt: Qg of one side @QG@, PCE @PCE@.
+     - pce at tt: Qg of one side 16.4 pC, PCE 89.1% (stretch row met).
 
 Second review
 -------------
@@ -118,29 +117,29 @@ Second review
      - serious
      - The startup bench prints no t90 unless the end of the run from 0 V shows one pulse a
        side a cycle and VOUT within 2% of the levelled value.
-     - startup at slow_cold and tests in ``tests/test_startup.py``. @R1@
+     - startup at slow_cold and tests in ``tests/test_startup.py``. Whole run of 2026-12-22: no t90 printed, because neither run ends with one pulse a side a cycle; VOUT passed 90% of the levelled value at 4.1 us on a mostly passive start.
    * - R2
      - A ramp of 15 ns cannot reach the 28 to 32 ns that 1 kohm needs, and the railed-loop
        check ran only at 200 ohm.
      - serious
      - The ramp's pull-up is cut while it runs, so its delay grows without bound as ION falls,
        and ION is a quarter in 1X. The vcr bench prints the loop checks (row vcr_loops).
-     - vcr at every corner. @R2@
+     - vcr at every corner. Whole run of 2026-12-22: loops off their rails and converged at 1 kohm at every corner (row vcr_loops met); VCR 93.8% at tt, 97.0% at slow_cold, 91.2% at fast_hot.
    * - R3
      - READY released the loops at a supply where they do not work.
      - serious
      - READY falls above 1.45 V and a second detector, CALRDY, releases the filters between
        1.6 and 1.75 V (latrec_bias).
-     - ready bench, rows ready_fall, calrdy_fall and calrdy_rise at slow_cold. @R3@
+     - ready bench, rows ready_fall, calrdy_fall and calrdy_rise at slow_cold. Whole run of 2026-12-22, slow_cold: READY falls at 1.487 V, CALRDY rises at 1.698 V and falls at 1.637 V (rows met).
    * - R4
      - A 3 ns blank from DEC ends before a calibrated turn-on has brought VAC to VSS.
      - serious
      - The blank runs until G1 is past its replica threshold and then about 3 ns more; it
        ends when DEC falls.
-     - pce and vcr at tt (one pulse a side a cycle). @R4@
+     - pce and vcr at tt (one pulse a side a cycle). Whole run of 2026-12-22: one pulse a side a cycle in the pce and vcr windows at tt. Before the fix, the fixed blank gave aborted pulses that alternated with long ones at 1 kohm (see doc/failures.md).
    * - R5
      - Overshoot from gate-edge times includes tank ring-up and the amplitude loop.
      - serious
      - overshoot_pct is taken from each loop's filter voltage against its move from 0 V,
        with the rail and convergence checks kept.
-     - unit tests in ``tests/test_measure.py``; pce at every corner. @R5@
+     - unit tests in ``tests/test_measure.py``; pce at every corner. The tests pass; the figure itself is pending at slow_cold and fast_hot (row cal_overshoot).

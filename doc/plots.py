@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the datasheet plots in doc/plots/ from the raw file of `make pce` (tt, 200 ohm, 4X)."""
 import argparse
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ from measure import MeasureError, read_raw  # noqa: E402
 
 RAW = ROOT / "build/signoff/latrec.sim.pce/spec/pce/tt/run.raw"
 OUT = ROOT / "doc/plots"
-STAMP = "made by doc/plots.py from the pce bench at tt (make pce)"
+STAMP = "made by doc/plots.py from a run of the pce bench at tt"
 
 
 def settling(vectors, path):
@@ -64,7 +63,8 @@ def switching(vectors, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Draws the datasheet plots in doc/plots/ from the raw file of make pce (tt, 200 ohm, 4X).")
     parser.add_argument("--raw", default=str(RAW), help="raw file of the pce bench")
     args = parser.parse_args(argv)
     try:

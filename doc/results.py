@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the README's table of results from the figures of the last whole sign-off run."""
 import argparse
 import csv
 import sys
@@ -87,7 +86,8 @@ def table(values, run):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Writes the README's table of results from the figures of the last whole sign-off run.")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", required=True, help="words naming the run that made the figures")
     args = parser.parse_args(argv)

@@ -75,6 +75,8 @@ Figures from the whole `signoff run signoff/latrec.toml` made on 2026-12-22 with
 | on_forced_100 | at most 1 pulses | 1 | - | - | met | schematic |
 <!-- results: end -->
 
+Row pce is met on the schematic; the specification asks for it with the drawn calibration loop extracted, which is not built yet. Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason and figure. In short, the first cut switches and calibrates at every corner at 3.0 V, although its loops settle too slowly at fast_hot and overshoot past 20% at both extreme corners. At the slow corner's own amplitude of 2.0 V the comparator and driver are too slow near 1.7 V of VCTL. There the rectifier falls back to passive, so rows function, pulses_min and startup are open. The PMOS's backward conduction keeps row reverse above 2%. The behavioural model, the layout and the planted faults come later. `doc/attempts/` records the attempts on the open rows, and `doc/failures.md` the failures met while building.
+
 ## Set-up and commands
 
 Both commands install the Python packages they need (`requirements.txt`) and check for the tools.
@@ -92,7 +94,21 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45 and
 
 Measured on this machine (8 cores), with one ngspice thread a run.
 
-@RUNTIMES@
+| Run | Time | Against |
+|---|---|---|
+| one pce run at tt, 16.1 us (`ngspice -b` on the deck of the whole run, idle machine) | 376 s of CPU | the plan's budget of 4 minutes, not met |
+| whole `signoff run signoff/latrec.toml`, spec checks | 1188 s on 8 cores | |
+| `.ci/run` on a clean clone with an empty HOME, design of this commit | 1299 s, with two other simulations running beside it | the plan's 30 minutes |
+
+The startup bench takes about 460 s of CPU for its two runs, and the onforce bench about 180 s.
+
+## Plots
+
+Drawn by `doc/plots.py` from the pce run at tt of the whole run above.
+
+![Settling from 0 V holds at tt](doc/plots/settling_tt.png)
+
+![Calibrated switching at tt](doc/plots/switching_tt.png)
 
 ## Design notes
 
