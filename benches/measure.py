@@ -382,6 +382,17 @@ def format_value(value):
     return f"{value:.6g}"
 
 
+def report(label, figures, messages=()):
+    """Messages to stderr, figures as 'name = number' lines; a value that is not finite is left out."""
+    for message in messages:
+        print(f"{label}: {message}", file=sys.stderr)
+    for name, value in figures.items():
+        if np.isfinite(value):
+            print(f"{name} = {format_value(value)}")
+        else:
+            print(f"{label}: no {name}: value is {value}", file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Whole-rectifier figures from an ngspice raw file.")
@@ -405,13 +416,7 @@ def main(argv=None):
         print(f"measure: error: {error}", file=sys.stderr)
         return 1
 
-    for message in messages:
-        print(f"measure: {message}", file=sys.stderr)
-    for name, value in figures.items():
-        if np.isfinite(value):
-            print(f"{name} = {format_value(value)}")
-        else:
-            print(f"measure: no {name}: value is {value}", file=sys.stderr)
+    report("measure", figures, messages)
     return 0
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import (MeasureError, amplitude, crossings, cycle_edges, pulse_counts, read_raw,
-                     require, turn_on_dip, window_edges)
+                     report, require, turn_on_dip, window_edges)
 
 LEVELS = (0, 25, 50, 100)   # percent of the on control's range
 FULL_SCALE = 0.4            # V on the on filter at 100%
@@ -107,12 +107,6 @@ def measure_folder(folder, levels=LEVELS, cycles=CYCLES):
 
 # COMMAND LINE
 
-def format_value(value):
-    if isinstance(value, (int, np.integer)):
-        return str(int(value))
-    return f"{value:.6g}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Held on-error, gate pulses and turn-on dip with the on control forced.")
@@ -126,10 +120,7 @@ def main(argv=None):
         print(f"onforce: error: {error}", file=sys.stderr)
         return 1
 
-    for message in messages:
-        print(f"onforce: {message}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {format_value(value)}")
+    report("onforce", figures, messages)
     return 0
 
 

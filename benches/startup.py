@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, amplitude, crossings, format_value, mean, pulse_counts,
+from measure import (MeasureError, amplitude, crossings, mean, pulse_counts, report,
                      read_raw, window_edges)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -261,16 +261,6 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def report(figures, notes):
-    for note in notes:
-        print(f"startup: {note}", file=sys.stderr)
-    for name, value in figures.items():
-        if np.isfinite(value):
-            print(f"{name} = {format_value(value)}")
-        else:
-            print(f"startup: no {name}: value is {value}", file=sys.stderr)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Start-up from 0 V against a levelled run, at 1 kohm and 1X.")
@@ -307,7 +297,7 @@ def main(argv=None):
         return 1
 
     figures.update(start_figures)
-    report(figures, notes)
+    report("startup", figures, notes)
     return 0
 
 

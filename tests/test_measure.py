@@ -1,19 +1,15 @@
-import importlib.util
 import re
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "measure.py"
+from benchtools import ROOT, load, parse_figures
+from benchtools import run_cli as run_script
 
-spec = importlib.util.spec_from_file_location("measure", SCRIPT)
-measure = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(measure)
+measure = load("measure")
+SCRIPT = ROOT / "benches" / "measure.py"
 
 FREQ = 13.56e6
 PERIOD = 1 / FREQ
@@ -23,7 +19,6 @@ AMPLITUDE = 1.5          # each terminal, so |vac1 - vac2| peaks at 3 V
 CURRENT = 0.01
 VOUT = 2.4
 RL = 480.0               # 12 mW out of 15 mW in, 80 %
-FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$")
 
 
 # SYNTHETIC BENCH
@@ -161,17 +156,7 @@ def ngspice_raw(tmp_path_factory):
 
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=120)
-
-
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        assert FIGURE_LINE.match(line), f"not a figure line: {line!r}"
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_script(SCRIPT, *arguments)
 
 
 # RAW READER

@@ -1,19 +1,12 @@
-import importlib.util
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "onforce.py"
+from benchtools import ROOT, load, parse_figures
+from benchtools import run_cli as run_script
 
-sys.path.insert(0, str(SCRIPT.parent))
-spec = importlib.util.spec_from_file_location("onforce", SCRIPT)
-onforce = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(onforce)
+onforce = load("onforce")
+SCRIPT = ROOT / "benches" / "onforce.py"
 MeasureError = onforce.MeasureError
 
 FREQ = 13.56e6
@@ -24,7 +17,6 @@ VOUT = 2.8
 HONS = 0.05               # reference hold, V
 TRACKING = -0.6           # hold difference while PON is high, V
 HELD_EARLY = 0.5          # held difference in the first cycles, outside the window, V
-FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$")
 
 
 # SYNTHETIC BENCH
@@ -92,17 +84,7 @@ def write_folder(folder, held=None):
 
 
 def run_cli(*arguments):
-    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=120)
-
-
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        assert FIGURE_LINE.match(line), f"not a figure line: {line!r}"
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
+    return run_script(SCRIPT, *arguments)
 
 
 # HELD ON-ERROR

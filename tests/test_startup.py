@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import re
 import sys
@@ -7,13 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "startup.py"
+from benchtools import ROOT, load, parse_figures
 
-sys.path.insert(0, str(SCRIPT.parent))
-spec = importlib.util.spec_from_file_location("startup", SCRIPT)
-startup = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(startup)
+startup = load("startup")
+SCRIPT = ROOT / "benches" / "startup.py"
 
 FREQ = 13.56e6
 PERIOD = 1 / FREQ
@@ -24,7 +20,6 @@ T90 = TAU * np.log(10)
 EMF = 0.6                 # held EMF amplitude
 SWING = 1.0               # each terminal, so |vac1 - vac2| peaks at 2 V
 ONSET = np.arcsin(0.3) / (2 * np.pi * FREQ)   # gate crossing after the cycle's start
-FIGURE_LINE = re.compile(r"^[a-z][a-z0-9_]* = -?[0-9.]+(e[-+]?[0-9]+)?$")
 
 
 # SYNTHETIC RUNS
@@ -361,15 +356,6 @@ def bench(tmp_path, monkeypatch):
 
 
 SHORT = ["--freeze-us", "0.4", "--start-us", "5.5"]
-
-
-def parse_figures(stdout):
-    figures = {}
-    for line in stdout.splitlines():
-        assert FIGURE_LINE.match(line), f"not a figure line: {line!r}"
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return figures
 
 
 def test_bench_prints_figures(bench, capsys):
