@@ -7,7 +7,7 @@ XMB2 PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9  $ 5
 XPB PB PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17  $ long L for output resistance
 XPA CG PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49  $ 15 uA reference branch
 XPD PD PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49  $ 15 uA decision branch
-* The pull-up is cut while the ramp runs, so any ION starts the ramp and the on-loop has no dead zone.
+* The pull-up is cut while the ramp runs, so any ION pulls ND down and the ramp's delay has no upper bound.
 XPDS ND RAMP PD VCTL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 
 * COMMON-GATE INPUT

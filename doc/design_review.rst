@@ -4,7 +4,8 @@ Design review
 The plan of LATREC was reviewed twice by reading and hand calculation, before any circuit was
 simulated. This table keeps each fault that was shown with a failing case, the fix that the
 design carries, and the test or run that covers it. "Whole run of 2026-12-22" is the
-``signoff run signoff/latrec.toml`` whose figures the README's table of results gives.
+``signoff run signoff/latrec.toml`` whose figures the README's table of results gives; every
+figure here is from the schematic.
 
 First review
 ------------

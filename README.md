@@ -121,7 +121,7 @@ Drawn by `doc/plots.py` from the pce run at tt of the whole run above.
 
 ### Calibration loops
 
-Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON runs from DEC rising until G1 crosses the replica threshold, so it holds VAC just before the channel forms. A PMOS-input integrator a loop (0.2 uA tail into 1.5 pF for the off loop, 80 nA into 2 pF for the on loop) moves its filter, and a degenerated PMOS pair with a mirror turns the filter voltage into IOFF or ION. Both converters give no current at 0 V of their filter and conduct from about 20 mV, with a full scale near 0.35 to 0.4 V. Every hold and filter starts at 0 V, and CALRDY low holds the filters there.
+Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON runs from DEC rising until G1 crosses the replica threshold, so it holds VAC just before the channel forms. A PMOS-input integrator a loop (0.2 uA tail into 1.5 pF for the off loop, 80 nA into 2 pF for the on loop) moves its filter, and a degenerated PMOS pair with a mirror turns the filter voltage into IOFF or ION. Both converters are designed to give no current at 0 V of their filter, to conduct from about 20 mV and to reach full scale near 0.35 to 0.4 V. Every hold and filter starts at 0 V, and CALRDY low holds the filters there.
 
 The sampler takes VAC at VSS level, with no level shift: the hold pair is referred to VSS and the integrators have PMOS inputs, which work with inputs at and below VSS.
 
@@ -129,13 +129,15 @@ The sampler takes VAC at VSS level, with no level shift: the hold pair is referr
 |---|---|---|
 | sampling NMOS (8/0.5 um) at a VAC near VSS | gate drive above 0.9 V threshold | 1.6 V from PON and POFF |
 | integrator PMOS input pair, inputs near VSS | source-gate about 1.2 V plus 0.2 V for the tail | 1.6 V |
-| one pulse acquires a 100 mV step | at least 90% | 100.1% (droop bench, row acquire) |
+| one pulse acquires a 100 mV step | at least 90% | 100.1% (row acquire, whole run of 2026-12-22, schematic) |
 
 ### Supply ready
 
 READY releases the drivers and CALRDY the loops' filters. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
 
-| Threshold (ready bench) | slow_cold | tt | fast_hot |
+Measured by the ready bench on the schematic: slow_cold in the whole run of 2026-12-22, tt and fast_hot by `signoff sim signoff/latrec.toml ready --corner CORNER` on the same cells.
+
+| Threshold | slow_cold | tt | fast_hot |
 |---|---|---|---|
 | READY rising | 1.569 V | 1.473 V | 1.376 V |
 | READY falling | 1.487 V | 1.384 V | 1.283 V |

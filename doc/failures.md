@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was taken.
+Each entry is a failure met while building the first cut, with its cause and the fix that was taken. The figures come from `signoff sim` runs of the named bench on the schematic, at tt unless another corner is named.
 
 ## Turn-off about 12 ns late at 4X
 
@@ -27,6 +27,11 @@ The blank now lasts until the switch gate is past a replica of its threshold and
 The switch model reports its channel current (`@m...[id]`) as a magnitude, so the first reverse-charge figures were zero or 90%.
 The benches now take the direction from the terminal voltages: an NMOS conducts forward while its VAC is below VSS, a PMOS while its VAC is above VOUT.
 
+## Bench amplitude loop running away
+
+The first half-cycle peak hold charged through 1 ns into its hold node, inside a window of about 1.5 ns, so it held a different share of each peak every half cycle. With the proportional term acting on that noise, the EMF wandered, and the amplitude climbed to 4.8 V at tt (pce bench).
+The peak and hold nodes now charge in 0.1 ns and 50 ps, and the proportional term is smoothed over 50 ns.
+
 ## Bench amplitude loop oscillating
 
 The first amplitude loop integrated the output of a leaky peak follower (5 us decay). The follower lagged every fall of the amplitude, and with the output capacitor's pole the loop rang with a period of about 8 us, so VOUT swung between 2.4 and 2.9 V during the settling.
@@ -46,3 +51,13 @@ A 100 fF capacitor from VCTL couples NOBIAS up with the ramp, and with the refer
 
 A `.tran 0.1n` line also sets the largest step to 0.1 ns, which made the whole-circuit run several times slower than needed.
 The decks use a 0.5 ns step and let the simulator shorten it at the edges.
+
+## Passive start a diode drop short
+
+The plan expected about 1.75 V of passive VOUT at 2.0 V amplitude, 1 kohm, ss and -40 C. The body diodes and the cross-coupled PMOS gave 1.09 to 1.24 V (startup bench at slow_cold), below READY's rising threshold of 1.57 V, so the switches never started.
+A start switch a side (latrec_start) now closes from the opposite terminal while READY is low. Its first pass PMOS (20 um) barely conducted with the opposite terminal near 1.3 V, and it was widened to 200 um. VOUT then reaches READY, but the row is still open (doc/attempts/startup.md).
+
+## Uncalibrated switching losing VOUT at the slow corner
+
+At 2.0 V amplitude and ss, -40 C (pce bench at slow_cold), the switching with every hold at 0 V turns off several ns late. It returns more charge than it forwards, and VOUT falls below CALRDY and then READY within about 1 us, after which the rectifier stays passive.
+No fix has been found yet. The attempts are in doc/attempts/function_slow_cold.md, and the rows stay open in signoff/pending.
