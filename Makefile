@@ -1,4 +1,5 @@
 CONFIG = signoff/latrec.toml
+CAL_CONFIG = signoff/latrec_cal.toml
 # bench targets run at CORNER: tt, slow_cold or fast_hot
 CORNER ?= tt
 PYTHON ?= python3
@@ -18,6 +19,7 @@ test: setup check pytest
 
 check:
 	signoff run $(CONFIG)
+	signoff run $(CAL_CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
