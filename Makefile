@@ -4,7 +4,7 @@ CAL_CONFIG = signoff/latrec_cal.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup run test check pytest pce vcr droop startup onforce ready plots results clean
+.PHONY: setup run test check pytest pce vcr droop startup onforce ready toggle crossings plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,25 @@ pytest:
 
 pce vcr droop startup onforce ready: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# Outside CI: the SEL4X toggle at tt, and each block's shortest bench at the corner crossings
+EXTRA = benches/extra.toml
+CROSSINGS = ss_cold_3v3 ff_hot_2v0 ss_passives_low ff_passives_high
+CROSSING_BENCHES = ready droop pce
+
+toggle: setup
+	signoff sim $(EXTRA) toggle --corner tt --samples 0
+
+crossings: setup
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			signoff sim $(EXTRA) $$bench --corner $$corner --samples 0 \
+				> build/crossings/$$corner.$$bench.log 2>&1; \
+			echo "signoff sim exit $$?" >> build/crossings/$$corner.$$bench.log; \
+		done; \
+	done
+	grep -H "^row \|^signoff sim exit" build/crossings/*.log
 
 plots: setup
 	$(PYTHON) doc/plots.py

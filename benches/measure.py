@@ -11,12 +11,16 @@ REQUIRED = (
     "time", "emf", "vac1", "vac2", "iac1", "iac2", "vout", "ictl",
     "g1a", "g3a", "g1b", "g3b", *DEVICES.values(), *LOOPS,
 )
+SETTLE_REQUIRED = ("time", "emf", "vac1", "vac2", "iac1", "iac2", "vout", *LOOPS)
 MIN_MOVE = 0.02          # V, smallest loop move counted
 SETTLE_BAND = 2.0        # PCE points
 SETTLE_SPAN = 4          # cycles in the running average
 RAIL_FRACTION = 0.95
 DRIFT_FRACTION = 0.05
 DRIFT_FLOOR = 0.01       # V
+AMPLITUDE_TOLERANCE = 1.0    # % of the target
+VOUT_DRIFT_TOLERANCE = 0.5   # % of VOUT over the window
+DRIFT_CYCLES = 2             # cycles averaged at each end of the window
 
 
 class MeasureError(Exception):
@@ -200,11 +204,31 @@ def efficiency(vectors, window, rl):
 
 
 def amplitude(vectors, window):
+    """Mean peak of |VAC1 - VAC2| over the half cycles whose middle lies in the window."""
+    # Both half cycles count, as in the fixture's amplitude loop, so unequal turn-on
+    # dips of the two sides do not read as a high amplitude.
     t = vectors["time"]
-    difference = np.abs(vectors["vac1"] - vectors["vac2"])
-    peaks = [extreme_between(t, difference, start, stop)
-             for start, stop in zip(window[:-1], window[1:])]
+    difference = vectors["vac1"] - vectors["vac2"]
+    zeros = np.sort(np.concatenate((crossings(t, difference, rising=True),
+                                    crossings(t, difference, rising=False))))
+    middles = (zeros[:-1] + zeros[1:]) / 2
+    inside = np.nonzero((middles >= window[0]) & (middles < window[-1]))[0]
+    if len(inside) < 2:
+        raise MeasureError("fewer than 2 whole half cycles of VAC1 - VAC2 in the window")
+    peaks = [extreme_between(t, np.abs(difference), zeros[index], zeros[index + 1])
+             for index in inside]
     return float(np.mean(peaks))
+
+
+def vout_drift(vectors, window):
+    """Change of VOUT from the first to the last cycles of the window, % of its mean."""
+    t = vectors["time"]
+    first = mean(t, vectors["vout"], window[0], window[DRIFT_CYCLES])
+    last = mean(t, vectors["vout"], window[-1 - DRIFT_CYCLES], window[-1])
+    average = mean(t, vectors["vout"], window[0], window[-1])
+    if not average > 0:
+        raise MeasureError(f"mean VOUT over the window is {average:.4g} V")
+    return float(100 * (last - first) / average)
 
 
 def conversion(vectors, window, vdd):
@@ -262,26 +286,17 @@ def settle_time(vectors, edges, rl, final_pce):
     return 1e6 * ends[np.nonzero(outside)[0][-1]]
 
 
-def loop_overshoot(vectors, edges, window, frail):
+def loop_overshoot(vectors, edges, window):
+    """Largest excursion of each filter past its final value, % of its move from 0 V."""
     t = vectors["time"]
     overshoots = {}
-    problems = []
     for name in LOOPS:
         per_cycle = mean(t, vectors[name], edges[:-1], edges[1:])
-        in_window = mean(t, vectors[name], window[:-1], window[1:])
         final = mean(t, vectors[name], window[0], window[-1])
-
-        if final > RAIL_FRACTION * frail or final < (1 - RAIL_FRACTION) * frail:
-            problems.append(f"{name} ends at {final:.4g} V, within 5% of a rail of 0 to {frail:g} V")
-        drift = abs(np.mean(in_window[-4:]) - np.mean(in_window[:4]))
-        if drift > max(DRIFT_FRACTION * abs(final), DRIFT_FLOOR):
-            problems.append(f"{name} drifts {1e3 * drift:.3g} mV over the window")
-
-        move = final
-        direction = 1.0 if move >= 0 else -1.0
+        direction = 1.0 if final >= 0 else -1.0
         excursion = max(0.0, float(np.max(direction * (per_cycle - final))))
-        overshoots[name] = 100 * excursion / max(abs(move), MIN_MOVE)
-    return overshoots, problems
+        overshoots[name] = 100 * excursion / max(abs(final), MIN_MOVE)
+    return overshoots
 
 
 def turn_on_dip(vectors, window):
@@ -310,17 +325,46 @@ def pulse_counts(vectors, window):
     return np.concatenate(counts)
 
 
+def loop_state(vectors, window, frail):
+    """Rail and drift problems of each loop's filter over the window."""
+    t = vectors["time"]
+    problems = []
+    for name in LOOPS:
+        in_window = mean(t, vectors[name], window[:-1], window[1:])
+        final = mean(t, vectors[name], window[0], window[-1])
+        if final > RAIL_FRACTION * frail or final < (1 - RAIL_FRACTION) * frail:
+            problems.append(f"{name} ends at {final:.4g} V, within 5% of a rail of 0 to {frail:g} V")
+        drift = abs(np.mean(in_window[-4:]) - np.mean(in_window[:4]))
+        if drift > max(DRIFT_FRACTION * abs(final), DRIFT_FLOOR):
+            problems.append(f"{name} drifts {1e3 * drift:.3g} mV over the window")
+    return problems
+
+
 def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
+    """Steady-state figures of a levelled run, withheld when the bench did not level."""
     if cycles < 4:
         raise MeasureError("at least 4 window cycles are needed")
     require(vectors)
     edges = cycle_edges(vectors)
     window = window_edges(edges, cycles)
-    figures = {}
     messages = []
 
-    figures["pce_pct"] = efficiency(vectors, window, rl)
-    figures.update(conversion(vectors, window, vdd))
+    levelled = conversion(vectors, window, vdd)
+    levelled["vout_drift_pct"] = vout_drift(vectors, window)
+    if qg is not None:
+        levelled["qg_pc"] = 1e12 * qg
+    level_problems = []
+    if not abs(levelled["amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
+        level_problems.append(f"amplitude {levelled['amp_err_pct']:+.3g}% off its target, "
+                              f"{AMPLITUDE_TOLERANCE:g}% allowed")
+    if not abs(levelled["vout_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
+        level_problems.append(f"VOUT drifts {levelled['vout_drift_pct']:+.3g}% over the window, "
+                              f"{VOUT_DRIFT_TOLERANCE:g}% allowed")
+    if level_problems:
+        messages.extend(f"no steady-state figures: {problem}" for problem in level_problems)
+        return {key: value for key, value in levelled.items() if key != "vcr_pct"}, messages
+
+    figures = {"pce_pct": efficiency(vectors, window, rl), **levelled}
 
     reverse = reverse_charge(vectors, window)
     figures.update(reverse)
@@ -333,18 +377,9 @@ def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
     else:
         figures["ictl_ma"] = control_current(vectors, window, freq, qg)
 
-    figures["settle_us"] = settle_time(vectors, edges, rl, figures["pce_pct"])
-
-    overshoots, problems = loop_overshoot(vectors, edges, window, frail)
-    if problems:
-        messages.extend(f"no overshoot_pct: {problem}" for problem in problems)
-        messages.extend(f"overshoot_{name}_pct would be {value:.4g}"
-                        for name, value in overshoots.items())
-        figures["loops_ok"] = 0
-    else:
-        figures["overshoot_pct"] = max(overshoots.values())
-        figures.update({f"overshoot_{name}_pct": value for name, value in overshoots.items()})
-        figures["loops_ok"] = 1
+    problems = loop_state(vectors, window, frail)
+    messages.extend(f"loops_ok = 0: {problem}" for problem in problems)
+    figures["loops_ok"] = 0 if problems else 1
 
     dip = turn_on_dip(vectors, window)
     if dip is None:
@@ -356,6 +391,28 @@ def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
     figures["pulses_per_cycle_min"] = int(counts.min())
     figures["pulses_per_cycle_max"] = int(counts.max())
     figures["pulses_per_cycle"] = int(counts.max())
+    return figures, messages
+
+
+def settling(vectors, rl, cycles=20, frail=1.0):
+    """Settling figures of a run from 0 V holds at a fixed EMF."""
+    if cycles < 4:
+        raise MeasureError("at least 4 window cycles are needed")
+    require(vectors, SETTLE_REQUIRED)
+    edges = cycle_edges(vectors)
+    window = window_edges(edges, cycles)
+    figures = {"settle_us": settle_time(vectors, edges, rl, efficiency(vectors, window, rl))}
+    messages = []
+
+    overshoots = loop_overshoot(vectors, edges, window)
+    problems = loop_state(vectors, window, frail)
+    if problems:
+        messages.extend(f"no overshoot_pct: {problem}" for problem in problems)
+        messages.extend(f"overshoot_{name}_pct would be {value:.4g}"
+                        for name, value in overshoots.items())
+    else:
+        figures["overshoot_pct"] = max(overshoots.values())
+        figures.update({f"overshoot_{name}_pct": value for name, value in overshoots.items()})
     return figures, messages
 
 
@@ -374,6 +431,20 @@ def read_number(path):
     if not np.isfinite(value):
         raise MeasureError(f"{path}: {value} is not a finite number")
     return value
+
+
+def read_settle_note(path):
+    """Raw file named in the deck's note, beside the note, or None where the deck made no run."""
+    path = Path(path)
+    try:
+        words = path.read_text().split()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if words == ["none"]:
+        return None
+    if len(words) != 1 or not words[0].endswith(".raw"):
+        raise MeasureError(f"{path}: a raw file name or 'none' expected, read {' '.join(words)[:60]!r}")
+    return path.parent / words[0]
 
 
 def format_value(value):
@@ -405,6 +476,7 @@ def main(argv=None):
     charge.add_argument("--qg", type=float, help="gate charge of one side's enabled segments, C")
     charge.add_argument("--qg-file", help="file holding that gate charge as one number, C")
     parser.add_argument("--frail", type=float, default=1.0, help="top of the loops' control range, V")
+    parser.add_argument("--settle", help="file naming the raw file of the settling run, or 'none'")
     args = parser.parse_args(argv)
 
     try:
@@ -412,6 +484,14 @@ def main(argv=None):
         vectors = read_raw(args.raw)
         figures, messages = measure(vectors, args.rl, args.vdd, args.freq,
                                     args.cycles, qg, args.frail)
+        if args.settle is not None:
+            settle_raw = read_settle_note(args.settle)
+            if settle_raw is None:
+                messages.append("no settle_us or overshoot_pct: the deck made no settling run here")
+            else:
+                more, notes = settling(read_raw(settle_raw), args.rl, args.cycles, args.frail)
+                figures.update(more)
+                messages.extend(notes)
     except MeasureError as error:
         print(f"measure: error: {error}", file=sys.stderr)
         return 1

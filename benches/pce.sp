@@ -5,6 +5,7 @@
 .param cin = 20p
 .param emf0 = {vdd * (0.27 + 140 / rl)}
 .param tstop = 16.1u
+.param settle = 1
 
 .include $ROOT/benches/include/run.sp
 .end

@@ -90,6 +90,11 @@ def run(vectors, **options):
     return measure.measure(vectors, **options)
 
 
+def settle(vectors, **options):
+    options = {"rl": RL, **options}
+    return measure.settling(vectors, **options)
+
+
 # RAW FILE WRITERS
 
 def write_ascii_raw(path, vectors):
@@ -214,7 +219,9 @@ def test_raw_garbled(ngspice_raw, tmp_path):
 
 
 def test_cli_on_ngspice_file(ngspice_raw):
-    result = run_cli(ngspice_raw / "bench.raw", "--rl", RL, "--vdd", 3.0, "--qg", 50e-12)
+    (ngspice_raw / "settle.txt").write_text("bench_ascii.raw\n")
+    result = run_cli(ngspice_raw / "bench.raw", "--rl", RL, "--vdd", 3.0, "--qg", 50e-12,
+                     "--settle", ngspice_raw / "settle.txt")
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["pce_pct"] == pytest.approx(80, abs=0.05)
@@ -229,6 +236,8 @@ def test_cli_on_ngspice_file(ngspice_raw):
     assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert figures["vac_on_min_mv"] == pytest.approx(-450, abs=1)
     assert figures["pulses_per_cycle_min"] == figures["pulses_per_cycle_max"] == 1
+    assert figures["vout_drift_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["qg_pc"] == pytest.approx(50, abs=1e-9)
 
 
 # FAILURES
@@ -291,19 +300,57 @@ def test_pce_uses_both_terminals():
 def test_amplitude_and_vcr():
     vectors = bench()
     vectors["vac2"] = -0.5 * vectors["vac1"]
-    figures, _ = run(vectors, vdd=2.0)
+    figures, _ = run(vectors, vdd=2.24)
     assert figures["amp_v"] == pytest.approx(2.25, abs=0.001)
     assert figures["vcr_pct"] == pytest.approx(100 * 2.4 / 2.25, abs=0.05)
-    assert figures["amp_err_pct"] == pytest.approx(12.5, abs=0.05)
+    assert figures["amp_err_pct"] == pytest.approx(100 * 0.01 / 2.24, abs=0.01)
 
 
-def test_amplitude_is_mean_of_cycle_peaks():
+@pytest.mark.parametrize("vdd", [2.0, 2.5])
+def test_amplitude_off_withholds_figures(vdd):
     vectors = bench()
-    scale = per_cycle(vectors["time"], {50: 2.0}, 1.0)
+    vectors["vac2"] = -0.5 * vectors["vac1"]
+    figures, messages = run(vectors, vdd=vdd)
+    assert figures["amp_err_pct"] == pytest.approx(100 * (2.25 - vdd) / vdd, abs=0.05)
+    for name in ("pce_pct", "vcr_pct", "reverse_pct", "loops_ok", "pulses_per_cycle_min"):
+        assert name not in figures
+    assert any("amplitude" in message for message in messages)
+
+
+def test_amplitude_is_mean_of_half_cycle_peaks():
+    vectors = bench()
+    t = vectors["time"]
+    positive = (cycle_of(t) == 50) & (np.sin(phase_of(t)) > 0)
+    scale = np.where(positive, 2.0, 1.0)
     vectors["vac1"] = vectors["vac1"] * scale
     vectors["vac2"] = vectors["vac2"] * scale
     window = window_of(vectors)
-    assert measure.amplitude(vectors, window) == pytest.approx(3.0 * 21 / 20, abs=0.002)
+    assert measure.amplitude(vectors, window) == pytest.approx(3.0 * 41 / 40, abs=0.002)
+
+    # the same half cycle before the window does not count
+    vectors = bench()
+    early = (cycle_of(t) == 20) & (np.sin(phase_of(t)) > 0)
+    vectors["vac1"] = vectors["vac1"] * np.where(early, 2.0, 1.0)
+    assert measure.amplitude(vectors, window) == pytest.approx(3.0, abs=0.002)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_vout_drift(sign):
+    vectors = bench()
+    t = vectors["time"]
+    window = window_of(vectors)
+    ramp = np.clip((t - window[0]) / (window[-1] - window[0]), 0, 1)
+    vectors["vout"] = VOUT * (1 + sign * 0.01 * ramp)
+    drift = measure.vout_drift(vectors, window)
+    # the end averages sit 1 cycle in from each end of a 20-cycle ramp
+    assert drift == pytest.approx(sign * 100 * 0.01 * 18 / 20 / 1.005 ** sign, rel=0.01)
+    figures, messages = run(vectors)
+    assert "pce_pct" not in figures
+    assert any("VOUT drifts" in message for message in messages)
+
+    vectors["vout"] = VOUT * (1 + sign * 0.004 * ramp)
+    figures, _ = run(vectors)
+    assert "pce_pct" in figures
 
 
 # REVERSE CHARGE
@@ -356,8 +403,7 @@ def test_settle_time():
     boost = per_cycle(vectors["time"], {k: 1.5 for k in range(-1, 25)}, 1.0)
     vectors["iac1"] = vectors["iac1"] * boost
     vectors["iac2"] = vectors["iac2"] * boost
-    figures, _ = run(vectors)
-    assert figures["pce_pct"] == pytest.approx(80, abs=0.01)
+    figures, _ = settle(vectors)
 
     # The last average still off holds cycles 24 to 27, so it ends at crossing 28
     assert figures["settle_us"] == pytest.approx(1e6 * (SHIFT + 28 * PERIOD), abs=1e-4)
@@ -368,7 +414,7 @@ def test_settle_small_error_counts_as_settled():
     boost = per_cycle(vectors["time"], {k: 1.02 for k in range(-1, 40)}, 1.0)
     vectors["iac1"] = vectors["iac1"] * boost
     vectors["iac2"] = vectors["iac2"] * boost
-    figures, _ = run(vectors)
+    figures, _ = settle(vectors)
     assert figures["settle_us"] == 0
 
 
@@ -386,7 +432,7 @@ def test_overshoot_largest_loop(first, last):
     t = vectors["time"]
     vectors["fona"] = loop_trajectory(t, 0.5, first)
     vectors["foffb"] = loop_trajectory(t, 0.3, last)
-    figures, _ = run(vectors)
+    figures, _ = settle(vectors)
     expected_a = 100 * (first - 0.5) / 0.5
     expected_b = 100 * (last - 0.3) / 0.3
     assert figures["overshoot_fona_pct"] == pytest.approx(expected_a, abs=0.05)
@@ -394,21 +440,22 @@ def test_overshoot_largest_loop(first, last):
     assert figures["overshoot_foffa_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["overshoot_fonb_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["overshoot_pct"] == pytest.approx(max(expected_a, expected_b), abs=0.05)
-    assert figures["loops_ok"] == 1
 
 
 def test_overshoot_needs_passing_final():
     vectors = bench()
     vectors["fonb"] = loop_trajectory(vectors["time"], 0.5, 0.45)
-    figures, _ = run(vectors)
+    figures, _ = settle(vectors)
     assert figures["overshoot_fonb_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_overshoot_bottom_rail():
     vectors = bench()
     vectors["foffa"] = loop_trajectory(vectors["time"], 0.02, 0.03)
-    figures, messages = run(vectors)
+    figures, messages = settle(vectors)
     assert "overshoot_pct" not in figures
+    assert any("foffa" in message for message in messages)
+    figures, messages = run(vectors)
     assert figures["loops_ok"] == 0
     assert any("foffa" in message for message in messages)
 
@@ -418,21 +465,20 @@ def test_overshoot_small_move_floor():
     for name in ("foffa", "fonb", "foffb"):
         vectors[name] = np.full_like(vectors["time"], 0.1)
     vectors["fona"] = loop_trajectory(vectors["time"], 0.015, 0.017)
-    figures, _ = run(vectors, frail=0.2)
+    figures, _ = settle(vectors, frail=0.2)
     assert figures["overshoot_fona_pct"] == pytest.approx(10, abs=0.05)
 
 
 def test_overshoot_railed_loop():
     vectors = bench()
     vectors["fonb"] = np.full_like(vectors["time"], 0.97)
-    figures, messages = run(vectors)
+    figures, messages = settle(vectors)
     assert not any(name.startswith("overshoot") for name in figures)
-    assert figures["loops_ok"] == 0
     assert any("fonb" in message for message in messages)
+    assert run(vectors)[0]["loops_ok"] == 0
 
-    figures, _ = run(vectors, frail=1.2)
-    assert figures["loops_ok"] == 1
-    assert "overshoot_pct" in figures
+    assert run(vectors, frail=1.2)[0]["loops_ok"] == 1
+    assert "overshoot_pct" in settle(vectors, frail=1.2)[0]
 
 
 def test_overshoot_unconverged_loop():
@@ -440,14 +486,14 @@ def test_overshoot_unconverged_loop():
     t = vectors["time"]
     ramp = np.clip((t - (SHIFT + 39 * PERIOD)) / (20 * PERIOD), 0, 1)
     vectors["foffa"] = 0.3 + 0.1 * ramp
-    figures, messages = run(vectors)
+    figures, messages = settle(vectors)
     assert "overshoot_pct" not in figures
-    assert figures["loops_ok"] == 0
     assert any("foffa drifts" in message for message in messages)
+    assert run(vectors)[0]["loops_ok"] == 0
 
     vectors["foffa"] = 0.3 + 0.008 * ramp
-    figures, _ = run(vectors)
-    assert figures["loops_ok"] == 1
+    assert run(vectors)[0]["loops_ok"] == 1
+    assert "overshoot_pct" in settle(vectors)[0]
 
 
 # TURN-ON DIP AND PULSES
@@ -514,11 +560,21 @@ def test_pulses_referred_to_half_vout():
 def test_cli_output_lines(tmp_path):
     path = tmp_path / "bench.raw"
     write_ascii_raw(path, bench(edges=30))
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg", 50e-12, "--cycles", 10)
+    note = tmp_path / "settle.txt"
+    note.write_text("bench.raw\n")
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg", 50e-12, "--cycles", 10,
+                     "--settle", note)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert figures["pce_pct"] == pytest.approx(80, abs=0.01)
-    assert "ictl_ma" in figures and "overshoot_pct" in figures
+    assert "ictl_ma" in figures and "overshoot_pct" in figures and "settle_us" in figures
+
+    note.write_text("none\n")
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert "settle_us" not in figures and "overshoot_pct" not in figures
+    assert "no settling run" in result.stderr
 
     result = run_cli(path, "--rl", RL, "--vdd", 3.0)
     assert "ictl_ma" not in parse_figures(result.stdout)
@@ -555,3 +611,26 @@ def test_cli_gate_charge_file_missing(tmp_path):
     result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", tmp_path / "none.txt")
     assert result.returncode != 0
     assert "none.txt" in result.stderr
+
+
+@pytest.mark.parametrize("text", ["", "settle.raw other.raw", "settle.txt", None])
+def test_cli_settle_note_garbled_or_missing(tmp_path, text):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, bench(edges=30))
+    note = tmp_path / "settle.txt"
+    if text is not None:
+        note.write_text(text)
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    assert result.returncode != 0
+    assert "settle.txt" in result.stderr
+    assert "pce_pct" not in result.stdout
+
+
+def test_cli_settle_raw_missing(tmp_path):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, bench(edges=30))
+    note = tmp_path / "settle.txt"
+    note.write_text("settle.raw\n")
+    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    assert result.returncode != 0
+    assert "settle.raw" in result.stderr

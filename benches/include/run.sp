@@ -1,20 +1,28 @@
-* One settling run and its 20-cycle window, shared by the pce and vcr decks.
-* Needs params: vdd, rl, sel, cin, emf0, tstop. Writes run.raw and qg.txt in the run folder.
+* One levelled run and its 20-cycle window, shared by the pce and vcr decks, and at 3.0 V
+* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, tstop, settle.
+* Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
 .param tfreeze = 14.5u
+.param vstart = {0.9 * vdd}
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice
 
 xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 
+* RUN FLAGS
+Vflagvdd flagvdd 0 {vdd}
+Vflagmm flagmm 0 {MC_MM_SWITCH}
+Vflagsettle flagsettle 0 {settle}
+
 * START
 * VOUT at 0.9 of the amplitude, every hold and filter at 0 V, the EMF at its estimate.
-.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vstart} v(vctl) = {vstart} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
 .save v(e1) v(t2) v(vac1) v(vac2) i(vam1) i(vam2) v(vout) i(vctl) i(vq1) i(vq3)
++ v(ea) v(pterm) v(flagvdd) v(flagmm) v(flagsettle)
 + v(xdut.g1a) v(xdut.g3a) v(xdut.g1b) v(xdut.g3b)
 + v(xdut.xcal1.fon) v(xdut.xcal1.foff) v(xdut.xcal2.fon) v(xdut.xcal2.foff)
 + @m.xdut.xnsw1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xnsw1.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -53,4 +61,33 @@ let idnb = (abs(@m.xdut.xnsw2.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.x
 let idpa = abs(@m.xdut.xpsw.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]) * (2 * (v(vac1) gt v(vout)) - 1)
 let idpb = abs(@m.xdut.xpsw.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]) * (2 * (v(vac2) gt v(vout)) - 1)
 write run.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb
+
+* SETTLING AT THE LEVELLING EMF
+* Rows settle and cal_overshoot are set on the pce bench at 3.0 V and judged on the nominal
+* run, so the run from 0 V holds at the EMF that levelled the calibrated rectifier is made there only.
+* Mismatch samples feed row reverse, which reads the levelled run.
+let last = length(time) - 1
+let emflevel = v(ea)[last] + v(pterm)[last]
+let voutlevel = v(vout)[last]
+let wanted = (v(flagsettle)[last] gt 0.5) and (abs(v(flagvdd)[last] - 3.0) lt 0.001) and (v(flagmm)[last] lt 0.5)
+if wanted
+  alterparam emf0 = $&emflevel
+  alterparam vstart = $&voutlevel
+  alterparam tfreeze = 0
+  reset
+  tran 0.5n 11.6u uic
+  let emf = v(e1) - v(t2)
+  let iac1 = i(vam1)
+  let iac2 = i(vam2)
+  let g1a = v(xdut.g1a)
+  let g1b = v(xdut.g1b)
+  let fona = v(xdut.xcal1.fon)
+  let foffa = v(xdut.xcal1.foff)
+  let fonb = v(xdut.xcal2.fon)
+  let foffb = v(xdut.xcal2.foff)
+  write settle.raw emf vac1 vac2 iac1 iac2 vout g1a g1b fona foffa fonb foffb
+  echo "settle.raw" > settle.txt
+else
+  echo "none" > settle.txt
+end
 .endc
