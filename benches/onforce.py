@@ -8,8 +8,8 @@ import numpy as np
 from measure import (MeasureError, amplitude, crossings, cycle_edges, pulse_counts, read_raw,
                      report, require, turn_on_dip, window_edges)
 
-LEVELS = (0, 25, 50, 100)   # percent of the on control's range
-FULL_SCALE = 0.4            # V on the on filter at 100%
+LEVELS = (0, 25, 50, 100)   # percent of the on current's range
+FULL_SCALE = 0.4            # V on the on filter at 0%, where ION is least
 CYCLES = 10
 HOLD_DELAY = 1e-9           # s after PON falls
 FORCE_TOLERANCE = 2e-3      # V
@@ -64,10 +64,15 @@ def check_forcing(vectors, window, target):
 
 # ONE LEVEL
 
+def filter_level(percent):
+    """On filter voltage for a share of the on current's range: 0 V gives the preset, the most."""
+    return FULL_SCALE * (100 - percent) / 100
+
+
 def level_figures(vectors, percent, cycles=CYCLES):
     require(vectors, REQUIRED)
     window = window_edges(cycle_edges(vectors), cycles)
-    check_forcing(vectors, window, FULL_SCALE * percent / 100)
+    check_forcing(vectors, window, filter_level(percent))
 
     figures = {f"eon_mv_{percent}": 1e3 * held_on_error(vectors, window)}
 

@@ -1,4 +1,4 @@
-* LATREC onforce bench: on control forced across its range, 200 ohm, 4X
+* LATREC onforce bench: on current forced across its range, 200 ohm, 4X
 
 .param rl = 200
 .param sel = 1
@@ -35,8 +35,9 @@ Vfonb xdut.xcal2.fon 0 {fon}
 .control
 
 * 0, 25, 50 AND 100 PERCENT OF THE RANGE
+* The filter's 0 V is the preset, the largest ION, and 0.4 V the least.
 foreach percent 0 25 50 100
-  let force = 0.4 * $percent / 100
+  let force = 0.4 * (100 - $percent) / 100
   alterparam fon = $&force
   reset
   run

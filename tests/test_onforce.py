@@ -79,7 +79,7 @@ def write_ascii_raw(path, vectors):
 def write_folder(folder, held=None):
     held = held or {0: (-0.12, -0.10), 25: (-0.11, -0.09), 50: (-0.05, -0.04), 100: (0.03, 0.02)}
     for percent, (held_a, held_b) in held.items():
-        vectors = bench(held_a, held_b, force=0.4 * percent / 100)
+        vectors = bench(held_a, held_b, force=onforce.filter_level(percent))
         write_ascii_raw(folder / f"onforce_{percent}.raw", vectors)
 
 
@@ -162,6 +162,12 @@ def test_forcing_without_current():
 
 # ONE LEVEL
 
+def test_filter_level_runs_down_from_the_preset():
+    assert onforce.filter_level(0) == pytest.approx(0.4)
+    assert onforce.filter_level(25) == pytest.approx(0.3)
+    assert onforce.filter_level(100) == pytest.approx(0.0)
+
+
 def test_level_figures():
     figures, messages = onforce.level_figures(bench(held_a=0.03, held_b=-0.01, force=0.2), 50)
     assert messages == []
@@ -172,7 +178,7 @@ def test_level_figures():
 
 
 def test_level_figures_second_pulse():
-    vectors = bench(force=0.4)
+    vectors = bench(force=0.0)
     phase, cycle = phase_in_cycle(vectors["time"])
     notch = (cycle == 12) & (np.abs(phase - 1.5 * np.pi) < 0.1)
     vectors["g1a"] = np.where(notch, 0.0, vectors["g1a"])

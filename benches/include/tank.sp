@@ -17,9 +17,12 @@ Vam2 t2 vac2 0
 * AMPLITUDE LOOP
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
 * while the difference falls through 30% of the target, so it holds each half cycle's peak.
-* The integral gain crosses over near 0.2 Mrad/s, and the proportional term's zero sits at
-* the 200 ohm output pole, so the loop stays damped at 200 ohm and 1 kohm. The proportional
+* The integral gain is 0.2 Mrad/s. The proportional term's zero sits at the output pole,
+* 10 nF across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
+* the rectifier, so the loop stays first order from 100 ohm to 2 kohm. The proportional
 * term is smoothed over 50 ns and keeps its last value after tfreeze, so the EMF does not step.
+.param rtank = 1.7k
+.param kprop = {0.2meg * 10n * rl * rtank / (rl + rtank)}
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
 Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
@@ -27,7 +30,7 @@ Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(ho
 Chold hold 0 1p
 Bloop 0 ea i = (time < tfreeze) * 0.2m * (vdd - v(hold))
 Cea ea 0 1n
-Bprop 0 pterm i = (time < tfreeze) * 20u * (0.4 * (vdd - v(hold)) - v(pterm))
+Bprop 0 pterm i = (time < tfreeze) * 20u * (kprop * (vdd - v(hold)) - v(pterm))
 Cprop pterm 0 1n
 
 * LOAD AND SUPPLIES
