@@ -4,7 +4,7 @@ CAL_CONFIG = signoff/latrec_cal.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup run test check pytest pce vcr droop startup onforce ready plots results clean
+.PHONY: setup run test check layout pytest pce vcr droop startup onforce ready plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -17,7 +17,12 @@ run: setup
 
 test: setup check pytest
 
-check:
+# drawn calibration loop, from scratch
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/latrec_cal.tcl </dev/null
+
+check: layout
 	signoff run $(CONFIG)
 	signoff run $(CAL_CONFIG)
 
