@@ -14,12 +14,12 @@ snap internal
 drc off
 
 # WIRING RULES
-set track_pitch 0.8
+set track_pitch 0.75
 set track_width 0.44
-set bus_pitch 1.0
+set bus_pitch 0.9
 set bus_width 0.6
 set stub_width 0.32
-set channel_margin 1.2
+set channel_margin 1.0
 set pmos_gap 3.0
 set capacitor_margin 2.0
 
@@ -73,13 +73,15 @@ proc bus {net x} {
 }
 
 # Stubs from the terminals to their tracks. Where two terminals of one net land on
-# a track less than 1 um apart, their via2 squares are merged into one, so that the cuts keep their spacing.
+# a track less than 1 um apart, their via2 squares are merged into one, so that the
+# cuts keep their spacing, and metal4 straps are joined.
 set spans [dict create]
 
 proc route_channel {name} {
     global terminals tracks spans stub_width
     set half [expr {$stub_width / 2.0}]
     set landings [dict create]
+    set straps [dict create]
     foreach terminal [dict get $terminals $name] {
         lassign $terminal net x y layer
         if {![dict exists $tracks $name $net]} {
@@ -102,6 +104,7 @@ proc route_channel {name} {
             metal4 {
                 rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $ytrack
                 square via3 $x $ytrack 0.4
+                dict lappend straps $net $x
             }
         }
         dict lappend spans $net [list $name $x]
@@ -114,6 +117,17 @@ proc route_channel {name} {
             set x2 [lindex $xs $i]
             if {$x2 - $x1 < 1.0} {
                 rect via2 [expr {$x1 - 0.19}] [expr {$ytrack - 0.19}] [expr {$x2 + 0.19}] [expr {$ytrack + 0.19}]
+            }
+        }
+    }
+    dict for {net xs} $straps {
+        set ytrack [dict get $tracks $name $net]
+        set xs [lsort -real $xs]
+        for {set i 1} {$i < [llength $xs]} {incr i} {
+            set x1 [lindex $xs [expr {$i - 1}]]
+            set x2 [lindex $xs $i]
+            if {$x2 - $x1 < 1.0} {
+                rect metal4 $x1 [expr {$ytrack - 0.3}] $x2 [expr {$ytrack + 0.3}]
             }
         }
     }
@@ -174,16 +188,31 @@ proc transistor {name kind w l x y} {
 
 # A row is a list of {name kind w l gate source drain}, wired to the channel above it
 # or below it; every unit of a PMOS has its ring tied to the source by a strip of
-# local interconnect. Units of one device get numbered instance names.
+# local interconnect. PMOS neighbours of one width and body abut and share the ring
+# side; others are set gap apart, since the NMOS tip implants would come too close. Units of one device get
+# numbered instance names.
 set unit_count [dict create]
 
+set band_heights [dict create]
+
 proc row {channel x y gap units {direction up}} {
-    global unit_count
+    global unit_count band_heights
+    set previous {}
     foreach unit $units {
         lassign $unit name kind w l gate source drain
+        if {$previous ne ""} {
+            lassign $previous kind_before w_before source_before
+            if {$kind ne "p" || $kind_before ne "p" || $w != $w_before || $source ne $source_before} {
+                set x [expr {$x + $gap}]
+            }
+        }
+        set previous [list $kind $w $source]
         dict incr unit_count $name
         set instance ${name}_[dict get $unit_count $name]
         lassign [transistor $instance $kind $w $l $x $y] width height
+        if {![dict exists $band_heights $channel] || [dict get $band_heights $channel] < $height} {
+            dict set band_heights $channel $height
+        }
         set middle [expr {$y + $height / 2.0}]
         if {$kind eq "p"} {
             rect locali [expr {$x - 0.05}] [expr {$middle - 0.15}] [expr {$x + 0.72}] [expr {$middle + 0.15}]
@@ -196,9 +225,9 @@ proc row {channel x y gap units {direction up}} {
             set ygate [expr {$y + 0.69}]
         }
         add_terminal $channel $gate [expr {$x + $width / 2.0}] $ygate metal1
-        set x [expr {$x + $width + $gap}]
+        set x [expr {$x + $width}]
     }
-    return $x
+    return [expr {$x + $gap}]
 }
 
 # An array of MIM units, given as rows of {instance net} from the bottom. Each unit
@@ -206,7 +235,7 @@ proc row {channel x y gap units {direction up}} {
 # its bottom plate, and the straps of a column form one VSS line. The lower half of the
 # rows is wired to the channel below and the upper half to the channel above; inner
 # rows leave through the gap to the left of their column.
-set capacitor_gap 3.5
+set capacitor_gap 3.0
 
 proc capacitor_array {below above side x y rows} {
     global capacitor_gap
@@ -258,23 +287,13 @@ proc resistor {name l x y} {
     return [list 1.48 [expr {$l + 5.29}]]
 }
 
-# Height of a row of transistors, for the channel above it
-proc row_height {units} {
-    set height 0
-    foreach unit $units {
-        lassign $unit name kind w
-        set height [expr {max($height, $w + ($kind eq "n" ? 1.93 : 2.02))}]
-    }
-    return $height
-}
-
-# Places a row and the channel above it, returns the bottom of the next row.
-proc row_with_channel {name x y gap nets units} {
-    global channel_margin
-    row $name $x $y $gap $units
-    set base [expr {$y + [row_height $units] + $channel_margin}]
+# A band is a set of rows side by side under one channel; returns the bottom of the
+# next band. The channel can be held up to clear a capacitor beside the rows.
+proc band {name y nets {lowest 0}} {
+    global band_heights channel_margin
+    set base [expr {max($y + [dict get $band_heights $name] + $channel_margin, $lowest)}]
+    puts "band $name row [format %.2f $y] channel [format %.2f $base] (rows alone [format %.2f [expr {$y + [dict get $band_heights $name] + $channel_margin}]])"
     set top [channel $name $base $nets]
-    route_channel $name
     return [expr {$top + $channel_margin}]
 }
 
@@ -286,10 +305,10 @@ foreach net $bus_nets {
     bus $net [expr {2.0 + $index * $bus_pitch}]
     incr index
 }
-set row_left [expr {2.0 + [llength $bus_nets] * $bus_pitch + 2.0}]
+set row_left [expr {2.0 + [llength $bus_nets] * $bus_pitch + 1.5}]
 
 # OUTPUT MIRRORS
-proc output_mirrors {x y} {
+proc output_mirrors {channel x y} {
     set w 8
     set l 1
     set units {}
@@ -302,12 +321,34 @@ proc output_mirrors {x y} {
         lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
         lappend units [list X$switch n $w 0.5 $switch_gate $unit $out]
     }
-    set nets {VSS DO1 OF1X IOFF NSEL DN1 ON3X ION SEL4X}
-    return [row_with_channel mirrors $x $y 0.8 $nets $units]
+    return [row $channel $x $y 0.8 $units]
+}
+
+# SAMPLING PAIRS
+proc sampling_pairs {channel x y} {
+    set units {{XMSD1 n 4 0.5 VSS VSS VSS}}
+    set offa {XMSOA n 4 0.5 POFF VAC HOFFA}
+    set offs {XMSOS n 4 0.5 POFF VSS HOFFS}
+    set ona {XMSNA n 4 0.5 PON VAC HONA}
+    set ons {XMSNS n 4 0.5 PON VSS HONS}
+    foreach unit [list $offa $offs $offs $offa $ona $ons $ons $ona] {
+        lappend units $unit
+    }
+    lappend units {XMSD2 n 4 0.5 VSS VSS VSS}
+    return [row $channel $x $y 0.8 $units]
+}
+
+# CONTROL INVERTERS, NMOS HALF
+proc control_inverters {channel x y} {
+    set units {
+        {XMNIR n 0.5 0.5 READY VSS NRDY}
+        {XMNIS n 0.5 0.5 SEL4X VSS NSEL}
+    }
+    return [row $channel $x $y 0.8 $units]
 }
 
 # CONVERTER MIRRORS AND BIAS
-proc converter_mirrors {x y} {
+proc converter_mirrors {channel x y} {
     set l 1
     set units {}
     foreach {side d1 d2} {off DO1 DO2 on DN1 DN2} {
@@ -327,19 +368,13 @@ proc converter_mirrors {x y} {
         {XMNBP n 2 2 IB VSS PB}
         {XMNB n 2 2 IB VSS IB}
         {XMNBD2 n 2 2 VSS VSS VSS}
-        {XMNIR n 0.5 0.5 READY VSS NRDY}
-        {XMNIS n 0.5 0.5 SEL4X VSS NSEL}
     }
-    set units [concat $units $bias]
-    set nets {VSS DO1 DO2 DN1 DN2 IB PB NRDY NSEL READY SEL4X}
-    return [row_with_channel converter_mirrors $x $y 0.8 $nets $units]
+    return [row $channel $x $y 0.8 [concat $units $bias]]
 }
 
-# CONVERTER PAIRS AND RESISTORS
-# Each resistor is two bars in series, tied at their lower ends; the bars of one side
-# are nested so that both resistors share a centre.
-proc converter_pairs {x y xres} {
-    global channel_margin
+# CONVERTER PAIRS
+proc converter_pairs {channel x y} {
+    global pmos_gap
     set w 10
     set l 1
     set units {{XMPVD1 p 10 1 VCTL VCTL VCTL}}
@@ -350,54 +385,42 @@ proc converter_pairs {x y xres} {
         lappend units $first $second $second $first
     }
     lappend units {XMPVD2 p 10 1 VCTL VCTL VCTL}
-    set nets {VCTL VSS FOFF FON TVO TVN SO1 SO2 SN1 SN2 DO1 DO2 DN1 DN2}
+    return [row $channel $x $y $pmos_gap $units]
+}
 
-    global pmos_gap
-    row converter_pairs $x $y $pmos_gap $units
-    set base [expr {$y + [row_height $units] + $channel_margin}]
-    set top [channel converter_pairs $base $nets]
-
-    set length 40
-    set bottom [expr {$base - $channel_margin - $length - 5.29}]
-    set pitch 2.7
-    set bars {
-        {XRO1 TVO SO1 metal2 0 3}
-        {XRO2 TVO SO2 metal1 1 2}
-        {XRN2 TVN SN2 metal1 4 5}
-        {XRN1 TVN SN1 metal2 3 7}
-    }
-    set bars {
-        {XRO1 TVO SO1 metal2 0 3}
-        {XRO2 TVO SO2 metal1 1 2}
-        {XRN2 TVN SN2 metal1 5 6}
-        {XRN1 TVN SN1 metal2 4 7}
-    }
-    foreach bar $bars {
-        lassign $bar name upper lower layer first second
-        set xa [expr {$xres + $first * $pitch}]
-        set xb [expr {$xres + $second * $pitch}]
-        resistor ${name}_1 $length $xa $bottom
-        resistor ${name}_2 $length $xb $bottom
-        set height [expr {$length + 5.29}]
-        set ytop [expr {$bottom + $height - 1.65}]
-        set ylow [expr {$bottom + 1.65}]
-        add_terminal converter_pairs $upper [expr {$xa + 0.74}] $ytop metal2
-        add_terminal converter_pairs $lower [expr {$xb + 0.74}] $ytop metal2
-        if {$layer eq "metal1"} {
-            rect metal1 [expr {$xa + 0.6}] [expr {$ylow - 0.15}] [expr {$xb + 0.88}] [expr {$ylow + 0.15}]
-        } else {
-            rect metal2 [expr {$xa + 0.55}] [expr {$ylow - 0.19}] [expr {$xb + 0.93}] [expr {$ylow + 0.19}]
-            square via1 [expr {$xa + 0.74}] $ylow 0.32
-            square via1 [expr {$xb + 0.74}] $ylow 0.32
+# CONVERTER RESISTORS
+# Each resistor is four 20 um bars in series, joined alternately at their lower and
+# upper ends, so that both of its ends come out at the top. The resistors hang from
+# the channel above them, whose base is given.
+proc converter_resistors {channel x base} {
+    global channel_margin
+    set length 20
+    set height [expr {$length + 5.29}]
+    set pitch 2.5
+    set y [expr {$base - $channel_margin - $height}]
+    set ytop [expr {$y + $height - 1.65}]
+    set ylow [expr {$y + 1.65}]
+    set bar 0
+    foreach {name upper lower} {XRO1 TVO SO1 XRO2 TVO SO2 XRN2 TVN SN2 XRN1 TVN SN1} {
+        set xs {}
+        for {set k 0} {$k < 4} {incr k} {
+            set xb [expr {$x + $bar * $pitch}]
+            resistor ${name}_[expr {$k + 1}] $length $xb $y
+            lappend xs [expr {$xb + 0.74}]
+            incr bar
         }
+        lassign $xs x0 x1 x2 x3
+        rect metal1 [expr {$x0 - 0.14}] [expr {$ylow - 0.15}] [expr {$x1 + 0.14}] [expr {$ylow + 0.15}]
+        rect metal1 [expr {$x1 - 0.14}] [expr {$ytop - 0.15}] [expr {$x2 + 0.14}] [expr {$ytop + 0.15}]
+        rect metal1 [expr {$x2 - 0.14}] [expr {$ylow - 0.15}] [expr {$x3 + 0.14}] [expr {$ylow + 0.15}]
+        add_terminal $channel $upper $x0 $ytop metal2
+        add_terminal $channel $lower $x3 $ytop metal2
     }
-
-    route_channel converter_pairs
-    return [expr {$top + $channel_margin}]
+    return [expr {$x + $bar * $pitch}]
 }
 
 # INTEGRATOR MIRRORS
-proc integrator_mirrors {x y} {
+proc integrator_mirrors {channel x y} {
     set w 10
     set l 4
     set units {{XMNID1 n 10 4 VSS VSS VSS}}
@@ -408,12 +431,12 @@ proc integrator_mirrors {x y} {
     }
     lappend units {XMNID2 n 10 4 VSS VSS VSS}
     lappend units {XMRO n 1 0.5 NRDY VSS FOFF} {XMRN n 1 0.5 NRDY VSS FON}
-    set nets {VSS NO1 FOFF NN1 FON NRDY}
-    return [row_with_channel integrator_mirrors $x $y 0.8 $nets $units]
+    return [row $channel $x $y 0.8 $units]
 }
 
 # INTEGRATOR INPUT PAIRS
-proc integrator_pairs {x y} {
+proc integrator_pairs {channel x y} {
+    global pmos_gap
     set w 2
     set l 4
     set units {{XMPID1 p 2 4 TAO TAO TAO}}
@@ -423,13 +446,12 @@ proc integrator_pairs {x y} {
         lappend units $first $second $second $first
     }
     lappend units {XMPID2 p 2 4 TAN TAN TAN}
-    set nets {TAO TAN HOFFA HOFFS HONA HONS NO1 FOFF NN1 FON}
-    global pmos_gap
-    return [row_with_channel integrator_pairs $x $y $pmos_gap $nets $units]
+    return [row $channel $x $y $pmos_gap $units]
 }
 
-# BIAS MIRROR AND CONTROL INVERTERS
-proc bias_pmos {x y} {
+# BIAS MIRROR AND CONTROL INVERTERS, PMOS HALF
+proc bias_pmos {channel x y} {
+    global pmos_gap
     set diode {XMPB p 10 1 PB VCTL PB}
     set off {XMPTO p 10 1 PB VCTL TVO}
     set on {XMPTN p 10 1 PB VCTL TVN}
@@ -440,34 +462,15 @@ proc bias_pmos {x y} {
     lappend units {XMPBD2 p 10 1 VCTL VCTL VCTL}
     lappend units {XMPAO p 3.2 1 PB VCTL TAO} {XMPAN p 1 2.5 PB VCTL TAN}
     lappend units {XMPIR p 1 0.5 READY VCTL NRDY} {XMPIS p 1 0.5 SEL4X VCTL NSEL}
-    set nets {VCTL PB TVO TVN TAO TAN NRDY NSEL READY SEL4X}
-    global pmos_gap
-    return [row_with_channel bias_pmos $x $y $pmos_gap $nets $units]
+    return [row $channel $x $y $pmos_gap $units]
 }
 
-# SAMPLING PAIRS AND CAPACITORS
-# The hold array holds four 7 um units of each capacitor, each device on a rotated
-# diagonal so that all four share the centre of the array. The sampling row and the
-# lower capacitor rows share the channel below them.
-proc sampling_and_capacitors {x y} {
-    global capacitor_margin capacitor_gap
-    set nets {POFF PON VSS VAC HOFFA HOFFS HONA HONS FOFF FON}
-    set top [channel hold $y $nets]
-    set yrow [expr {$top + $capacitor_margin}]
-
-    set units {{XMSD1 n 4 0.5 VSS VSS VSS}}
-    set offa {XMSOA n 4 0.5 POFF VAC HOFFA}
-    set offs {XMSOS n 4 0.5 POFF VSS HOFFS}
-    set ona {XMSNA n 4 0.5 PON VAC HONA}
-    set ons {XMSNS n 4 0.5 PON VSS HONS}
-    foreach unit [list $offa $offs $offs $offa $ona $ons $ons $ona] {
-        lappend units $unit
-    }
-    lappend units {XMSD2 n 4 0.5 VSS VSS VSS}
-    set xcap [expr {[row hold $x $yrow 0.8 $units down] + $capacitor_gap}]
-
+# HOLD ARRAY
+# Four 7 um units of each hold capacitor in two rows, placed so that all four devices
+# share the centre of the array.
+proc hold_array {below above x y} {
     set names {A XCOA HOFFA B XCOS HOFFS C XCNA HONA D XCNS HONS}
-    set pattern {{A B C D} {C D A B} {B A D C} {D C B A}}
+    set pattern {{A B C D D C B A} {D C B A A B C D}}
     set rows {}
     set count [dict create]
     foreach letters $pattern {
@@ -480,17 +483,7 @@ proc sampling_and_capacitors {x y} {
         }
         lappend rows $units
     }
-    lassign [capacitor_array hold top 7 $xcap $yrow $rows] xnext height
-    set xnext [expr {$xnext + 1.0}]
-    lassign [capacitor_array hold top 27 $xnext $yrow {{{XCFO FOFF}}}] xnext
-    set xnext [expr {$xnext + 1.0}]
-    capacitor_array hold top 16 $xnext $yrow {{{XCFN_1 FON} {XCFN_2 FON}} {{XCFN_3 FON} {XCFN_4 FON}}}
-
-    set base [expr {$height + $capacitor_margin}]
-    set top [channel top $base {VSS HOFFA HOFFS HONA HONS FON}]
-    route_channel hold
-    route_channel top
-    return [expr {$top + $capacitor_margin}]
+    return [capacitor_array $below $above 7 $x $y $rows]
 }
 
 # GUARD RING
@@ -545,13 +538,46 @@ proc label_net {net} {
 
 # FLOORPLAN
 set y 4.0
-set y [output_mirrors $row_left $y]
-set y [converter_mirrors $row_left $y]
-set y [converter_pairs $row_left $y [expr {$row_left + 92.0}]]
-set y [integrator_mirrors $row_left $y]
-set y [integrator_pairs $row_left $y]
-set y [bias_pmos $row_left $y]
-set y [sampling_and_capacitors $row_left $y]
+set x [output_mirrors mirrors $row_left $y]
+set x [sampling_pairs mirrors $x $y]
+control_inverters mirrors $x $y
+set y [band mirrors $y {VSS DO1 DN1 OF1X IOFF ON3X ION VAC HOFFA HOFFS HONA HONS NRDY NSEL SEL4X READY POFF PON}]
+
+set xright [expr {[converter_mirrors converter_mirrors $row_left $y] + 1.0}]
+set y [band converter_mirrors $y {VSS DO1 DO2 DN1 DN2 IB PB}]
+
+converter_pairs converter $row_left $y
+set converter_nets {VCTL VSS FOFF FON TVO TVN SO1 SO2 SN1 SN2 DO1 DO2 DN1 DN2}
+set base [expr {$y + [dict get $band_heights converter] + $channel_margin}]
+converter_resistors converter $xright $base
+set y [band converter $y $converter_nets]
+
+# The on filter stands right of the integrator and bias rows, wired down to the
+# converter channel and up to the bias channel.
+set filter_y [expr {$y - $channel_margin + $capacitor_margin}]
+lassign [capacitor_array converter bias 16 [expr {$xright + 2.0}] $filter_y \
+    {{{XCFN_1 FON} {XCFN_2 FON}} {{XCFN_3 FON} {XCFN_4 FON}}}] filter_right filter_top
+
+integrator_mirrors integrator_mirrors $row_left $y
+set y [band integrator_mirrors $y {VSS NO1 FOFF NN1 FON NRDY}]
+
+integrator_pairs integrator_pairs $row_left $y
+set y [band integrator_pairs $y {TAO TAN HOFFA HOFFS HONA HONS NO1 FOFF NN1 FON}]
+
+bias_pmos bias $row_left $y
+set y [band bias $y {VSS VCTL PB TVO TVN TAO TAN NRDY NSEL READY SEL4X FON HOFFA HOFFS HONA HONS FOFF} \
+    [expr {$filter_top + $capacitor_margin}]]
+
+# The hold array and the off filter sit on the bias channel.
+set capacitor_y [expr {$y - $channel_margin + $capacitor_margin}]
+lassign [hold_array bias top $row_left $capacitor_y] xnext hold_top
+lassign [capacitor_array bias top 27 [expr {$xnext + 1.0}] $capacitor_y {{{XCFO FOFF}}}] xnext
+set base [expr {max($hold_top, $capacitor_y + 27.4) + $capacitor_margin}]
+set y [expr {[channel top $base {VSS HOFFA HOFFS HONA HONS}] + $capacitor_margin}]
+
+dict for {name nets} $tracks {
+    route_channel $name
+}
 
 select top cell
 lassign [box values] left bottom right top
