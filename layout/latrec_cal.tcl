@@ -1,10 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/latrec_cal.tcl
-# Devices come from the kit's generators with their own guard rings. Every terminal is
-# taken straight up to a metal3 track in the channel above its row (metal2 from source
-# and drain, metal1 from the gate), and nets shared between rows meet on metal4 buses
-# in a column at the left.
-
 set out build/layout
 file mkdir $out
 
@@ -45,8 +38,9 @@ proc put_label {name layer x y} {
 }
 
 # TERMINALS, TRACKS AND BUSES
-# A terminal is {net x y layer}: metal2 and metal1 terminals are reached from a device
-# below the channel, metal4 ones from a capacitor.
+# Every terminal goes straight to a metal3 track in the channel next to its row, on
+# metal2 from a source or drain, metal1 from a gate and metal4 from a capacitor. Nets
+# that reach more than one channel meet on metal4 buses in a column at the left.
 set terminals [dict create]
 set tracks [dict create]
 set buses [dict create]
@@ -186,16 +180,17 @@ proc transistor {name kind w l x y} {
     return [list $width $height]
 }
 
-# A row is a list of {name kind w l gate source drain}, wired to the channel above it
-# or below it; every unit of a PMOS has its ring tied to the source by a strip of
-# local interconnect. PMOS neighbours of one width and body abut and share the ring
-# side; others are set gap apart, since the NMOS tip implants would come too close. Units of one device get
-# numbered instance names.
+# A row is a list of {name kind w l gate source drain}, wired to the channel above
+# it. Every PMOS unit has its ring tied to its source by a strip of local
+# interconnect. PMOS neighbours of one width and body abut and share a ring side,
+# and other neighbours are set gap apart because the NMOS tip implants would come too
+# close. Units of one device get numbered instance names.
+# The gate via of a 0.5 um device cannot sit beside its source and drain stubs, so
+# every channel lists such a gate's net above the nets of its source and drain.
 set unit_count [dict create]
-
 set band_heights [dict create]
 
-proc row {channel x y gap units {direction up}} {
+proc row {channel x y gap units} {
     global unit_count band_heights
     set previous {}
     foreach unit $units {
@@ -219,12 +214,7 @@ proc row {channel x y gap units {direction up}} {
         }
         add_terminal $channel $source [expr {$x + 0.67}] $middle metal2
         add_terminal $channel $drain [expr {$x + $width - 0.67}] $middle metal2
-        if {$direction eq "up"} {
-            set ygate [expr {$y + $height - 0.69}]
-        } else {
-            set ygate [expr {$y + 0.69}]
-        }
-        add_terminal $channel $gate [expr {$x + $width / 2.0}] $ygate metal1
+        add_terminal $channel $gate [expr {$x + $width / 2.0}] [expr {$y + $height - 0.69}] metal1
         set x [expr {$x + $width}]
     }
     return [expr {$x + $gap}]
@@ -232,12 +222,13 @@ proc row {channel x y gap units {direction up}} {
 
 # An array of MIM units, given as rows of {instance net} from the bottom. Each unit
 # has its top plate on metal4 over the body and a metal4 strap on the right side of
-# its bottom plate, and the straps of a column form one VSS line. The lower half of the
-# rows is wired to the channel below and the upper half to the channel above; inner
-# rows leave through the gap to the left of their column.
+# its bottom plate, and the straps of a column form one VSS line. In a split array
+# the lower half of the rows is wired to the channel below and the upper half to the
+# channel above; an array can also be wired all down or all up. Rows that are not
+# at the edge facing their channel leave through the gap left of their column.
 set capacitor_gap 3.0
 
-proc capacitor_array {below above side x y rows} {
+proc capacitor_array {below above side x y rows {mode split}} {
     global capacitor_gap
     set body [expr {$side + 0.4}]
     set pitch [expr {$body + $capacitor_gap}]
@@ -245,17 +236,21 @@ proc capacitor_array {below above side x y rows} {
     set r 0
     foreach units $rows {
         set yr [expr {$y + $r * $pitch}]
+        switch $mode {
+            split {set down [expr {2 * $r < $count}]}
+            down {set down 1}
+            up {set down 0}
+        }
+        set channel [expr {$down ? $below : $above}]
+        set inner [expr {$down ? $r > 0 : $r < $count - 1}]
         set c 0
         foreach unit $units {
             lassign $unit name net
             set xc [expr {$x + $c * $pitch}]
             box [um $xc] [um $yr] [um $xc] [um $yr]
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
-            set down [expr {2 * $r < $count}]
-            set channel [expr {$down ? $below : $above}]
-            set inner [expr {$r > 0 && $r < $count - 1}]
             if {$inner} {
-                set xjog [expr {$xc - 1.0}]
+                set xjog [expr {$xc - 0.58}]
                 set ymid [expr {$yr + $body / 2.0}]
                 rect metal4 [expr {$xjog - 0.3}] [expr {$ymid - 0.3}] [expr {$xc + 0.8}] [expr {$ymid + 0.3}]
                 add_terminal $channel $net $xjog $ymid metal4
@@ -272,8 +267,10 @@ proc capacitor_array {below above side x y rows} {
     for {set c 0} {$c < [llength [lindex $rows 0]]} {incr c} {
         set xs [expr {$x + $c * $pitch + $body + 1.2}]
         rect metal4 [expr {$xs - 0.24}] [expr {$y + 0.06}] [expr {$xs + 0.24}] [expr {$ytop - 0.06}]
-        add_terminal $below VSS $xs [expr {$y + 0.06}] metal4
-        if {$count > 1} {
+        if {$mode ne "up"} {
+            add_terminal $below VSS $xs [expr {$y + 0.06}] metal4
+        }
+        if {$mode eq "up" || ($mode eq "split" && $count > 1)} {
             add_terminal $above VSS $xs [expr {$ytop - 0.06}] metal4
         }
     }
@@ -288,11 +285,10 @@ proc resistor {name l x y} {
 }
 
 # A band is a set of rows side by side under one channel; returns the bottom of the
-# next band. The channel can be held up to clear a capacitor beside the rows.
-proc band {name y nets {lowest 0}} {
+# next band.
+proc band {name y nets} {
     global band_heights channel_margin
-    set base [expr {max($y + [dict get $band_heights $name] + $channel_margin, $lowest)}]
-    puts "band $name row [format %.2f $y] channel [format %.2f $base] (rows alone [format %.2f [expr {$y + [dict get $band_heights $name] + $channel_margin}]])"
+    set base [expr {$y + [dict get $band_heights $name] + $channel_margin}]
     set top [channel $name $base $nets]
     return [expr {$top + $channel_margin}]
 }
@@ -537,7 +533,7 @@ proc label_net {net} {
 }
 
 # FLOORPLAN
-set y 4.0
+set y 2.5
 set x [output_mirrors mirrors $row_left $y]
 set x [sampling_pairs mirrors $x $y]
 control_inverters mirrors $x $y
@@ -552,11 +548,11 @@ set base [expr {$y + [dict get $band_heights converter] + $channel_margin}]
 converter_resistors converter $xright $base
 set y [band converter $y $converter_nets]
 
-# The on filter stands right of the integrator and bias rows, wired down to the
-# converter channel and up to the bias channel.
+# The filter capacitors stand right of the integrator and bias rows: the on filter
+# wired down to the converter channel, the off filter up to the top channel.
 set filter_y [expr {$y - $channel_margin + $capacitor_margin}]
-lassign [capacitor_array converter bias 16 [expr {$xright + 2.0}] $filter_y \
-    {{{XCFN_1 FON} {XCFN_2 FON}} {{XCFN_3 FON} {XCFN_4 FON}}}] filter_right filter_top
+set filter_top [lindex [capacitor_array converter {} 16 [expr {$xright + 2.0}] $filter_y \
+    {{{XCFN_1 FON} {XCFN_2 FON}} {{XCFN_3 FON} {XCFN_4 FON}}} down] 1]
 
 integrator_mirrors integrator_mirrors $row_left $y
 set y [band integrator_mirrors $y {VSS NO1 FOFF NN1 FON NRDY}]
@@ -565,26 +561,29 @@ integrator_pairs integrator_pairs $row_left $y
 set y [band integrator_pairs $y {TAO TAN HOFFA HOFFS HONA HONS NO1 FOFF NN1 FON}]
 
 bias_pmos bias $row_left $y
-set y [band bias $y {VSS VCTL PB TVO TVN TAO TAN NRDY NSEL READY SEL4X FON HOFFA HOFFS HONA HONS FOFF} \
-    [expr {$filter_top + $capacitor_margin}]]
+set y [band bias $y {VSS VCTL PB TVO TVN TAO TAN NRDY NSEL READY SEL4X HOFFA HOFFS HONA HONS}]
 
-# The hold array and the off filter sit on the bias channel.
+# The hold array sits on the bias channel.
 set capacitor_y [expr {$y - $channel_margin + $capacitor_margin}]
-lassign [hold_array bias top $row_left $capacitor_y] xnext hold_top
-lassign [capacitor_array bias top 27 [expr {$xnext + 1.0}] $capacitor_y {{{XCFO FOFF}}}] xnext
-set base [expr {max($hold_top, $capacitor_y + 27.4) + $capacitor_margin}]
-set y [expr {[channel top $base {VSS HOFFA HOFFS HONA HONS}] + $capacitor_margin}]
+lassign [hold_array bias top $row_left $capacitor_y] hold_right hold_top
+set off_filter_x [expr {max($hold_right, $xright + 2.0)}]
+set off_filter_top [lindex [capacitor_array {} top 27 $off_filter_x \
+    [expr {$filter_top + $capacitor_margin}] {{{XCFO FOFF}}} up] 1]
+set base [expr {max($hold_top, $off_filter_top) + $capacitor_margin}]
+set y [expr {[channel top $base {VSS HOFFA HOFFS HONA HONS FOFF}] + $capacitor_margin}]
 
 dict for {name nets} $tracks {
     route_channel $name
 }
 
+# RING, BUSES AND LABELS
+# Box values are in internal units of 5 nm.
 select top cell
-lassign [box values] left bottom right top
+set right [lindex [box values] 2]
 set ring_left 0.0
 set ring_bottom 0.5
 set ring_right [expr {$right * 0.005 + 2.0}]
-set ring_top [expr {$y + 1.0}]
+set ring_top [expr {$y - 1.0}]
 guard_ring $ring_left $ring_bottom $ring_right $ring_top
 tie_to_ring VSS $ring_bottom
 draw_tracks_and_buses
