@@ -386,8 +386,10 @@ proc converter_pairs {channel x y} {
 
 # CONVERTER RESISTORS
 # Each resistor is four 20 um bars in series, joined alternately at their lower and
-# upper ends, so that both of its ends come out at the top. The resistors hang from
-# the channel above them, whose base is given.
+# upper ends, so that both of its ends come out at the top. The two resistors of a
+# side are interleaved ABBAABBA to share a centre; a joint between neighbouring bars
+# is on metal1 and one that spans other bars on metal2. The resistors hang from the
+# channel above them, whose base is given.
 proc converter_resistors {channel x base} {
     global channel_margin
     set length 20
@@ -396,23 +398,38 @@ proc converter_resistors {channel x base} {
     set y [expr {$base - $channel_margin - $height}]
     set ytop [expr {$y + $height - 1.65}]
     set ylow [expr {$y + 1.65}]
-    set bar 0
-    foreach {name upper lower} {XRO1 TVO SO1 XRO2 TVO SO2 XRN2 TVN SN2 XRN1 TVN SN1} {
-        set xs {}
-        for {set k 0} {$k < 4} {incr k} {
-            set xb [expr {$x + $bar * $pitch}]
-            resistor ${name}_[expr {$k + 1}] $length $xb $y
-            lappend xs [expr {$xb + 0.74}]
-            incr bar
-        }
-        lassign $xs x0 x1 x2 x3
-        rect metal1 [expr {$x0 - 0.14}] [expr {$ylow - 0.15}] [expr {$x1 + 0.14}] [expr {$ylow + 0.15}]
-        rect metal1 [expr {$x1 - 0.14}] [expr {$ytop - 0.15}] [expr {$x2 + 0.14}] [expr {$ytop + 0.15}]
-        rect metal1 [expr {$x2 - 0.14}] [expr {$ylow - 0.15}] [expr {$x3 + 0.14}] [expr {$ylow + 0.15}]
-        add_terminal $channel $upper $x0 $ytop metal2
-        add_terminal $channel $lower $x3 $ytop metal2
+    set resistors {
+        {XRO1 TVO SO1 {0 3 4 7}}
+        {XRO2 TVO SO2 {1 2 5 6}}
+        {XRN1 TVN SN1 {8 11 12 15}}
+        {XRN2 TVN SN2 {9 10 13 14}}
     }
-    return [expr {$x + $bar * $pitch}]
+    foreach resistor $resistors {
+        lassign $resistor name upper lower bars
+        set xs {}
+        set k 1
+        foreach bar $bars {
+            set xb [expr {$x + $bar * $pitch}]
+            resistor ${name}_$k $length $xb $y
+            lappend xs [expr {$xb + 0.74}]
+            incr k
+        }
+        for {set k 1} {$k < 4} {incr k} {
+            set x1 [lindex $xs [expr {$k - 1}]]
+            set x2 [lindex $xs $k]
+            set yjoint [expr {$k == 2 ? $ytop : $ylow}]
+            if {[lindex $bars $k] - [lindex $bars [expr {$k - 1}]] == 1} {
+                rect metal1 [expr {$x1 - 0.14}] [expr {$yjoint - 0.15}] [expr {$x2 + 0.14}] [expr {$yjoint + 0.15}]
+            } else {
+                rect metal2 [expr {$x1 - 0.19}] [expr {$yjoint - 0.19}] [expr {$x2 + 0.19}] [expr {$yjoint + 0.19}]
+                square via1 $x1 $yjoint 0.32
+                square via1 $x2 $yjoint 0.32
+            }
+        }
+        add_terminal $channel $upper [lindex $xs 0] $ytop metal2
+        add_terminal $channel $lower [lindex $xs 3] $ytop metal2
+    }
+    return [expr {$x + 16 * $pitch}]
 }
 
 # INTEGRATOR MIRRORS
