@@ -4,7 +4,10 @@ CAL_CONFIG = signoff/latrec_cal.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup run test check pytest pce vcr droop startup onforce ready toggle crossings plots results clean
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: setup run test check layout pytest pce vcr droop startup onforce ready toggle crossings plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -12,19 +15,24 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is missing"; exit 1; }
 
 # PCE, VCR and control current at typical, 200 ohm, 4X
-run: setup
+run: setup layout
 	signoff sim $(CONFIG) pce --corner tt --samples 0
 
 test: setup check pytest
 
-check:
+# drawn calibration loop, from scratch
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/latrec_cal.tcl </dev/null
+
+check: layout
 	signoff run $(CONFIG)
 	signoff run $(CAL_CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-pce vcr droop startup onforce ready: setup
+pce vcr droop startup onforce ready: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # Outside CI: the SEL4X toggle at tt, and each block's shortest bench at the corner crossings
@@ -32,10 +40,10 @@ EXTRA = benches/extra.toml
 CROSSINGS = ss_cold_3v3 ff_hot_2v0 ss_passives_low ff_passives_high
 CROSSING_BENCHES = ready droop pce
 
-toggle: setup
+toggle: setup layout
 	signoff sim $(EXTRA) toggle --corner tt --samples 0
 
-crossings: setup
+crossings: setup layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
