@@ -3,7 +3,8 @@
 .param rl = 200
 .param sel = 1
 .param cin = 20p
-.param emf0 = {vdd * (0.27 + 140 / rl)}
+.param emf0 = {vdd * (0.19 + 144 / rl)}
+.param vstart = {vdd * (1 - 10 / rl)}
 .param tstop = 16.1u
 .param settle = 1
 

@@ -1,9 +1,9 @@
 * One levelled run and its 20-cycle window, shared by the pce and vcr decks, and at 3.0 V
-* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, tstop, settle.
+* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, vstart, tstop,
+* settle.
 * Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
 .param tfreeze = 14.5u
-.param vstart = {0.9 * vdd}
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice
 
@@ -15,7 +15,7 @@ Vflagmm flagmm 0 {MC_MM_SWITCH}
 Vflagsettle flagsettle 0 {settle}
 
 * START
-* VOUT at 0.9 of the amplitude, every hold and filter at 0 V, the EMF at its estimate.
+* VOUT and the EMF at their estimates, every hold and filter at 0 V.
 .ic v(vout) = {vstart} v(vctl) = {vstart} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
