@@ -3,6 +3,7 @@
 .param rl = 200
 .param sel = 1
 .param cin = 20p
+.param tlevel = 0
 .param tfreeze = 1.2u
 .param tstop = 2u
 .param fon = 0

@@ -21,6 +21,7 @@ FREQ = 13.56e6
 CYCLES = 20
 TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
+LEVEL_US = 4.0
 FREEZE_US = 14.5
 WINDOW_US = 1.6           # 20 carrier cycles after the freeze, with margin
 EMF_TOLERANCE = 1e-4      # share of the amplitude
@@ -36,7 +37,7 @@ LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|abo
 # DECKS
 
 LEVELLED_START = """\
-.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
@@ -48,7 +49,7 @@ ZERO_START = """\
 """
 
 
-def deck(title, header, netlist, emf0, tfreeze_us, tstop_us, start, raw):
+def deck(title, header, netlist, emf0, tlevel_us, tfreeze_us, tstop_us, start, raw):
     return f"""\
 * LATREC start-up bench: {title}
 
@@ -59,6 +60,7 @@ def deck(title, header, netlist, emf0, tfreeze_us, tstop_us, start, raw):
 .param sel = 0
 .param cin = 20p
 .param emf0 = {emf0}
+.param tlevel = {tlevel_us:g}u
 .param tfreeze = {tfreeze_us:g}u
 .param tstop = {tstop_us:g}u
 
@@ -277,15 +279,15 @@ def main(argv=None):
 
         # LEVELLED RUN
         levelled_stop = args.freeze_us + WINDOW_US
-        text = deck("levelled run, 1 kohm, 1X", header, netlist, "{vdd * (0.27 + 140 / rl)}",
-                    args.freeze_us, levelled_stop, LEVELLED_START, "levelled.raw")
+        text = deck("levelled run, 1 kohm, 1X", header, netlist, "{vdd * (0.19 + 144 / rl)}",
+                    LEVEL_US, args.freeze_us, levelled_stop, LEVELLED_START, "levelled.raw")
         levelled = simulate(folder, "levelled", text, levelled_stop)
         print(f"startup: levelled run took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
         figures, levelled_problems = levelled_figures(levelled)
 
         # RUN FROM 0 V
         emf0 = f"{figures['levelled_emf_v']:.9g}"
-        text = deck("from 0 V, 1 kohm, 1X", header, netlist, emf0, 0, args.start_us,
+        text = deck("from 0 V, 1 kohm, 1X", header, netlist, emf0, 0, 0, args.start_us,
                     ZERO_START, "start.raw")
         start = simulate(folder, "start", text, args.start_us)
         check_emf(start, float(emf0))

@@ -4,6 +4,7 @@
 .param sel = 1
 .param cin = 20p
 .param emf0 = {vdd * (0.27 + 140 / rl)}
+.param tlevel = 4u
 .param tfreeze = 7u
 .param tdown = 8u
 .param tup = 11u

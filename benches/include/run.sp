@@ -3,6 +3,7 @@
 * settle.
 * Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
+.param tlevel = 4u
 .param tfreeze = 14.5u
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice

@@ -1,6 +1,7 @@
 * Receiver tank, load and supplies around one latrec.
 * Needs params: vdd (amplitude to level), rl, sel (1 = 4X), ea start set by .ic, cin (estimated rectifier
-* input capacitance), tfreeze (end of the amplitude loop; 0 holds the EMF at its start value).
+* input capacitance), tlevel and tfreeze (start and end of the amplitude loop; tfreeze = 0 holds the
+* EMF at its start value).
 
 .param fc = 13.56meg
 
@@ -21,6 +22,8 @@ Vam2 t2 vac2 0
 * 10 nF across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
 * the rectifier, so the loop stays first order from 100 ohm to 2 kohm. The proportional
 * term is smoothed over 50 ns and keeps its last value after tfreeze, so the EMF does not step.
+* The loop waits until tlevel, because while the calibration moves from 0 V holds the body
+* diodes add spikes to the terminal peaks, and a loop that follows them drags VOUT down.
 .param rtank = 1.7k
 .param kprop = {0.2meg * 10n * rl * rtank / (rl + rtank)}
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
@@ -28,9 +31,9 @@ Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
 Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
 Chold hold 0 1p
-Bloop 0 ea i = (time < tfreeze) * 0.2m * (vdd - v(hold))
+Bloop 0 ea i = (time > tlevel) * (time < tfreeze) * 0.2m * (vdd - v(hold))
 Cea ea 0 1n
-Bprop 0 pterm i = (time < tfreeze) * 20u * (kprop * (vdd - v(hold)) - v(pterm))
+Bprop 0 pterm i = (time > tlevel) * (time < tfreeze) * 20u * (kprop * (vdd - v(hold)) - v(pterm))
 Cprop pterm 0 1n
 
 * LOAD AND SUPPLIES
