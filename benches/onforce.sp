@@ -21,7 +21,7 @@ Vfonb xdut.xcal2.fon 0 {fon}
 
 * START
 * VOUT and the EMF near their settled values, so the amplitude loop has little to do before tfreeze.
-.ic v(vout) = {0.95 * vdd} v(vctl) = {0.95 * vdd} v(ea) = {0.97 * vdd} v(hold) = {vdd}
+.ic v(vout) = {0.95 * vdd} v(vctl) = {0.95 * vdd} v(cbulk) = {0.95 * vdd} v(ea) = {0.97 * vdd} v(hold) = {vdd}
 + v(xdut.xcal1.foff) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

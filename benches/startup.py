@@ -37,7 +37,7 @@ LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|abo
 # DECKS
 
 LEVELLED_START = """\
-.ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(cbulk) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

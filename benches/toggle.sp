@@ -23,7 +23,7 @@ Btoggle seltoggle 0 v = v(selwidth) * v(vctl)
 Rtoggle seltoggle sel4x 1k
 
 * START
-.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(cbulk) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

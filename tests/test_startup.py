@@ -379,7 +379,7 @@ def test_bench_prints_figures(bench, capsys):
         assert ".param rl = 1000\n.param sel = 0\n" in text
         assert ".tran 0.5n {tstop} uic" in text
     assert ".param tfreeze = 0.4u\n.param tstop = 2u" in levelled
-    assert ".ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}" in levelled
+    assert ".ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(cbulk) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}" in levelled
     assert ".param emf0 = 0.6\n" in start
     assert ".param tfreeze = 0u\n.param tstop = 5.5u" in start
     assert re.search(r"^\.ic v\(ea\) = \{emf0\}$", start, re.MULTILINE)

@@ -17,7 +17,7 @@ Vflagsettle flagsettle 0 {settle}
 
 * START
 * VOUT and the EMF at their estimates, every hold and filter at 0 V.
-.ic v(vout) = {vstart} v(vctl) = {vstart} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vstart} v(vctl) = {vstart} v(cbulk) = {vstart} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

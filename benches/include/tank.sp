@@ -19,13 +19,13 @@ Vam2 t2 vac2 0
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
 * while the difference falls through 30% of the target, so it holds each half cycle's peak.
 * The integral gain is 0.2 Mrad/s. The proportional term's zero sits at the output pole,
-* 10 nF across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
+* CLEVEL across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
 * the rectifier, so the loop stays first order from 100 ohm to 2 kohm. The proportional
 * term is smoothed over 50 ns and keeps its last value after tfreeze, so the EMF does not step.
 * The loop waits until tlevel, because while the calibration moves from 0 V holds the body
 * diodes add spikes to the terminal peaks, and a loop that follows them drags VOUT down.
 .param rtank = 1.7k
-.param kprop = {0.2meg * 10n * rl * rtank / (rl + rtank)}
+.param kprop = {0.2meg * clevel * rl * rtank / (rl + rtank)}
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
 Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
@@ -38,7 +38,17 @@ Cprop pterm 0 1n
 
 * LOAD AND SUPPLIES
 Rload vout 0 {rl}
-Cload vout 0 10n
+
+* OUTPUT CAPACITOR
+* While the amplitude loop runs, only CLEVEL of the 10 nF sits at VOUT, so that at 1 kohm and
+* above the output pole stays well above the loop's crossover. The rest tracks VOUT through
+* 1 S and joins it through 10 mohm at tfreeze, so every window, start-up and settling run
+* sees the whole 10 nF.
+.param clevel = {10n * min(1, 200 / rl)}
+Cload vout 0 {clevel}
+Crest cbulk 0 {10n - clevel + 1f}
+Btrack 0 cbulk i = (time < tfreeze) * (v(vout) - v(cbulk))
+Bjoin vout cbulk i = (time >= tfreeze) * 100 * (v(vout) - v(cbulk))
 Vctl vout vctl 0
 Bibias vctl ibias i = 10u * min(1, max(0, (v(vctl) - v(ibias)) / 0.3))
 Esel selsrc 0 vctl 0 {sel}
