@@ -61,3 +61,18 @@ A start switch a side (latrec_start) now closes from the opposite terminal while
 
 At 2.0 V amplitude and ss, -40 C (pce bench at slow_cold), the switching with every hold at 0 V turns off several ns late. It returns more charge than it forwards, and VOUT falls below CALRDY and then READY within about 1 us, after which the rectifier stays passive.
 No fix has been found yet. The attempts are in doc/attempts/function_slow_cold.md, and the rows stay open in signoff/pending.
+
+## Amplitude printed high where the two sides differ
+
+The fixture's amplitude loop held the mean of every half cycle's peak, while the measurement took the larger peak of each cycle. Where the two sides' turn-on dips differ (fast_hot), the printed amplitude was 2 to 6% above its target although the loop had levelled.
+The measurement now takes the mean of every half cycle's peak too, and a levelled run whose amplitude is off by more than 1% or whose VOUT drifts by more than 0.5% over the window prints no steady-state figure.
+
+## Bench loop following the calibration's spikes
+
+With every hold at 0 V, the early turn-offs of the uncalibrated rectifier let the body diodes conduct, and the terminal peaks carried spikes 0.5 V above the amplitude. At 1 kohm the amplitude loop followed them, cut the EMF from 1.0 to 0.65 V and dragged VOUT from 2.95 to 2.39 V, and 14.5 us was not enough to come back (vcr bench at tt, 3.0 V: amplitude 3.9% high, VOUT drifting 3.0% over the window).
+The loop now starts at 4 us, when the calibration has left its preset. While it runs, only part of the 10 nF sits at VOUT above 200 ohm (2 nF at 1 kohm) so that the output pole stays above the loop's crossover, and the rest tracks VOUT and joins it at the freeze. The proportional term's zero follows the output pole at each load, and the runs start from EMF and VOUT estimates fitted to the first cut's levelled runs.
+
+## Settling figure holding the bench's loop
+
+settle_us was taken from the levelled run, so it held the amplitude loop's own settling: 9.3 us at tt and 15.8 us at fast_hot in the first cut's whole run.
+At 3.0 V the pce deck now makes a second run from 0 V holds with the EMF fixed at the value that levelled the first, starting from the levelled VOUT, and takes settle_us and overshoot_pct from it (4.5 us and 12.4% at tt, first-cut cells, `signoff sim` pce at tt).
