@@ -144,3 +144,79 @@ Second review
      - overshoot_pct is taken from each loop's filter voltage against its move from 0 V,
        with the rail and convergence checks kept.
      - unit tests in ``tests/test_measure.py``; pce at every corner. The tests pass; the figure itself is pending at slow_cold and fast_hot (row cal_overshoot).
+
+Review after the first cut
+--------------------------
+
+The first cut was simulated at every corner, and the faults that its waveforms showed changed
+the plan. The revised plan was reviewed once more by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR13
+     - slow_cold, 2.0 V, 200 ohm, 4X: with the filters held at 0 V below CALRDY the off loop
+       gave its latest turn-off, the NMOS current reversed before the gate fell and VOUT
+       collapsed below READY.
+     - serious
+     - Each converter gives its preset, largest current at 0 V of its filter, so the
+       uncalibrated edges suit the slow corner at 2.0 V and are early elsewhere, and each
+       loop only moves its edge later.
+     - @DR13@
+   * - DR14
+     - slow_cold, VCTL 1.6 to 1.75 V: VAC falls from VCTL/2 to VSS in 4.3 ns, less than the
+       guard on the latch's set input, the latch and the driver need, so every turn-on was late.
+     - serious
+     - The guard acts in the driver, ahead of its final stages; the latch is set by the ramp
+       alone.
+     - @DR14@
+   * - DR15
+     - The off path from the decision node to the gate was twelve stages, about 10 ns at
+       slow_cold and VCTL 1.7 V.
+     - serious
+     - The reset acts on the latch directly, with the arming and guard gates off the path.
+     - @DR15@
+   * - DR16
+     - The off integrator took a fixed step a cycle and rang at fast_hot (overshoot 23.3% and
+       27.4%), and the on integrator slewed at 0.04 V/us.
+     - serious
+     - Folded integrators with degenerated input pairs, proportional across the whole error
+       from the preset.
+     - @DR16@
+   * - DR17
+     - PON closed about 0.4 ns after G1 crossed VOUT/2, so the on loop settled with the switch
+       closing at VAC +0.17 V.
+     - serious
+     - PON ends where G1 forms the channel: a switch-type NMOS driven by G1 pulls PON down.
+     - @DR17@
+   * - DR18
+     - The reverse budget was read as shares that add up; the row is the mean of the four
+       devices' ratios.
+     - minor
+     - Budget on the row's mean; MP stays at 4 mm; the NMOS edges are cut first.
+     - @DR18@
+   * - DR19
+     - The bench's amplitude loop still moved in the window, and the amplitude printed 2 to 6%
+       high at fast_hot.
+     - serious
+     - Amplitude and VOUT drift printed and checked (1% and 0.5%); settling taken at the EMF
+       that levels the calibrated rectifier.
+     - @DR19@
+   * - DR20
+     - The drivers switch about 4.7 pF a side, so the control total is near 730 uA.
+     - minor
+     - Budget revised; the calibration's additions are paid for out of the comparators.
+     - @DR20@
+   * - DR21
+     - A switched-capacitor level shift leaks at ff, 85 C, and the first cut's droop bench
+       never took VAC below VSS.
+     - minor
+     - No level shift: T-switch samplers, whose middle node is clamped to VSS between pulses,
+       keep the hold pair intact with VAC below VSS.
+     - @DR21@
