@@ -19,8 +19,12 @@ VPOFF POFFS 0 pulse(0 {vctl} {toff} 0.2n 0.2n 1.3n {period})
 RPOFF POFFS POFF 1k
 
 * VAC: low from before PON until after POFF, 100 mV step after the fourth POFF
+* Between the pulses VAC dives to a body-diode drop below VSS (0.6 V at 85 C, 0.9 V at
+* -40 C), which an NMOS switch with its gate at VSS would pass into the hold.
 VSWING VSW 0 pulse(0 {0.9*vdd} {toff+7n} 5n 5n 25n {period})
-VSTEP VAC0 VSW pwl(0 0 {3*period+toff+20n} 0 {3*period+toff+20.2n} 0.1)
+VSTEP VST VSW pwl(0 0 {3*period+toff+20n} 0 {3*period+toff+20.2n} 0.1)
+VDIVE DIVE 0 pulse(0 1 {ton+4n} 1n 1n {toff-ton-8n} {period})
+BDIODE VAC0 VST V = -(0.6 + 2.4m*(85 - temper))*v(DIVE)
 RVAC VAC0 VAC 10
 
 * COMPARATOR LOADS
@@ -82,8 +86,12 @@ meas tran ictl avg i(VICTL) from=$&tq1 to=$&tq2
 let ictl_ua = 1e6*ictl
 echo "ictl_ua = $&ictl_ua"
 
+* A hold corrupted by the open switch can read as a large acquisition, so the droop is
+* printed only for an acquisition within 10% of the step.
 if acquire_pct >= 90
-  echo "droop_mv = $&droop_mv"
+  if acquire_pct <= 110
+    echo "droop_mv = $&droop_mv"
+  end
 end
 .endc
 .end
