@@ -1,4 +1,4 @@
-.subckt latrec_cmp VAC VSS VCTL IB ION IOFF READY ND OTHER DEC GTH
+.subckt latrec_cmp VAC VSS VCTL IB ION IOFF READY ND OTHER DEC GUARD RAMPB GTH
 * Junction areas assume 0.5 um of source and drain beside each finger.
 
 * BIAS
@@ -23,10 +23,12 @@ XMCL VCL VCL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.5 as=0.5 pd=3 ps=
 XPCL VCL PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5  $ 1 uA
 
 * OFF OFFSET
-* The calibration sinks IOFF from this diode; its copy lifts ND while the switch is on.
+* The calibration sinks IOFF from this diode; its copy lifts ND from the end of the blank.
+* It is switched by DL, which rises only after DEC falls, so the offset stays on until the
+* latch has flipped and ND does not stall halfway.
 XPO1 IOFF IOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
 XPO2 NO IOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33  $ 1:4, so the calibration's own current stays small
-XPO3 ND DECB NO VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ on while DEC is high
+XPO3 ND DL NO VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * ON RAMP
 * ION pulls ND down while armed and the other side is off; parked at VCTL otherwise.
@@ -34,11 +36,9 @@ XNR ION RAMP ND VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XPR ION RAMPB ND VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XPK ION RAMP VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ park
 
-* DECISION INVERTERS
-XP1 CMPON ND VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ threshold skewed low, near 1 V
-XN1 CMPON ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP2 CMPONB CMPON VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN2 CMPONB CMPON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* DECISION INVERTER
+XP1 CMPON ND VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ threshold skewed low, near 1 V
+XN1 CMPON ND VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * ARMING
 * Armed once the own VAC has risen past about VCTL/2, cleared when the blank ends.
@@ -56,50 +56,55 @@ XP6A A6 VACHI VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps
 XP6B ARMB ARM A6 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XN6A ARMB VACHI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XN6B ARMB ARM VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-* RAMP = NOR(ARMB, OTHER)
-XP7A A7 ARMB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+* The ramp waits for the other side's turn-off after that side has turned on, so it never
+* runs in the gap between the own turn-off and the other side's turn-on.
+* OSEEN = NOR(DECD, OSEENB)
+XP9A A9 DECD VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XP9B OSEEN OSEENB A9 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XN9A OSEEN DECD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XN9B OSEEN OSEENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* OSEENB = NOR(OTHER, OSEEN)
+XP10A A10 OTHER VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XP10B OSEENB OSEEN A10 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XN10A OSEENB OTHER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XN10B OSEENB OSEEN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+* RAMP = NOR(OSEENB, OTHER)
+XP7A A7 OSEENB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XP7B RAMP OTHER A7 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN7A RAMP ARMB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XN7A RAMP OSEENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XN7B RAMP OTHER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 XP8 RAMPB RAMP VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XN8 RAMPB RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * DECISION LATCH
-* Set by the comparator only while armed and with the own VAC below about VCTL/2,
-* so an early ramp cannot close the switch while the PMOS on its side still conducts.
-* Reset once the comparator reads off and the blank has run out.
-* SN = NAND(ARM, CMPON, READY, VACLO)
-XP9A SN ARM VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP9B SN CMPON VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP9C SN READY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP9D SN VACLO VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN9A SN ARM S9A VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN9B S9A CMPON S9B VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN9C S9B READY S9C VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN9D S9C VACLO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-* RN = NAND(CMPONB, DECD)
-XP10A RN CMPONB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP10B RN DECD VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN10A RN CMPONB S10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN10B S10 DECD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* Q = NAND(SN, QB)
-XP11A Q SN VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP11B Q QB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN11A Q SN S11 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN11B S11 QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-* QB = NAND(RN, Q, READY)
-XP12A QB RN VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP12B QB Q VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP12C QB READY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN12A QB RN S12A VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
-XN12B S12A Q S12B VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
-XN12C S12B READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=1.5 as=1.5 pd=7 ps=7
+* QB is low while the switch is on. The set stack pulls it down while armed and ready, and
+* CMPON low pulls it up once the blank has run out, so the reset passes no gate.
+XNS1 QB CMPON S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XNS2 S1 ARM S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XNS3 S2 READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XPR1 QB CMPON R1 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
+XPR2 R1 DL VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
+XPRY QB READY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ reset while not ready
+XPK1 QB DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3  $ keeper, weaker than either stack
+XNK1 QB DEC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * OUTPUT BUFFER
-XP13 DECB Q VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN13 DECB Q VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP14 DEC DECB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25  $ drives driver, pulse and the other side
-XN14 DEC DECB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XP14 DEC QB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49  $ drives driver, pulse and the other side
+XN14 DEC QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+
+* TURN-ON GUARD
+* GS rises once the own VAC falls below about one NMOS threshold. Its pull-up runs only
+* while the other side is off, so it costs current only in the few ns of each swing.
+* The weak source keeps GS defined when the other side is on.
+XGN GS VAC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ sets the guard level, near the NMOS threshold
+XGS GP PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 ad=24 as=24 pd=97 ps=97  $ 30 uA
+XGT GS OTHER GP VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XGK GS PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=0.8 l=2 ad=0.4 as=0.4 pd=2.6 ps=2.6  $ 0.5 uA
+* GUARD = NAND(GS, READY), high holds the switch open
+XPG1 GUARD GS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XPG2 GUARD READY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
+XNG1 GUARD GS SG VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
+XNG2 SG READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
 
 * BLANK AFTER TURN-ON
 * The blank runs until the switch gate is past its threshold (GTH) and then for about

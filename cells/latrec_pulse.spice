@@ -1,4 +1,4 @@
-.subckt latrec_pulse DEC G1 G3 VCTL VSS PON POFF GTH
+.subckt latrec_pulse RAMPB GUARD G1 G3 VCTL VSS PON POFF GTH
 
 * SWITCH THRESHOLD REPLICA
 * Same device type as the switch against a weak pull-up, so GTHB falls about 0.1 V above the switch's threshold.
@@ -7,13 +7,16 @@ XPT GTHB VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.21 as=0.21 p
 XPG GTH GTHB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ to the comparator's blank
 XNG GTH GTHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
-* PON = DEC and not past threshold
-XP1A PONB DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP1B PONB GTHB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN1A PONB DEC S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XN1B S1 GTHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
-XP2 PON PONB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
-XN2 PON PONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+* PON = NOR(RAMPB, GUARD, G1)
+* PON tracks VAC once the own ramp runs and VAC is below the guard level, so the hold swings
+* by less than a volt and the window does not shrink with the on path. G1 drives the
+* pull-down itself, a switch-type NMOS, so PON starts to fall where the channel forms.
+XP1A P1 RAMPB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XP1B P2 GUARD P1 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XP1C PON G1 P2 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XN1A PON RAMPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
+XN1B PON G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
+XN1C PON GUARD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 
 * BOTH GATES DOWN
 * GOFF = NOR(G1, G3) rises after the later falling edge.
