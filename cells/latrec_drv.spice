@@ -2,6 +2,8 @@
 * Two stages from DEC to the 1X and 3X gates (about 1.8 pF and 5.4 pF).
 
 * GUARD
+* GUARD high holds both gates at VSS. It enters here, ahead of the final stages, so a
+* decision that is already waiting needs only two stage delays once VAC falls.
 XPV VACLO GUARD VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
 XNV VACLO GUARD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
 
