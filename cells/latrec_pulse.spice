@@ -11,9 +11,9 @@ XNG GTH GTHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 p
 * PON tracks VAC once the own ramp runs and VAC is below the guard level, so the hold swings
 * by less than a volt and the window does not shrink with the on path. G1 drives the
 * pull-down itself, a switch-type NMOS, so PON starts to fall where the channel forms.
-XP1A P1 RAMPB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-XP1B P2 GUARD P1 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
-XP1C PON G1 P2 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=3 as=3 pd=13 ps=13
+XP1A P1 RAMPB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XP1B P2 G1 P1 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XP1C PON GUARD P2 VCTL sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25  $ last to arrive, next to PON
 XN1A PON RAMPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
 XN1B PON G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=8 as=8 pd=33 ps=33
 XN1C PON GUARD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5
