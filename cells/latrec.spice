@@ -23,13 +23,18 @@ xpulse2 RAMPB2 GUARD2 G1B G3B VCTL VSS PON2 POFF2 GTH2 latrec_pulse
 xcal2 VAC2 VSS VCTL IBL2 SEL4X CALRDY PON2 POFF2 ION2 IOFF2 latrec_cal
 
 * ESTIMATED WIRE LOADS
-* Gate nets run about 300 um over the switch array, the decision nets about 100 um between the sides.
+* Gate nets run about 300 um over the switch array, the decision nets about 100 um between the sides,
+* GUARD and RAMPB about 50 um from the comparator to the driver and pulse.
 Cw_g1a G1A VSS 60f
 Cw_g3a G3A VSS 60f
 Cw_g1b G1B VSS 60f
 Cw_g3b G3B VSS 60f
 Cw_dec1 DEC1 VSS 20f
 Cw_dec2 DEC2 VSS 20f
+Cw_guard1 GUARD1 VSS 10f
+Cw_guard2 GUARD2 VSS 10f
+Cw_rampb1 RAMPB1 VSS 10f
+Cw_rampb2 RAMPB2 VSS 10f
 Cw_vac1 VAC1 VSS 30f
 Cw_vac2 VAC2 VSS 30f
 .ends latrec

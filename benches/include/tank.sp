@@ -17,7 +17,8 @@ Vam2 t2 vac2 0
 
 * AMPLITUDE LOOP
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
-* while the difference falls through 30% of the target, so it holds each half cycle's peak.
+* while the difference falls from 30 to 10% of the target, so it holds each half cycle's
+* peak and never follows PK's clearing.
 * The integral gain is 0.2 Mrad/s. The proportional term's zero sits at the output pole,
 * CLEVEL across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
 * the rectifier, so the loop stays first order from 100 ohm to 2 kohm. The proportional
@@ -29,7 +30,7 @@ Vam2 t2 vac2 0
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
 Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
-Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
+Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(ad) > 0.1 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
 Chold hold 0 1p
 Bloop 0 ea i = (time > tlevel) * (time < tfreeze) * 0.2m * (vdd - v(hold))
 Cea ea 0 1n
