@@ -57,18 +57,26 @@ xpulse RAMPB GUARD G1 G3 VCTL 0 PON POFF GTH latrec_pulse
 xnsw VAC G1 G3 0 latrec_nsw
 
 * LOADS
-* Wire estimates as in latrec, the other comparator's OTHER input on DEC, and the
-* calibration's two sampling gates on PON and on POFF.
+* Wire estimates as in latrec, the other comparator's OTHER input on DEC, and on PON and
+* POFF the calibration's four 12 um sampling gates and its clamp inverter.
 CWG1 G1 0 60f
 CWG3 G3 0 60f
 CWDEC DEC 0 20f
 CWVAC VAC 0 30f
 XLOP OTHERL DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XLON OTHERL DEC 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
-XLP1 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-XLP2 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-XLF1 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
-XLF2 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+XLP1 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP2 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP3 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLP4 0 PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLPP PONL PON VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XLPN PONL PON 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+XLF1 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLF2 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLF3 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLF4 0 POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XLFP POFFL POFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+XLFN POFFL POFF 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * SWITCH THRESHOLD
 * A 10/0.5 um NMOS at 0.1 V of drain, its gate ramped slowly; the threshold is the gate
@@ -124,10 +132,15 @@ let gate_zero_ns = 1e9 * (gon1 - tz1)
 echo "gate_zero_ns = $&gate_zero_ns"
 
 * END OF PON
+* A PON that never opens prints no pon_end_ns, and the other figures still stand.
+let ponend1 = -1
+let ponend2 = -1
 meas tran ponend1 when v(pon) = half fall = 1
 meas tran ponend2 when v(pon) = half fall = 2
-let pon_end_ns = 1e9 * max(ponend1 - g1on1, ponend2 - g1on2)
-echo "pon_end_ns = $&pon_end_ns"
+if (ponend1 > 0) & (ponend2 > 0)
+  let pon_end_ns = 1e9 * max(ponend1 - g1on1, ponend2 - g1on2)
+  echo "pon_end_ns = $&pon_end_ns"
+end
 
 meas tran ictl avg i(victl) from = 10n to = 83.7n
 let ictl_ua = 1e6 * ictl
