@@ -114,22 +114,28 @@ Drawn by `doc/plots.py` from the pce run at tt of the whole run above.
 
 ### Switching sequence
 
-- Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, so the ramp's delay grows without bound as ION falls. DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop). The decision latch is set only while the own VAC is below about VCTL/2, so an early ramp cannot close the switch while the PMOS on its side still conducts.
-- Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more. The blank ends as soon as DEC falls.
-- Turn-off. While DEC is high, four times IOFF is injected into the decision node. The comparator then reads "off" while the current is still forward, by as much as the comparator and driver delays need.
-- Width. IOFF is four times larger in 1X than in 4X, and ION four times smaller, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads.
+- Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. The ramp waits until the opposite side has turned on and off again, so it never runs in the gap between the own turn-off and the other side's turn-on. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, and DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop).
+- Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. READY enters through GUARD too.
+- Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more.
+- Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.71 ns at slow_cold with VCTL 1.6 V (path bench).
+- Width. IOFF is four times larger in 1X than in 4X, and ION four times smaller, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
 
 ### Calibration loops
 
-Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON runs from DEC rising until G1 crosses the replica threshold, so it holds VAC just before the channel forms. A PMOS-input integrator a loop (0.2 uA tail into 1.5 pF for the off loop, 80 nA into 2 pF for the on loop) moves its filter, and a degenerated PMOS pair with a mirror turns the filter voltage into IOFF or ION. Both converters are designed to give no current at 0 V of their filter, to conduct from about 20 mV and to reach full scale near 0.35 to 0.4 V. Every hold and filter starts at 0 V, and CALRDY low holds the filters there.
+Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON opens once the own ramp runs and VAC is below the guard level, and a switch-type NMOS driven by G1 closes it, so it ends where the channel forms and holds VAC just before turn-on.
 
-The sampler takes VAC at VSS level, with no level shift: the hold pair is referred to VSS and the integrators have PMOS inputs, which work with inputs at and below VSS.
+- Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
+- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a quarter of the difference charges the filter (1.5 pF off, 1 pF on).
+- Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies.
+
+The sampler takes VAC at VSS level, with no level shift. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.
 
 | Node at VCTL 1.6 V, ss, -40 C | Needs | Has |
 |---|---|---|
-| sampling NMOS (8/0.5 um) at a VAC near VSS | gate drive above 0.9 V threshold | 1.6 V from PON and POFF |
-| integrator PMOS input pair, inputs near VSS | source-gate about 1.2 V plus 0.2 V for the tail | 1.6 V |
-| one pulse acquires a 100 mV step | at least 90% | 100.1% (row acquire, whole run of 2026-12-22, schematic) |
+| sampling NMOS at a VAC near VSS | gate drive above 0.9 V threshold | 1.6 V from PON and POFF |
+| open T-switch with VAC 0.9 V below VSS | middle node held at VSS | clamp NMOS on between pulses |
+| integrator PMOS input pair, inputs near VSS | source-gate about 1.2 V plus headroom for the tail | 1.6 V, drains folded at 0.1 V |
+| one pulse acquires a 100 mV step | at least 90% | @ACQUIRE@ |
 
 ### Supply ready
 

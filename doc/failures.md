@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was taken. The figures come from `signoff sim` runs of the named bench on the schematic, at tt unless another corner is named.
+Each entry is a failure met while building the design, with its cause and the fix that was taken. The figures come from `signoff sim` runs of the named bench on the schematic, at tt unless another corner is named.
 
 ## Turn-off about 12 ns late at 4X
 
@@ -76,3 +76,68 @@ The loop now starts at 4 us, when the calibration has left its preset. While it 
 
 settle_us was taken from the levelled run, so it held the amplitude loop's own settling: 9.3 us at tt and 15.8 us at fast_hot in the first cut's whole run.
 At 3.0 V the pce deck now makes a second run from 0 V holds with the EMF fixed at the value that levelled the first, starting from the levelled VOUT, and takes settle_us and overshoot_pct from it (4.5 us and 12.4% at tt, first-cut cells, `signoff sim` pce at tt).
+
+## Reset fighting the latch
+
+The first shortened off path reset the decision latch with an NMOS gated by the decision node itself, which fought the latch's PMOS, and Q drifted for 7 ns at tt (path bench).
+The reset is now a PMOS pair on QB, gated by the decision inverter and by the end of the blank.
+
+## Off injection stalling the decision node
+
+The 4 x IOFF injection, switched from QB, turned on while the latch was flipping and held ND halfway through the reset.
+It is now switched by the end of the blank (DL).
+
+## Decision inverter too slow at 1.6 V
+
+The decision inverter's 1/1 um PMOS took more than 10 ns to set at slow_cold and VCTL 1.6 V. It was widened to 2/0.5 um.
+
+## Ramp running after the own turn-off
+
+With a large ION, the ramp also ran between the own turn-off and the other side's turn-on. PON then stayed open with the hold at 1.7 V for 13 ns a cycle, the first-cut on integrator's tail collapsed, and every turn-on came from the late backstop at VAC -0.74 V.
+A latch (OSEEN) now lets the ramp run only after the other side has turned on since the own blank ended, and PON opens only below the guard level.
+
+## Guard closing the switch early
+
+A 2/1 um guard NMOS closed the switch at VAC +0.82 V at slow_cold. It went back to 4/0.5 um, which puts the guard level near one NMOS threshold.
+
+## PON too weak at 1.6 V
+
+With 6 um PMOS, PON never reached half of VCTL in a turn-on set by the guard at VCTL 1.6 V. The PMOS were widened to 12 um, with GUARD next to the output.
+
+## Path bench stopped at a breakpoint
+
+A 0.02 ns maximum step stopped the path bench at a PWL breakpoint with "timestep too small". It uses 0.05 ns.
+
+## Integrator saturating below VSS
+
+The first degenerated integrator saturated at about -0.1 V of input, because its PMOS drains sat on NMOS diodes near 0.8 V. Folding the drains into NMOS cascodes at about 0.1 V fixed it.
+
+## Output mirror offset
+
+The integrators' output mirrors in moderate inversion gave 100 mV of offset at the filter. Sizing them for weak inversion brought it to 10 to 25 mV.
+
+## Sampler corrupted by VAC below VSS
+
+With VAC held 0.6 V below VSS between pulses, the first cut's single NMOS samplers conducted with their gates at VSS: droop 446 mV at fast_hot, 85 C, and an acquisition of 759% at slow_cold (droop bench with the dive added). A corrupted hold can read as a large acquisition, so the bench prints droop only for acquisitions from 90 to 110%, and row acquire_max bounds it.
+The samplers are now T-switches with their middle node clamped to VSS between pulses.
+
+## Calstep results lost across reset
+
+The first calstep deck printed its figures after the last of its runs, and the earlier runs' vectors were gone after `reset`. It now prints after each run.
+
+## Hold following the peak's clearing
+
+The fixture's hold took the peak node while |VAC1 - VAC2| was below 30% of the target, so once the peak was cleared near the zero crossing it followed it down to half the target. Whether that happened depended on the time step: with the new comparator at tt the amplitude climbed to 5.5 V in a short run (pce at tt, 9.9% high in a whole one).
+The hold now takes the peak only while the difference lies between 10 and 30% of the target.
+
+## Layout: vias shrunk by later metal
+
+Painting metal over vias in Magic cut the vias down, so the layout script paints the wires first and the vias last.
+
+## Layout: via and well spacing
+
+Via2 cuts landed too close at 0.5 um gates and dummies, HV n-wells of PMOS neighbours broke the 2.0 um rule, abutting NMOS broke the hvntm 0.7 um spacing, and MIM capacitors sat 1.34 um from unrelated metal3. Same-net landings are merged, gate tracks of 0.5 um devices sit above their source and drain, PMOS gaps are 3 um with same-body neighbours abutting, NMOS keep 0.8 um gaps, and the capacitor margins were widened.
+
+## Layout: filter capacitor over the generator's size
+
+The 32 um on-filter capacitor of the first schematic was over the generator's 30 um limit, so it was drawn as four 16 um units.
