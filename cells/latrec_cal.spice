@@ -91,8 +91,8 @@ XMCNX LNX VCAS FNX VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=1
 XMCNY LNY VCAS FNY VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMLNX LNX LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMLNY LNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XMONX FON LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6   $ a quarter of the difference, for a gain near 0.2 against the on path's 0.4 V/ns
-XMONY MNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6
+XMONX FON LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.6 ps=14.6   $ 7/24 of the difference: a gain near 0.2 against the on path's 0.4 V/ns, and a 10 mV step at 0.7 V of late error
+XMONY MNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.6 ps=14.6
 XMDNY MNY MNY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMFNY FON MNY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCFN FON VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF
