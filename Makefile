@@ -38,7 +38,8 @@ pce vcr droop startup onforce ready: setup layout
 # Outside CI: the SEL4X toggle at tt, and each block's shortest bench at the corner crossings
 EXTRA = benches/extra.toml
 CROSSINGS = ss_cold_3v3 ff_hot_2v0 ss_passives_low ff_passives_high
-CROSSING_BENCHES = ready droop pce
+CROSSING_BENCHES = ready droop calstep path pce
+SIMFLAGS ?=
 
 toggle: setup layout
 	signoff sim $(EXTRA) toggle --corner tt --samples 0
@@ -47,7 +48,7 @@ crossings: setup layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		for bench in $(CROSSING_BENCHES); do \
-			signoff sim $(EXTRA) $$bench --corner $$corner --samples 0 \
+			signoff sim $(EXTRA) $$bench --corner $$corner --samples 0 $(SIMFLAGS) \
 				> build/crossings/$$corner.$$bench.log 2>&1; \
 			echo "signoff sim exit $$?" >> build/crossings/$$corner.$$bench.log; \
 		done; \
