@@ -41,15 +41,17 @@ Cprop pterm 0 1n
 Rload vout 0 {rl}
 
 * OUTPUT CAPACITOR
-* While the amplitude loop runs, only CLEVEL of the 10 nF sits at VOUT, so that at 1 kohm and
-* above the output pole stays well above the loop's crossover. The rest tracks VOUT through
-* 1 S and joins it through 10 mohm at tfreeze, so every window, start-up and settling run
+* While the amplitude loop levels, only CLEVEL of the 10 nF sits at VOUT, so that at 1 kohm
+* and above the output pole stays well above the loop's crossover. The rest tracks VOUT
+* through 1 S and joins it through 10 mohm 2.5 us before tfreeze, so that the loops settle
+* again at the smaller ripple before the window. Every window, start-up and settling run
 * sees the whole 10 nF.
 .param clevel = {10n * min(1, 200 / rl)}
+.param tjoin = {tfreeze - 2.5u}
 Cload vout 0 {clevel}
 Crest cbulk 0 {10n - clevel + 1f}
-Btrack 0 cbulk i = (time < tfreeze) * (v(vout) - v(cbulk))
-Bjoin vout cbulk i = (time >= tfreeze) * 100 * (v(vout) - v(cbulk))
+Btrack 0 cbulk i = (time < tjoin) * (v(vout) - v(cbulk))
+Bjoin vout cbulk i = (time >= tjoin) * 100 * (v(vout) - v(cbulk))
 Vctl vout vctl 0
 Bibias vctl ibias i = 10u * min(1, max(0, (v(vctl) - v(ibias)) / 0.3))
 Esel selsrc 0 vctl 0 {sel}
