@@ -19,20 +19,20 @@ Vam2 t2 vac2 0
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK
 * while the difference falls from 30 to 10% of the target, so it holds each half cycle's
 * peak and never follows PK's clearing.
-* The integral gain is 0.2 Mrad/s. The proportional term's zero sits at the output pole,
+* The integral gain is 0.5 Mrad/s. The proportional term's zero sits at the output pole,
 * CLEVEL across RL in parallel with about 1.7 kohm, the tank's own resistance seen through
 * the rectifier, so the loop stays first order from 100 ohm to 2 kohm. The proportional
 * term is smoothed over 50 ns and keeps its last value after tfreeze, so the EMF does not step.
 * The loop waits until tlevel, because while the calibration moves from 0 V holds the body
 * diodes add spikes to the terminal peaks, and a loop that follows them drags VOUT down.
 .param rtank = 1.7k
-.param kprop = {0.2meg * clevel * rl * rtank / (rl + rtank)}
+.param kprop = {0.5meg * clevel * rl * rtank / (rl + rtank)}
 Bdiff ad 0 v = abs(v(vac1) - v(vac2))
 Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
 Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(ad) > 0.1 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
 Chold hold 0 1p
-Bloop 0 ea i = (time > tlevel) * (time < tfreeze) * 0.2m * (vdd - v(hold))
+Bloop 0 ea i = (time > tlevel) * (time < tfreeze) * 0.5m * (vdd - v(hold))
 Cea ea 0 1n
 Bprop 0 pterm i = (time > tlevel) * (time < tfreeze) * 20u * (kprop * (vdd - v(hold)) - v(pterm))
 Cprop pterm 0 1n

@@ -2,7 +2,7 @@
 
 LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a small start switch a side. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
 
-This is the first cut: every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads. Nothing is drawn yet, and there is no behavioural model yet.
+Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. There is no behavioural model yet.
 
 ## Block diagram
 
@@ -14,9 +14,10 @@ This is the first cut: every block is a hand-written transistor subcircuit, simu
       [ latrec_nsw ] [ latrec_nsw ] |                  |
       [ latrec_start ] x2       |   |         [ latrec_bias: IB, READY, CALRDY ]<--- IBIAS
          G1 G3 ^                |   |                  |
-   side 1:  latrec_drv <--DEC1-- latrec_cmp <-- ION1, IOFF1 --+
-               |                   ^ OTHER = DEC2             |
-               +--> latrec_pulse --PON1, POFF1--> latrec_cal -+
+   side 1:  latrec_drv <--DEC1, GUARD1-- latrec_cmp <-- ION1, IOFF1 --+
+               |                          ^ OTHER = DEC2             |
+               +--> latrec_pulse <--RAMPB1, GUARD1                   |
+                        |  PON1, POFF1 --> latrec_cal ---------------+
                         | GTH1 (blank end) --> latrec_cmp
    side 2: the same, with DEC1 as OTHER
    SEL4X o--> latrec_drv, latrec_cal (both sides)
@@ -36,10 +37,10 @@ This is the first cut: every block is a hand-written transistor subcircuit, simu
 | latrec_psw | cross-coupled PMOS pair, 4 mm / 0.5 um each |
 | latrec_nsw | one side's NMOS, 0.9 mm (1X) and 2.7 mm (added in 4X) |
 | latrec_start | start switch a side, closed from the opposite terminal while READY is low |
-| latrec_cmp | common-gate comparator, ION ramp, arming and blanking latches |
-| latrec_drv | tapered driver for G1 and G3, SEL4X gating, READY hold |
-| latrec_pulse | PON until G1 passes a replica threshold, POFF after the later gate fall, GTH |
-| latrec_cal | samplers, hold pairs, on and off integrators, ION and IOFF converters |
+| latrec_cmp | common-gate comparator, ION ramp, arming and blanking latches, turn-on guard |
+| latrec_drv | two-stage driver for G1 and G3, SEL4X gating, guard entry |
+| latrec_pulse | PON while the ramp runs below the guard level until G1 forms the channel, POFF after the later gate fall, GTH |
+| latrec_cal | T-switch samplers, hold pairs, proportional on and off integrators, ION and IOFF converters with their preset at 0 V; drawn |
 | latrec_bias | 10 uA reference, comparator and loop bias, READY and CALRDY detectors |
 
 ## Results
