@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (MeasureError, amplitude, crossings, mean, pulse_counts, report,
-                     read_raw, window_edges)
+from measure import (AMPLITUDE_TOLERANCE, MeasureError, amplitude, crossings, mean,
+                     pulse_counts, report, read_raw, window_edges)
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "benches" / "include" / "tank.sp"
@@ -202,7 +202,7 @@ def settled_problems(counts, ratio, band=SETTLED_BAND):
     return problems
 
 
-def levelled_figures(vectors, cycles=CYCLES):
+def levelled_figures(vectors, vdd, cycles=CYCLES):
     window = last_window(vectors, cycles)
     counts = pulse_counts(vectors, window)
     figures = {
@@ -214,8 +214,15 @@ def levelled_figures(vectors, cycles=CYCLES):
     }
     if not figures["levelled_vout_v"] > 0:
         raise MeasureError(f"the levelled VOUT is {figures['levelled_vout_v']:.4g} V")
+    figures["levelled_amp_err_pct"] = 100 * (figures["levelled_amp_v"] - vdd) / vdd
+    problems = []
     pulses = one_pulse_problem(counts, "the levelled run")
-    return figures, [pulses] if pulses else []
+    if pulses:
+        problems.append(pulses)
+    if not abs(figures["levelled_amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
+        problems.append(f"the levelled run's amplitude is {figures['levelled_amp_err_pct']:+.3g}% "
+                        f"off its target, {AMPLITUDE_TOLERANCE:g}% allowed")
+    return figures, problems
 
 
 def startup_figures(vectors, levelled_vout, levelled_problems=(), cycles=CYCLES):
@@ -283,7 +290,7 @@ def main(argv=None):
                     LEVEL_US, args.freeze_us, levelled_stop, LEVELLED_START, "levelled.raw")
         levelled = simulate(folder, "levelled", text, levelled_stop)
         print(f"startup: levelled run took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
-        figures, levelled_problems = levelled_figures(levelled)
+        figures, levelled_problems = levelled_figures(levelled, float(environment("SIGNOFF_VDD")))
 
         # RUN FROM 0 V
         emf0 = f"{figures['levelled_emf_v']:.9g}"

@@ -213,7 +213,7 @@ def test_first_pulse_without_quiet_cycle():
 def test_levelled_figures():
     vectors = levelled_run()
     vectors["vout"] = FINAL + 0.02 * carrier(2 * vectors["time"])
-    figures, problems = startup.levelled_figures(vectors)
+    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
     assert problems == []
     assert figures["levelled_vout_v"] == pytest.approx(FINAL, abs=1e-5)
     assert figures["levelled_amp_v"] == pytest.approx(2 * SWING, abs=1e-4)
@@ -221,16 +221,29 @@ def test_levelled_figures():
     assert figures["levelled_pulses_min"] == figures["levelled_pulses_max"] == 1
 
 
+@pytest.mark.parametrize("target, blocked", [(2 * SWING * 1.009, False), (2 * SWING * 0.991, False),
+                                             (2 * SWING * 1.02, True), (2 * SWING * 0.98, True)])
+def test_levelled_amplitude_off_blocks_t90(target, blocked):
+    figures, problems = startup.levelled_figures(levelled_run(), target)
+    assert figures["levelled_amp_err_pct"] == pytest.approx(100 * (2 * SWING - target) / target,
+                                                            abs=0.01)
+    assert bool(problems) == blocked
+    if blocked:
+        assert "amplitude" in problems[0]
+        figures, notes = startup.startup_figures(start_run(), FINAL, problems)
+        assert "t90_us" not in figures
+
+
 def test_levelled_gap_before_window_is_ignored():
     skip = lambda t: ~in_cycles(t, [3])
-    figures, problems = startup.levelled_figures(levelled_run(active_a=skip))
+    figures, problems = startup.levelled_figures(levelled_run(active_a=skip), 2 * SWING)
     assert problems == []
 
 
 @pytest.mark.parametrize("side", ["a", "b"])
 def test_levelled_without_pulses_blocks_t90(side):
     skip = lambda t: ~in_cycles(t, [25])
-    figures, problems = startup.levelled_figures(levelled_run(**{f"active_{side}": skip}))
+    figures, problems = startup.levelled_figures(levelled_run(**{f"active_{side}": skip}), 2 * SWING)
     assert figures["levelled_pulses_min"] == 0
     assert figures["levelled_pulses_max"] == 1
     assert len(problems) == 1 and "levelled run" in problems[0]
@@ -244,7 +257,7 @@ def test_levelled_emf_must_be_held():
     late = lambda t: np.where(cycle_of(t) < 25, 0.8, EMF)
     vectors = run(30, FINAL, True, True, emf=late)
     with pytest.raises(startup.MeasureError, match="not a fixed sinusoid"):
-        startup.levelled_figures(vectors)
+        startup.levelled_figures(vectors, 2 * SWING)
 
 
 @pytest.mark.parametrize("expected", [EMF, EMF * (1 + 5e-5)])
@@ -260,7 +273,7 @@ def test_start_emf_differs(expected):
 
 def test_levelled_vout_not_positive():
     with pytest.raises(startup.MeasureError, match="levelled VOUT"):
-        startup.levelled_figures(levelled_run(vout=0.0))
+        startup.levelled_figures(levelled_run(vout=0.0), 2 * SWING)
 
 
 # BAD INPUT
@@ -269,7 +282,7 @@ def test_too_few_cycles():
     with pytest.raises(startup.MeasureError, match="21 needed"):
         startup.startup_figures(start_run(cycles=15), FINAL)
     with pytest.raises(startup.MeasureError, match="21 needed"):
-        startup.levelled_figures(levelled_run(cycles=19))
+        startup.levelled_figures(levelled_run(cycles=19), 2 * SWING)
 
 
 def test_check_vectors():
@@ -352,6 +365,7 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", str(2 * SWING))
     return folder
 
 
