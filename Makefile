@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check layout pytest pce vcr droop startup onforce ready toggle crossings plots results clean
+.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle crossings plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -24,6 +24,11 @@ test: setup check pytest
 layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/latrec_cal.tcl </dev/null
+
+# picture of the drawn loop, made with the klayout module of PYTHON_EXE
+PYTHON_EXE ?= $(PYTHON)
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py
 
 check: layout
 	signoff run $(CONFIG)

@@ -50,7 +50,8 @@ proc add_terminal {channel net x y layer} {
     dict lappend terminals $channel [list $net $x $y $layer]
 }
 
-# Every channel names its nets bottom to top, one track each.
+# Every channel names its nets bottom to top, one track each. A dash leaves a track
+# free.
 proc channel {name base nets} {
     global tracks track_pitch
     set index 0
@@ -228,14 +229,20 @@ proc row {channel x y gap units} {
 # at the edge facing their channel leave through the gap left of their column.
 set capacitor_gap 3.0
 
-proc capacitor_array {below above side x y rows {mode split}} {
+proc capacitor_array {below above size x y rows {mode split}} {
     global capacitor_gap
-    set body [expr {$side + 0.4}]
-    set pitch [expr {$body + $capacitor_gap}]
+    lassign $size w l
+    if {$l eq ""} {
+        set l $w
+    }
+    set width [expr {$w + 0.4}]
+    set body [expr {$l + 0.4}]
+    set pitch [expr {$width + $capacitor_gap}]
+    set row_pitch [expr {$body + $capacitor_gap}]
     set count [llength $rows]
     set r 0
     foreach units $rows {
-        set yr [expr {$y + $r * $pitch}]
+        set yr [expr {$y + $r * $row_pitch}]
         switch $mode {
             split {set down [expr {2 * $r < $count}]}
             down {set down 1}
@@ -248,24 +255,24 @@ proc capacitor_array {below above side x y rows {mode split}} {
             lassign $unit name net
             set xc [expr {$x + $c * $pitch}]
             box [um $xc] [um $yr] [um $xc] [um $yr]
-            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
+            magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
             if {$inner} {
                 set xjog [expr {$xc - 0.58}]
                 set ymid [expr {$yr + $body / 2.0}]
                 rect metal4 [expr {$xjog - 0.3}] [expr {$ymid - 0.3}] [expr {$xc + 0.8}] [expr {$ymid + 0.3}]
                 add_terminal $channel $net $xjog $ymid metal4
             } elseif {$down} {
-                add_terminal $channel $net [expr {$xc + $body / 2.0}] [expr {$yr + 0.4}] metal4
+                add_terminal $channel $net [expr {$xc + $width / 2.0}] [expr {$yr + 0.4}] metal4
             } else {
-                add_terminal $channel $net [expr {$xc + $body / 2.0}] [expr {$yr + $body - 0.4}] metal4
+                add_terminal $channel $net [expr {$xc + $width / 2.0}] [expr {$yr + $body - 0.4}] metal4
             }
             incr c
         }
         incr r
     }
-    set ytop [expr {$y + ($count - 1) * $pitch + $body}]
+    set ytop [expr {$y + ($count - 1) * $row_pitch + $body}]
     for {set c 0} {$c < [llength [lindex $rows 0]]} {incr c} {
-        set xs [expr {$x + $c * $pitch + $body + 1.2}]
+        set xs [expr {$x + $c * $pitch + $width + 1.2}]
         rect metal4 [expr {$xs - 0.24}] [expr {$y + 0.06}] [expr {$xs + 0.24}] [expr {$ytop - 0.06}]
         if {$mode ne "up"} {
             add_terminal $below VSS $xs [expr {$y + 0.06}] metal4
@@ -284,6 +291,61 @@ proc resistor {name l x y} {
     return [list 1.48 [expr {$l + 5.29}]]
 }
 
+# A bank of resistors hangs from the channel above it, whose base is given. Each
+# resistor is an even number of bars in series, given by their places in the bank and
+# joined alternately at their lower and upper ends, so that both of its ends come out
+# at the top. A joint between neighbouring bars is on metal1 and one that spans other
+# bars on metal2. Matched resistors are interleaved ABBA so that they share a centre.
+proc resistor_bank {channel x base resistors} {
+    global channel_margin
+    set pitch 2.5
+    set top [expr {$base - $channel_margin}]
+    set ytop [expr {$top - 1.65}]
+    set count 0
+    foreach resistor $resistors {
+        lassign $resistor name length upper lower bars
+        set y [expr {$top - $length - 5.29}]
+        set ylow [expr {$y + 1.65}]
+        set xs {}
+        set k 1
+        foreach bar $bars {
+            set xb [expr {$x + $bar * $pitch}]
+            resistor ${name}_$k $length $xb $y
+            lappend xs [expr {$xb + 0.74}]
+            set count [expr {max($count, $bar + 1)}]
+            incr k
+        }
+        for {set k 1} {$k < [llength $bars]} {incr k} {
+            set x1 [lindex $xs [expr {$k - 1}]]
+            set x2 [lindex $xs $k]
+            set yjoint [expr {$k % 2 == 0 ? $ytop : $ylow}]
+            if {abs([lindex $bars $k] - [lindex $bars [expr {$k - 1}]]) == 1} {
+                rect metal1 [expr {$x1 - 0.14}] [expr {$yjoint - 0.15}] [expr {$x2 + 0.14}] [expr {$yjoint + 0.15}]
+            } else {
+                rect metal2 [expr {$x1 - 0.19}] [expr {$yjoint - 0.19}] [expr {$x2 + 0.19}] [expr {$yjoint + 0.19}]
+                square via1 $x1 $yjoint 0.32
+                square via1 $x2 $yjoint 0.32
+            }
+        }
+        add_terminal $channel $upper [lindex $xs 0] $ytop metal2
+        add_terminal $channel $lower [lindex $xs end] $ytop metal2
+    }
+    return [expr {$x + $count * $pitch}]
+}
+
+# Bars of an interleaved pair from place first on: the first resistor takes the outer
+# bar of every group of four.
+proc interleaved {first bars} {
+    set a {}
+    set b {}
+    for {set i 0} {$i < $bars} {incr i 2} {
+        set group [expr {$first + 2 * $i}]
+        lappend a $group [expr {$group + 3}]
+        lappend b [expr {$group + 1}] [expr {$group + 2}]
+    }
+    return [list $a $b]
+}
+
 # A band is a set of rows side by side under one channel; returns the bottom of the
 # next band.
 proc band {name y nets} {
@@ -294,8 +356,11 @@ proc band {name y nets} {
 }
 
 # BUSES
-set bus_nets {VSS VCTL PB IB READY SEL4X NRDY NSEL VAC HOFFA HOFFS HONA HONS
-    TAO TAN NO1 NN1 FOFF FON TVO TVN SO1 SO2 SN1 SN2 DO1 DO2 DN1 DN2}
+# The hold nets take the buses nearest the rows, to keep their tracks short, with a
+# free place on either side of each.
+set bus_nets {VSS VCTL PB SEL4X NRDY NSEL FOFF FON MOY MNY FOX FOY FNX FNY
+    LOX LOY LNX LNY VCAS SOX SOY SNX SNY VREF TVO TVN SVOF SVOR SVNF SVNR DOF DON
+    - HOFFA - HOFFS - HONA - HONS}
 set index 0
 foreach net $bus_nets {
     bus $net [expr {2.0 + $index * $bus_pitch}]
@@ -304,186 +369,190 @@ foreach net $bus_nets {
 set row_left [expr {2.0 + [llength $bus_nets] * $bus_pitch + 1.5}]
 
 # OUTPUT MIRRORS
+# The converter's diode sits in the middle of its mirror.
 proc output_mirrors {channel x y} {
     set w 8
     set l 1
     set units {}
-    foreach {side gate unit out switch switch_gate} {off DO1 OF1X IOFF MOFS NSEL on DN1 ON3X ION MONS SEL4X} {
-        set prefix [expr {$side eq "off" ? "XMOF" : "XMON"}]
+    foreach {prefix diode gate unit out switch switch_gate} {
+        XMOF XMNDO DOF OF1X IOFF XMOFS NSEL
+        XMON XMNDN DON ON3X ION XMONS SEL4X
+    } {
         lappend units [list ${prefix}D1 n $w $l VSS VSS VSS]
-        foreach {index net} [list 3 $unit 4 $unit 5 $unit 1 $out 2 $out 6 $unit 7 $unit 8 $unit] {
-            lappend units [list $prefix$index n $w $l $gate VSS $net]
-        }
-        lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
-        lappend units [list X$switch n $w 0.5 $switch_gate $unit $out]
-    }
-    return [row $channel $x $y 0.8 $units]
-}
-
-# SAMPLING PAIRS
-proc sampling_pairs {channel x y} {
-    set units {{XMSD1 n 4 0.5 VSS VSS VSS}}
-    set offa {XMSOA n 4 0.5 POFF VAC HOFFA}
-    set offs {XMSOS n 4 0.5 POFF VSS HOFFS}
-    set ona {XMSNA n 4 0.5 PON VAC HONA}
-    set ons {XMSNS n 4 0.5 PON VSS HONS}
-    foreach unit [list $offa $offs $offs $offa $ona $ons $ons $ona] {
-        lappend units $unit
-    }
-    lappend units {XMSD2 n 4 0.5 VSS VSS VSS}
-    return [row $channel $x $y 0.8 $units]
-}
-
-# CONTROL INVERTERS, NMOS HALF
-proc control_inverters {channel x y} {
-    set units {
-        {XMNIR n 0.5 0.5 READY VSS NRDY}
-        {XMNIS n 0.5 0.5 SEL4X VSS NSEL}
-    }
-    return [row $channel $x $y 0.8 $units]
-}
-
-# CONVERTER MIRRORS AND BIAS
-proc converter_mirrors {channel x y} {
-    set l 1
-    set units {}
-    foreach {side d1 d2} {off DO1 DO2 on DN1 DN2} {
-        set tag [expr {$side eq "off" ? "O" : "N"}]
-        set diode2 [list XMNV${tag}2 n 4 $l $d2 VSS $d2]
-        set mirror3 [list XMNV${tag}3 n 4.6 $l $d2 VSS $d1]
-        set diode1 [list XMNV${tag}1 n 4 $l $d1 VSS $d1]
-        lappend units [list XMNV${tag}D1 n 4 $l VSS VSS VSS]
-        foreach unit [list $diode2 $mirror3 $diode1 $diode1 $mirror3 $diode2] {
-            lappend units $unit
-        }
-        lappend units [list XMNV${tag}D2 n 4 $l VSS VSS VSS]
-    }
-    set bias {
-        {XMNBD1 n 2 2 VSS VSS VSS}
-        {XMNB n 2 2 IB VSS IB}
-        {XMNBP n 2 2 IB VSS PB}
-        {XMNB n 2 2 IB VSS IB}
-        {XMNBD2 n 2 2 VSS VSS VSS}
-    }
-    return [row $channel $x $y 0.8 [concat $units $bias]]
-}
-
-# CONVERTER PAIRS
-proc converter_pairs {channel x y} {
-    global pmos_gap
-    set w 10
-    set l 1
-    set units {{XMPVD1 p 10 1 VCTL VCTL VCTL}}
-    foreach {side reference input s1 s2 d1 d2} {off VSS FOFF SO1 SO2 DO1 DO2 on VSS FON SN1 SN2 DN1 DN2} {
-        set tag [expr {$side eq "off" ? "O" : "N"}]
-        set first [list XMPV${tag}1 p $w $l $reference $s1 $d1]
-        set second [list XMPV${tag}2 p $w $l $input $s2 $d2]
-        lappend units $first $second $second $first
-    }
-    lappend units {XMPVD2 p 10 1 VCTL VCTL VCTL}
-    return [row $channel $x $y $pmos_gap $units]
-}
-
-# CONVERTER RESISTORS
-# Each resistor is four 20 um bars in series, joined alternately at their lower and
-# upper ends, so that both of its ends come out at the top. The two resistors of a
-# side are interleaved ABBAABBA to share a centre; a joint between neighbouring bars
-# is on metal1 and one that spans other bars on metal2. The resistors hang from the
-# channel above them, whose base is given.
-proc converter_resistors {channel x base} {
-    global channel_margin
-    set length 20
-    set height [expr {$length + 5.29}]
-    set pitch 2.5
-    set y [expr {$base - $channel_margin - $height}]
-    set ytop [expr {$y + $height - 1.65}]
-    set ylow [expr {$y + 1.65}]
-    set resistors {
-        {XRO1 TVO SO1 {0 3 4 7}}
-        {XRO2 TVO SO2 {1 2 5 6}}
-        {XRN1 TVN SN1 {8 11 12 15}}
-        {XRN2 TVN SN2 {9 10 13 14}}
-    }
-    foreach resistor $resistors {
-        lassign $resistor name upper lower bars
-        set xs {}
-        set k 1
-        foreach bar $bars {
-            set xb [expr {$x + $bar * $pitch}]
-            resistor ${name}_$k $length $xb $y
-            lappend xs [expr {$xb + 0.74}]
-            incr k
-        }
-        for {set k 1} {$k < 4} {incr k} {
-            set x1 [lindex $xs [expr {$k - 1}]]
-            set x2 [lindex $xs $k]
-            set yjoint [expr {$k == 2 ? $ytop : $ylow}]
-            if {[lindex $bars $k] - [lindex $bars [expr {$k - 1}]] == 1} {
-                rect metal1 [expr {$x1 - 0.14}] [expr {$yjoint - 0.15}] [expr {$x2 + 0.14}] [expr {$yjoint + 0.15}]
+        foreach {index net} [list 3 $unit 4 $unit 5 $unit 1 $out D $gate 2 $out 6 $unit 7 $unit 8 $unit] {
+            if {$index eq "D"} {
+                lappend units [list $diode n $w $l $gate VSS $gate]
             } else {
-                rect metal2 [expr {$x1 - 0.19}] [expr {$yjoint - 0.19}] [expr {$x2 + 0.19}] [expr {$yjoint + 0.19}]
-                square via1 $x1 $yjoint 0.32
-                square via1 $x2 $yjoint 0.32
+                lappend units [list $prefix$index n $w $l $gate VSS $net]
             }
         }
-        add_terminal $channel $upper [lindex $xs 0] $ytop metal2
-        add_terminal $channel $lower [lindex $xs 3] $ytop metal2
+        lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
+        lappend units [list $switch n $w 0.5 $switch_gate $unit $out]
     }
-    return [expr {$x + 16 * $pitch}]
+    return [row $channel $x $y 0.8 $units]
 }
 
-# INTEGRATOR MIRRORS
-proc integrator_mirrors {channel x y} {
-    set w 10
-    set l 4
-    set units {{XMNID1 n 10 4 VSS VSS VSS}}
-    foreach {tag diode out} {O NO1 FOFF N NN1 FON} {
-        set first [list XMN${tag}1 n $w $l $diode VSS $diode]
-        set second [list XMN${tag}2 n $w $l $diode VSS $out]
+# SAMPLING T-SWITCHES AND INVERTERS
+# Each series switch is two 6 um units. The active and reference paths of a pair
+# share a centre, with their clamps in the middle. The clamp gate inverters stand at
+# the row ends next to their pairs, since the wiring of POFF, PON and their inverses
+# slows the acquisition.
+proc samplers {channel x y} {
+    global pmos_gap
+    set units {{XMNIR n 0.5 0.5 READY VSS NRDY} {XMNIF n 1 0.5 POFF VSS POFFB}
+        {XMSD1 n 6 0.5 VSS VSS VSS}}
+    foreach {tag gate clamp active reference} {O POFF POFFB MOA MOS N PON PONB MNA MNS} {
+        set hold_active [expr {$tag eq "O" ? "HOFFA" : "HONA"}]
+        set hold_reference [expr {$tag eq "O" ? "HOFFS" : "HONS"}]
+        set a1 [list XMS${tag}A1 n 6 0.5 $gate VAC $active]
+        set a2 [list XMS${tag}A2 n 6 0.5 $gate $active $hold_active]
+        set s1 [list XMS${tag}S1 n 6 0.5 $gate VSS $reference]
+        set s2 [list XMS${tag}S2 n 6 0.5 $gate $reference $hold_reference]
+        set a3 [list XMS${tag}A3 n 2 0.5 $clamp $active VSS]
+        set s3 [list XMS${tag}S3 n 2 0.5 $clamp $reference VSS]
+        foreach unit [list $a1 $a2 $s1 $s2 $a3 $s3 $s2 $s1 $a2 $a1] {
+            lappend units $unit
+        }
+    }
+    lappend units {XMSD2 n 6 0.5 VSS VSS VSS} {XMNIN n 1 0.5 PON VSS PONB} {XMNIS n 0.5 0.5 SEL4X VSS NSEL}
+    set x [row $channel $x $y $pmos_gap {{XMPIR p 1 0.5 READY VCTL NRDY} {XMPIF p 2 0.5 POFF VCTL POFFB}}]
+    set x [row $channel $x $y 0.8 $units]
+    return [row $channel [expr {$x + $pmos_gap}] $y $pmos_gap {{XMPIN p 2 0.5 PON VCTL PONB} {XMPIS p 1 0.5 SEL4X VCTL NSEL}}]
+}
+
+# BIAS MIRROR, FOLDING SOURCES AND CASCODES
+proc bias_nmos {channel x y} {
+    set diode {XMNB n 2 2 IB VSS IB}
+    set units [list {XMNBD1 n 2 2 VSS VSS VSS} $diode]
+    foreach unit {
+        {XMSOX n 2.1 2 IB VSS FOX} {XMSNX n 2.1 2 IB VSS FNX} {XMNBP n 2 2 IB VSS PB}
+        {XMSNY n 2.1 2 IB VSS FNY} {XMSOY n 2.1 2 IB VSS FOY}
+    } {
+        lappend units $unit
+    }
+    lappend units $diode {XMNBD2 n 2 2 VSS VSS VSS}
+    lappend units {XMCD1 n 4 1 VSS VSS VSS}
+    foreach {tag x_side y_side} {O {LOX FOX} {LOY FOY} N {LNX FNX} {LNY FNY}} {
+        set first [list XMC${tag}X n 4 1 VCAS {*}[lreverse $x_side]]
+        set second [list XMC${tag}Y n 4 1 VCAS {*}[lreverse $y_side]]
         lappend units $first $second $second $first
     }
-    lappend units {XMNID2 n 10 4 VSS VSS VSS}
+    lappend units {XMCD2 n 4 1 VSS VSS VSS} {XMNCB n 1 1 VCAS VSS VCAS}
+    return [row $channel $x $y 0.8 $units]
+}
+
+# INTEGRATOR OUTPUT MIRRORS AND RESETS
+proc integrator_mirrors {channel x y} {
+    set units {{XMIMD1 n 4 4 VSS VSS VSS}}
+    foreach {tag middle out} {O MOY FOFF N MNY FON} {
+        set diode [list XMD${tag}Y n 4 4 $middle VSS $middle]
+        set mirror [list XMF${tag}Y n 4 4 $middle VSS $out]
+        lappend units $diode $mirror $mirror $diode
+    }
+    lappend units {XMIMD2 n 4 4 VSS VSS VSS}
     lappend units {XMRO n 1 0.5 NRDY VSS FOFF} {XMRN n 1 0.5 NRDY VSS FON}
     return [row $channel $x $y 0.8 $units]
+}
+
+# REFERENCE AND CONVERTER RESISTORS
+proc converter_resistors {channel x base} {
+    lassign [interleaved 2 2] reference_1 reference_2
+    lassign [interleaved 6 2] off_input off_reference
+    lassign [interleaved 10 2] on_input on_reference
+    set resistors [list \
+        {XRCD1 35.5 VSS VSS {0 1}} \
+        [list XRRF1 35.5 VREF VRM $reference_1] \
+        [list XRRF2 35.5 VRM VSS $reference_2] \
+        [list XRVOF 17.5 TVO SVOF $off_input] \
+        [list XRVOR 17.5 TVO SVOR $off_reference] \
+        [list XRVNF 17.5 TVN SVNF $on_input] \
+        [list XRVNR 17.5 TVN SVNR $on_reference] \
+        {XRCD2 17.5 VSS VSS {14 15}}]
+    return [resistor_bank $channel $x $base $resistors]
+}
+
+# DEGENERATION RESISTORS
+proc degeneration_resistors {channel x base} {
+    lassign [interleaved 2 4] off_x off_y
+    lassign [interleaved 10 8] on_x on_y
+    set resistors [list \
+        {XRDD1 42.5 VSS VSS {0 1}} \
+        [list XROX 42.5 SOX SOM $off_x] \
+        [list XROY 42.5 SOM SOY $off_y] \
+        [list XRNX 41.625 SNX SNM $on_x] \
+        [list XRNY 41.625 SNM SNY $on_y] \
+        {XRDD2 41.625 VSS VSS {26 27}}]
+    return [resistor_bank $channel $x $base $resistors]
 }
 
 # INTEGRATOR INPUT PAIRS
 proc integrator_pairs {channel x y} {
     global pmos_gap
-    set w 2
-    set l 4
-    set units {{XMPID1 p 2 4 TAO TAO TAO}}
-    foreach {tag tail gate1 gate2 diode out} {O TAO HOFFA HOFFS NO1 FOFF N TAN HONS HONA NN1 FON} {
-        set first [list XMP${tag}1 p $w $l $gate1 $tail $diode]
-        set second [list XMP${tag}2 p $w $l $gate2 $tail $out]
+    set units {{XMIPD1 p 2 2 VCTL VCTL VCTL}}
+    foreach {tag x_gate y_gate} {O HOFFS HOFFA N HONA HONS} {
+        set first [list XMI${tag}X p 2 2 $x_gate S${tag}X F${tag}X]
+        set second [list XMI${tag}Y p 2 2 $y_gate S${tag}Y F${tag}Y]
         lappend units $first $second $second $first
     }
-    lappend units {XMPID2 p 2 4 TAN TAN TAN}
+    lappend units {XMIPD2 p 2 2 VCTL VCTL VCTL}
     return [row $channel $x $y $pmos_gap $units]
 }
 
-# BIAS MIRROR AND CONTROL INVERTERS, PMOS HALF
+# CONVERTER PAIRS
+proc converter_pairs {channel x y} {
+    global pmos_gap
+    set units {{XMPVD1 p 10 1 VCTL VCTL VCTL}}
+    foreach {tag input drain} {O FOFF DOF N FON DON} {
+        set reference [list XMV${tag}R p 10 1 VREF SV${tag}R VSS]
+        set active [list XMV${tag}F p 10 1 $input SV${tag}F $drain]
+        lappend units $reference $active $active $reference
+    }
+    lappend units {XMPVD2 p 10 1 VCTL VCTL VCTL}
+    return [row $channel $x $y $pmos_gap $units]
+}
+
+# INTEGRATOR LOADS
+# The diode loads are two 12 um units a side and each output device two units.
+proc integrator_loads {channel x y} {
+    global pmos_gap
+    set units {}
+    foreach {tag output_w out} {O 3 FOFF N 4.5 FON} {
+        set load_x [list XML${tag}X p 12 4 L${tag}X VCTL L${tag}X]
+        set load_y [list XML${tag}Y p 12 4 L${tag}Y VCTL L${tag}Y]
+        set out_x [list XMO${tag}X p $output_w 4 L${tag}X VCTL $out]
+        set out_y [list XMO${tag}Y p $output_w 4 L${tag}Y VCTL M${tag}Y]
+        lappend units [list XML${tag}D1 p 12 4 VCTL VCTL VCTL]
+        foreach unit [list $load_x $load_y $out_x $out_y $out_y $out_x $load_y $load_x] {
+            lappend units $unit
+        }
+        lappend units [list XML${tag}D2 p 12 4 VCTL VCTL VCTL]
+    }
+    return [row $channel $x $y $pmos_gap $units]
+}
+
+# BIAS PMOS
+# Every source is split into 5 um units, and the row is mirrored about its middle.
 proc bias_pmos {channel x y} {
     global pmos_gap
-    set diode {XMPB p 10 1 PB VCTL PB}
-    set off {XMPTO p 10 1 PB VCTL TVO}
-    set on {XMPTN p 10 1 PB VCTL TVN}
-    set units [list {XMPBD1 p 10 1 VCTL VCTL VCTL}]
-    foreach unit [list $diode $off $on $on $off $diode $diode $off $on $on $off $diode] {
-        lappend units $unit
+    set names {B {XMPB PB} O {XMPTO TVO} N {XMPTN TVN} R {XMPRF VREF} C {XMPCB VCAS}
+        OX {XMPOX SOX} OY {XMPOY SOY} NX {XMPNX SNX} NY {XMPNY SNY}}
+    set half {B O N OX NY R C NX OY N O B}
+    set units {{XMPBD1 p 5 2 VCTL VCTL VCTL}}
+    foreach tag [concat $half [lreverse $half]] {
+        lassign [dict get $names $tag] name drain
+        lappend units [list $name p 5 2 PB VCTL $drain]
     }
-    lappend units {XMPBD2 p 10 1 VCTL VCTL VCTL}
-    lappend units {XMPAO p 3.2 1 PB VCTL TAO} {XMPAN p 1 2.5 PB VCTL TAN}
-    lappend units {XMPIR p 1 0.5 READY VCTL NRDY} {XMPIS p 1 0.5 SEL4X VCTL NSEL}
+    lappend units {XMPBD2 p 5 2 VCTL VCTL VCTL}
     return [row $channel $x $y $pmos_gap $units]
 }
 
 # HOLD ARRAY
-# Four 7 um units of each hold capacitor in two rows, placed so that all four devices
-# share the centre of the array.
-proc hold_array {below above x y} {
+# Two 14 x 7 um units of each hold capacitor, one in each row, placed so that all four
+# devices share the centre of the array, and all wired down to the sampler channel.
+# Fewer and longer units than squares of 7 um keep less edge capacitance on the holds.
+proc hold_array {below x y} {
     set names {A XCOA HOFFA B XCOS HOFFS C XCNA HONA D XCNS HONS}
-    set pattern {{A B C D D C B A} {D C B A A B C D}}
+    set pattern {{A B C D} {D C B A}}
     set rows {}
     set count [dict create]
     foreach letters $pattern {
@@ -496,7 +565,7 @@ proc hold_array {below above x y} {
         }
         lappend rows $units
     }
-    return [capacitor_array $below $above 7 $x $y $rows]
+    return [capacitor_array $below {} {14 7} $x $y $rows down]
 }
 
 # GUARD RING
@@ -550,44 +619,51 @@ proc label_net {net} {
 }
 
 # FLOORPLAN
+# The lower three bands are the narrowest, and the reference and converter resistors
+# hang at their right from the integrator mirrors' channel.
 set y 2.5
-set x [output_mirrors mirrors $row_left $y]
-set x [sampling_pairs mirrors $x $y]
-control_inverters mirrors $x $y
-set y [band mirrors $y {VSS DO1 DN1 OF1X IOFF ON3X ION VAC HOFFA HOFFS HONA HONS NRDY NSEL SEL4X READY POFF PON}]
+set lower_right [output_mirrors mirrors $row_left $y]
+set y [band mirrors $y {VSS DOF DON OF1X IOFF ON3X ION NSEL SEL4X}]
 
-set xright [expr {[converter_mirrors converter_mirrors $row_left $y] + 1.0}]
-set y [band converter_mirrors $y {VSS DO1 DO2 DN1 DN2 IB PB}]
+set lower_right [expr {max($lower_right, [bias_nmos bias_nmos $row_left $y])}]
+set y [band bias_nmos $y {VSS IB PB FOX FOY FNX FNY LOX LOY LNX LNY VCAS}]
 
-converter_pairs converter $row_left $y
-set converter_nets {VCTL VSS FOFF FON TVO TVN SO1 SO2 SN1 SN2 DO1 DO2 DN1 DN2}
-set base [expr {$y + [dict get $band_heights converter] + $channel_margin}]
-converter_resistors converter $xright $base
-set y [band converter $y $converter_nets]
+set lower_right [expr {max($lower_right, [integrator_mirrors integrator_mirrors $row_left $y])}]
+set base [expr {$y + [dict get $band_heights integrator_mirrors] + $channel_margin}]
+converter_resistors integrator_mirrors [expr {$lower_right + 1.0}] $base
+set y [band integrator_mirrors $y {VSS MOY MNY FOFF FON NRDY VREF VRM TVO SVOF SVOR
+    TVN SVNF SVNR}]
 
-# The filter capacitors stand right of the integrator and bias rows: the on filter
-# wired down to the converter channel, the off filter up to the top channel.
-set filter_y [expr {$y - $channel_margin + $capacitor_margin}]
-set filter_top [lindex [capacitor_array converter {} 16 [expr {$xright + 2.0}] $filter_y \
-    {{{XCFN_1 FON} {XCFN_2 FON}} {{XCFN_3 FON} {XCFN_4 FON}}} down] 1]
-
-integrator_mirrors integrator_mirrors $row_left $y
-set y [band integrator_mirrors $y {VSS NO1 FOFF NN1 FON NRDY}]
-
-integrator_pairs integrator_pairs $row_left $y
-set y [band integrator_pairs $y {TAO TAN HOFFA HOFFS HONA HONS NO1 FOFF NN1 FON}]
+integrator_loads loads $row_left $y
+set y [band loads $y {VCTL LOX LOY LNX LNY FOFF MOY FON MNY}]
 
 bias_pmos bias $row_left $y
-set y [band bias $y {VSS VCTL PB TVO TVN TAO TAN NRDY NSEL READY SEL4X HOFFA HOFFS HONA HONS}]
+set y [band bias $y {VCTL PB TVO TVN VREF SOX SOY SNX SNY VCAS}]
 
-# The hold array sits on the bias channel.
+# The degeneration resistors and the filter capacitors share a band, the capacitors
+# wired up to its channel.
+dict set band_heights resistors 47.8
+set base [expr {$y + [dict get $band_heights resistors] + $channel_margin}]
+set x [expr {[degeneration_resistors resistors $row_left $base] + 2.0}]
+set filter_y [expr {$y - $channel_margin + $capacitor_margin}]
+set x [lindex [capacitor_array {} resistors 27 $x $filter_y {{{XCFO FOFF}}} up] 0]
+capacitor_array {} resistors 22 $x $filter_y {{{XCFN FON}}} up
+set y [band resistors $y {VSS SOX SOM SOY SNX SNM SNY FOFF FON}]
+
+# The samplers, the hold array and the integrator pairs are stacked, so that the hold
+# nets stay short. A free track on either side of every hold track cuts the coupling
+# that slows the acquisition.
+samplers samplers $row_left $y
+set y [band samplers $y {VSS VCTL VAC MOA MOS MNA MNS HOFFA HOFFS HONA HONS - POFFB PONB - POFF - PON - NRDY NSEL READY SEL4X}]
+
 set capacitor_y [expr {$y - $channel_margin + $capacitor_margin}]
-lassign [hold_array bias top $row_left $capacitor_y] hold_right hold_top
-set off_filter_x [expr {max($hold_right, $xright + 2.0)}]
-set off_filter_top [lindex [capacitor_array {} top 27 $off_filter_x \
-    [expr {$filter_top + $capacitor_margin}] {{{XCFO FOFF}}} up] 1]
-set base [expr {max($hold_top, $off_filter_top) + $capacitor_margin}]
-set y [expr {[channel top $base {VSS HOFFA HOFFS HONA HONS FOFF}] + $capacitor_margin}]
+lassign [hold_array samplers $row_left $capacitor_y] hold_right hold_top
+set y [expr {$hold_top + $capacitor_margin}]
+
+set x [integrator_pairs pairs $row_left $y]
+converter_pairs pairs $x $y
+set y [band pairs $y {VSS VCTL - HOFFA - HOFFS - HONA - HONS - SOX SOY SNX SNY
+    FOX FOY FNX FNY VREF FOFF FON DOF DON SVOF SVOR SVNF SVNR}]
 
 dict for {name nets} $tracks {
     route_channel $name
