@@ -379,12 +379,9 @@ proc output_mirrors {channel x y} {
         XMON XMNDN DON ON3X ION XMONS SEL4X
     } {
         lappend units [list ${prefix}D1 n $w $l VSS VSS VSS]
-        foreach {index net} [list 3 $unit 4 $unit 5 $unit 1 $out D $gate 2 $out 6 $unit 7 $unit 8 $unit] {
-            if {$index eq "D"} {
-                lappend units [list $diode n $w $l $gate VSS $gate]
-            } else {
-                lappend units [list $prefix$index n $w $l $gate VSS $net]
-            }
+        foreach {name drain} [list ${prefix}3 $unit ${prefix}4 $unit ${prefix}5 $unit ${prefix}1 $out \
+                $diode $gate ${prefix}2 $out ${prefix}6 $unit ${prefix}7 $unit ${prefix}8 $unit] {
+            lappend units [list $name n $w $l $gate VSS $drain]
         }
         lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
         lappend units [list $switch n $w 0.5 $switch_gate $unit $out]
@@ -422,19 +419,16 @@ proc samplers {channel x y} {
 
 # BIAS MIRROR, FOLDING SOURCES AND CASCODES
 proc bias_nmos {channel x y} {
-    set diode {XMNB n 2 2 IB VSS IB}
-    set units [list {XMNBD1 n 2 2 VSS VSS VSS} $diode]
-    foreach unit {
+    set units {
+        {XMNBD1 n 2 2 VSS VSS VSS} {XMNB n 2 2 IB VSS IB}
         {XMSOX n 2.1 2 IB VSS FOX} {XMSNX n 2.1 2 IB VSS FNX} {XMNBP n 2 2 IB VSS PB}
         {XMSNY n 2.1 2 IB VSS FNY} {XMSOY n 2.1 2 IB VSS FOY}
-    } {
-        lappend units $unit
+        {XMNB n 2 2 IB VSS IB} {XMNBD2 n 2 2 VSS VSS VSS}
+        {XMCD1 n 4 1 VSS VSS VSS}
     }
-    lappend units $diode {XMNBD2 n 2 2 VSS VSS VSS}
-    lappend units {XMCD1 n 4 1 VSS VSS VSS}
-    foreach {tag x_side y_side} {O {LOX FOX} {LOY FOY} N {LNX FNX} {LNY FNY}} {
-        set first [list XMC${tag}X n 4 1 VCAS {*}[lreverse $x_side]]
-        set second [list XMC${tag}Y n 4 1 VCAS {*}[lreverse $y_side]]
+    foreach tag {O N} {
+        set first [list XMC${tag}X n 4 1 VCAS F${tag}X L${tag}X]
+        set second [list XMC${tag}Y n 4 1 VCAS F${tag}Y L${tag}Y]
         lappend units $first $second $second $first
     }
     lappend units {XMCD2 n 4 1 VSS VSS VSS} {XMNCB n 1 1 VCAS VSS VCAS}
