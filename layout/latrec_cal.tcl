@@ -636,7 +636,7 @@ set y [band bias $y {VCTL PB TVO TVN VREF SOX SOY SNX SNY VCAS}]
 
 # The degeneration resistors and the filter capacitors share a band, the capacitors
 # wired up to its channel.
-dict set band_heights resistors 47.8
+dict set band_heights resistors [expr {42.5 + 5.29}]   ;# longest bar and its ends
 set base [expr {$y + [dict get $band_heights resistors] + $channel_margin}]
 set x [expr {[degeneration_resistors resistors $row_left $base] + 2.0}]
 set filter_y [expr {$y - $channel_margin + $capacitor_margin}]
@@ -645,10 +645,11 @@ capacitor_array {} resistors 22 $x $filter_y {{{XCFN FON}}} up
 set y [band resistors $y {VSS SOX SOM SOY SNX SNM SNY FOFF FON}]
 
 # The samplers, the hold array and the integrator pairs are stacked, so that the hold
-# nets stay short. A free track on either side of every hold track cuts the coupling
-# that slows the acquisition.
+# nets stay short. Free tracks beside the hold nets and the switch gates cut the
+# coupling that slows the acquisition.
 samplers samplers $row_left $y
-set y [band samplers $y {VSS VCTL VAC MOA MOS MNA MNS HOFFA HOFFS HONA HONS - POFFB PONB - POFF - PON - NRDY NSEL READY SEL4X}]
+set y [band samplers $y {VSS VCTL VAC MOA MOS MNA MNS HOFFA HOFFS HONA HONS - POFFB PONB
+    - POFF - PON - NRDY NSEL READY SEL4X}]
 
 set capacitor_y [expr {$y - $channel_margin + $capacitor_margin}]
 lassign [hold_array samplers $row_left $capacitor_y] hold_right hold_top
