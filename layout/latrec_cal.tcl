@@ -369,18 +369,24 @@ foreach net $bus_nets {
 set row_left [expr {2.0 + [llength $bus_nets] * $bus_pitch + 1.5}]
 
 # OUTPUT MIRRORS
-# The converter's diode sits in the middle of its mirror.
+# Each converter diode is one or two 8 um units in the middle of its mirror.
 proc output_mirrors {channel x y} {
     set w 8
     set l 1
     set units {}
-    foreach {prefix diode gate unit out switch switch_gate} {
-        XMOF XMNDO DOF OF1X IOFF XMOFS NSEL
-        XMON XMNDN DON ON3X ION XMONS SEL4X
+    foreach {prefix diode diode_units gate unit out switch switch_gate} {
+        XMOF XMNDO 2 DOF OF1X IOFF XMOFS NSEL
+        XMON XMNDN 1 DON ON3X ION XMONS SEL4X
     } {
+        set middle [list ${prefix}1 $out ${prefix}2 $out]
+        if {$diode_units == 2} {
+            set middle [list $diode $gate {*}$middle $diode $gate]
+        } else {
+            set middle [linsert $middle 2 $diode $gate]
+        }
         lappend units [list ${prefix}D1 n $w $l VSS VSS VSS]
-        foreach {name drain} [list ${prefix}3 $unit ${prefix}4 $unit ${prefix}5 $unit ${prefix}1 $out \
-                $diode $gate ${prefix}2 $out ${prefix}6 $unit ${prefix}7 $unit ${prefix}8 $unit] {
+        foreach {name drain} [list ${prefix}3 $unit ${prefix}4 $unit ${prefix}5 $unit {*}$middle \
+                ${prefix}6 $unit ${prefix}7 $unit ${prefix}8 $unit] {
             lappend units [list $name n $w $l $gate VSS $drain]
         }
         lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
@@ -510,7 +516,7 @@ proc converter_pairs {channel x y} {
 proc integrator_loads {channel x y} {
     global pmos_gap
     set units {}
-    foreach {tag output_w out} {O 3 FOFF N 4.5 FON} {
+    foreach {tag output_w out} {O 3 FOFF N 2.25 FON} {
         set load_x [list XML${tag}X p 12 4 L${tag}X VCTL L${tag}X]
         set load_y [list XML${tag}Y p 12 4 L${tag}Y VCTL L${tag}Y]
         set out_x [list XMO${tag}X p $output_w 4 L${tag}X VCTL $out]
