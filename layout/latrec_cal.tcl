@@ -512,15 +512,17 @@ proc converter_pairs {channel x y} {
 }
 
 # INTEGRATOR LOADS
-# The diode loads are two 12 um units a side and each output device two units.
+# The diode loads are two 12 um units a side, and each output device is two units of
+# half its width.
 proc integrator_loads {channel x y} {
     global pmos_gap
     set units {}
-    foreach {tag output_w out} {O 3 FOFF N 2.25 FON} {
+    foreach {tag output_w out} {O 6 FOFF N 7 FON} {
+        set unit_w [expr {$output_w / 2.0}]
         set load_x [list XML${tag}X p 12 4 L${tag}X VCTL L${tag}X]
         set load_y [list XML${tag}Y p 12 4 L${tag}Y VCTL L${tag}Y]
-        set out_x [list XMO${tag}X p $output_w 4 L${tag}X VCTL $out]
-        set out_y [list XMO${tag}Y p $output_w 4 L${tag}Y VCTL M${tag}Y]
+        set out_x [list XMO${tag}X p $unit_w 4 L${tag}X VCTL $out]
+        set out_y [list XMO${tag}Y p $unit_w 4 L${tag}Y VCTL M${tag}Y]
         lappend units [list XML${tag}D1 p 12 4 VCTL VCTL VCTL]
         foreach unit [list $load_x $load_y $out_x $out_y $out_y $out_x $load_y $load_x] {
             lappend units $unit
