@@ -9,6 +9,9 @@ XPA CG PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=4
 XPD PD PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 ad=12 as=12 pd=49 ps=49  $ 15 uA decision branch
 * The pull-up is cut while the ramp runs, so any ION pulls ND down and the ramp's delay has no upper bound.
 XPDS ND RAMP PD VCTL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 ps=17
+* While cut, the branch current is sunk to VSS. Left floating, PD charges to VCTL and
+* lifts ND by about 0.8 V when the ramp ends, which can reset the latch mid-conduction.
+XPDD PD RAMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 
 * COMMON-GATE INPUT
 XMA CG CG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21  $ weak inversion at 15 uA
