@@ -88,7 +88,11 @@ First review
      - serious for the product, no row
      - IOFF mirror ratio follows SEL4X (1 to 4), and so does ION's; G1 and G3 from one
        pre-driver; POFF from the later falling edge.
-     - The SEL4X toggle run comes with the corners; not run yet.
+     - ``make toggle`` (benches/toggle.sp, outside CI): 200 ohm at tt, SEL4X from 4X to 1X at
+       8 us and back at 11 us. Run once on the first cut's cells (`signoff sim benches/extra.toml
+       toggle --corner tt`, 2026-12-22): G1 to G3 skew 0.02 ns, one pulse a side in every cycle,
+       PCE 88.2% in 4X and 87.2% in 1X, back within 2 points 5 cycles after the change to 1X and
+       at once after the change back. Not run again on the reworked cells.
    * - DR11
      - 16 us whole-circuit runs take 3 to 6 minutes each.
      - minor
@@ -99,7 +103,9 @@ First review
      - The 4X gate charge is nearer 20 pC than 15 pC.
      - minor
      - Loss budget revised.
-     - pce at tt: Qg of one side 16.4 pC, PCE 89.1% (stretch row met).
+     - pce prints ``qg_pc`` (one side's enabled segments) at every corner: 15.9 to 16.5 pC in 4X
+       at 3.0 V (tt, fast_hot) and 9.9 pC at slow_cold and 2.0 V (`signoff sim` pce on the
+       merged cells of 2026-12-22); PCE 89.4% at tt (stretch row met).
 
 Second review
 -------------
@@ -168,55 +174,85 @@ the plan. The revised plan was reviewed once more by reading and hand calculatio
      - Each converter gives its preset, largest current at 0 V of its filter, so the
        uncalibrated edges suit the slow corner at 2.0 V and are early elsewhere, and each
        loop only moves its edge later.
-     - @DR13@
+     - pce at slow_cold, 2.0 V, 200 ohm, 4X (`signoff sim ... pce --corner slow_cold --at vdd=2.0
+       --schematic`, merged cells of 2026-12-22): VCR 93.8%, one pulse a side a cycle (rows
+       function and pulses_min); the uncalibrated switching holds VOUT above CALRDY's rising
+       threshold through the settling. Runs with the filters held at 0 V at 200 ohm, 4X and
+       1 kohm, 1X were made on a copy with the calibration replaced by bench current sinks at the
+       preset (IOFF 2.5 uA and ION 20 uA in 4X, 10 and 5 uA in 1X): VOUT ended at 1.875 V and
+       1.848 V, above 1.70 V. They are not rows of the configuration yet. Row startup is still
+       open (doc/attempts/startup.md).
    * - DR14
      - slow_cold, VCTL 1.6 to 1.75 V: VAC falls from VCTL/2 to VSS in 4.3 ns, less than the
        guard on the latch's set input, the latch and the driver need, so every turn-on was late.
      - serious
      - The guard acts in the driver, ahead of its final stages; the latch is set by the ramp
        alone.
-     - @DR14@
+     - path bench (benches/path.sp), rows guard_early at every corner and guard_early_slow at
+       slow_cold with VCTL 1.6 and 1.75 V: the gate is at its threshold 0.4 to 3.5 ns before VAC
+       reaches VSS with ION at full scale (`signoff sim` path at each corner, schematic). Met.
    * - DR15
      - The off path from the decision node to the gate was twelve stages, about 10 ns at
        slow_cold and VCTL 1.7 V.
      - serious
      - The reset acts on the latch directly, with the arming and guard gates off the path.
-     - @DR15@
+     - path bench, rows off_path (tt, fast_hot) and off_path_slow (slow_cold, VCTL 1.6 V):
+       1.46 ns at tt, 1.15 ns at fast_hot, 3.72 ns at slow_cold and 1.6 V. Rows on_path and
+       on_path_slow: 0.42 ns at tt, 1.44 ns at slow_cold and 1.75 V. Met.
    * - DR16
      - The off integrator took a fixed step a cycle and rang at fast_hot (overshoot 23.3% and
        27.4%), and the on integrator slewed at 0.04 V/us.
      - serious
      - Folded integrators with degenerated input pairs, proportional across the whole error
        from the preset.
-     - @DR16@
+     - calstep bench (latrec_cal alone, VAC held at -0.7, +0.1 and +0.7 V at the samples), rows
+       off_step_early, off_step_late, on_step_late and on_step_early at every corner; pce rows
+       settle and cal_overshoot. `signoff sim` pce at 3.0 V on the merged cells: settle 0.44 to
+       0.66 us at tt and fast_hot; overshoot 7.5% at fast_hot but 30.5% at tt, where the first
+       pulse from 0 V holds turns off early on one side and its off filter takes one full step
+       (row cal_overshoot, pending). The planted copy with the off filter cut to a quarter
+       fails off_step_late (7.2 mV against 4 mV at tt, extracted loop).
    * - DR17
      - PON closed about 0.4 ns after G1 crossed VOUT/2, so the on loop settled with the switch
        closing at VAC +0.17 V.
      - serious
      - PON ends where G1 forms the channel: a switch-type NMOS driven by G1 pulls PON down.
-     - @DR17@
+     - path bench, row pon_end: PON ends 0.18 to 0.27 ns after G1 crosses the switch threshold
+       at every corner. pce prints each device's backward charge: at tt, 3.0 V, the NMOS return
+       0.03% of their forward charge and the PMOS 2.5% (`signoff sim` pce, merged cells).
    * - DR18
      - The reverse budget was read as shares that add up; the row is the mean of the four
        devices' ratios.
      - minor
      - Budget on the row's mean; MP stays at 4 mm; the NMOS edges are cut first.
-     - @DR18@
+     - pce with its 8 mismatch samples at tt in the whole run (row reverse). MP stays at 4 mm.
+       See the README's table of results for the figure and signoff/pending for its status.
    * - DR19
      - The bench's amplitude loop still moved in the window, and the amplitude printed 2 to 6%
        high at fast_hot.
      - serious
      - Amplitude and VOUT drift printed and checked (1% and 0.5%); settling taken at the EMF
        that levels the calibrated rectifier.
-     - @DR19@
+     - pce and vcr print ``amp_err_pct`` and ``vout_drift_pct`` and withhold the steady-state
+       figures outside 1% and 0.5%; unit tests in tests/test_measure.py. settle_us and
+       overshoot_pct come from a second run at the levelling EMF. `signoff sim` on the merged
+       cells: amplitude -0.01% and drift -0.03% at tt, 200 ohm; 0.47% and 0.24% at slow_cold,
+       1 kohm.
    * - DR20
      - The drivers switch about 4.7 pF a side, so the control total is near 730 uA.
      - minor
      - Budget revised; the calibration's additions are paid for out of the comparators.
-     - @DR20@
+     - pce at tt, ictl_ma: 0.697 mA against 0.8 mA (`signoff sim` pce at tt, merged cells),
+       with the T-switch samplers, folded integrators and converters. Per-block ammeters were not
+       added.
    * - DR21
      - A switched-capacitor level shift leaks at ff, 85 C, and the first cut's droop bench
        never took VAC below VSS.
      - minor
      - No level shift: T-switch samplers, whose middle node is clamped to VSS between pulses,
        keep the hold pair intact with VAC below VSS.
-     - @DR21@
+     - droop bench, in which VAC dives a body-diode drop below VSS between the pulses (0.6 V at
+       85 C, 0.9 V at -40 C): row droop at 85 C, and rows acquire and acquire_max at each
+       corner's own temperature with VCTL 1.6 V at slow_cold, on the extracted loop
+       (signoff/latrec_cal.toml and the droop bench of signoff/latrec.toml). The first cut's
+       single NMOS samplers read 446 mV of droop there; the T-switches hold the pair.

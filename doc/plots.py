@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_raw  # noqa: E402
 
-RAW = ROOT / "build/signoff/latrec.sim.pce/spec/pce/tt/run.raw"
+FOLDER = ROOT / "build/signoff/latrec/spec/pce/tt"
 OUT = ROOT / "doc/plots"
-STAMP = "made by doc/plots.py from a run of the pce bench at tt"
+STAMP = "made by doc/plots.py from the pce bench at tt"
 
 
 def settling(vectors, path):
@@ -29,7 +29,7 @@ def settling(vectors, path):
     bottom.legend(fontsize=7, ncol=2)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    top.set_title("Settling from 0 V holds, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
+    top.set_title("Settling from 0 V holds at the levelling EMF, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
     figure.text(0.99, 0.005, STAMP, ha="right", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -63,17 +63,19 @@ def switching(vectors, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Draws the datasheet plots in doc/plots/ from the raw file of make pce (tt, 200 ohm, 4X).")
-    parser.add_argument("--raw", default=str(RAW), help="raw file of the pce bench")
+        description="Draws the datasheet plots in doc/plots/ from the pce bench's run folder at tt.")
+    parser.add_argument("--folder", default=str(FOLDER),
+                        help="run folder holding run.raw (levelled) and settle.raw (settling)")
     args = parser.parse_args(argv)
     try:
-        vectors = read_raw(args.raw)
+        levelled = read_raw(Path(args.folder) / "run.raw")
+        settle = read_raw(Path(args.folder) / "settle.raw")
     except MeasureError as error:
-        print(f"plots: {error}; run 'make pce' first", file=sys.stderr)
+        print(f"plots: {error}; run 'make check' first", file=sys.stderr)
         return 1
     OUT.mkdir(parents=True, exist_ok=True)
-    settling(vectors, OUT / "settling_tt.png")
-    switching(vectors, OUT / "switching_tt.png")
+    settling(settle, OUT / "settling_tt.png")
+    switching(levelled, OUT / "switching_tt.png")
     return 0
 
 

@@ -84,10 +84,10 @@ Both commands install the Python packages they need (`requirements.txt`) and che
 
 ```
 make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
-make test    # signoff run signoff/latrec.toml, whole, then the project's own tests
+make test    # signoff run on signoff/latrec.toml and signoff/latrec_cal.toml, whole, then the project's own tests
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make plots` redraws `doc/plots/` from the last `make pce`.
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make plots` redraws the settling and switching plots from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -105,11 +105,13 @@ The startup bench takes about 460 s of CPU for its two runs, and the onforce ben
 
 ## Plots
 
-Drawn by `doc/plots.py` from the pce run at tt of the whole run above.
+The settling and switching plots are drawn by `doc/plots.py` (`make plots`) from the pce run at tt of the whole run above, and the layout picture by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
-![Settling from 0 V holds at tt](doc/plots/settling_tt.png)
+![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 
 ![Calibrated switching at tt](doc/plots/switching_tt.png)
+
+![latrec_cal as drawn](doc/plots/latrec_cal_layout.png)
 
 ## Design notes
 
@@ -126,7 +128,7 @@ Drawn by `doc/plots.py` from the pce run at tt of the whole run above.
 Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON opens once the own ramp runs and VAC is below the guard level, and a switch-type NMOS driven by G1 closes it, so it ends where the channel forms and holds VAC just before turn-on.
 
 - Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
-- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a quarter of the difference charges the filter (1.5 pF off, 1 pF on).
+- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a share of the difference charges the filter: a quarter into 1.5 pF for the off loop, 7/24 into 1 pF for the on loop.
 - Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies.
 
 The sampler takes VAC at VSS level, with no level shift. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.

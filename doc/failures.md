@@ -141,3 +141,13 @@ Via2 cuts landed too close at 0.5 um gates and dummies, HV n-wells of PMOS neigh
 ## Layout: filter capacitor over the generator's size
 
 The 32 um on-filter capacitor of the first schematic was over the generator's 30 um limit, so it was drawn as four 16 um units.
+
+## Premature turn-off from the ramp's end
+
+At fast_hot the switch sometimes turned off just after its blank, 14 ns before the current's zero crossing, and the off loop answered each such cycle with a full early step (pce at fast_hot, 3.0 V: overshoot 30.1%). While the ramp ran, the decision pull-up was cut and its branch node floated up to VCTL. When the ramp ended, that node dumped its charge into ND, which jumped from 0.36 V to 1.16 V, past the decision inverter's trip, with VAC still at -23 mV.
+A 1/0.5 um NMOS now sinks the branch to VSS while the ramp runs, so the node recharges smoothly when it ends. The same kicks drove the two sides' on loops into a limit cycle at tt, which also ended: the worst late turn-on went from VAC -414 mV to -177 mV and the reverse charge from 2.22% to 1.30% (nominal, tt).
+
+## Loops drifting after the capacitor join
+
+The first split of the output capacitor joined its two parts at the freeze, so the ripple fell at the start of the window and the loops moved to a new point inside it: at slow_cold, 1 kohm, 1X the off filters drifted by 19 mV over the window and row vcr_loops failed.
+The parts now join 2.5 us before the freeze.

@@ -11,3 +11,9 @@ The row asks for 90% of the final VOUT within 20 us from 0 V, at 2.0 V amplitude
 | 3b | as 3, with a 600 um start switch and one threshold (CALRDY) for the drivers and the loops | Levelled VOUT 1.52 V at 1.75 V amplitude, no gate pulses. Not kept. |
 
 The first cut keeps attempt 3. What stops the row is not the start any more, but active switching at VCTL between 1.5 and 1.75 V at ss and -40 C. There the comparator and driver are too slow for the conduction window. The off loop runs to its rail with the turn-off still late, and the latch guard (own VAC below about VCTL/2, about 0.8 V there) leaves less time than the 4 ns on path. The pce bench at 2.0 V and 200 ohm shows the same thing (row function at slow_cold). The next step is a faster off decision at low VCTL and a guard level that follows the on path. It belongs to the work on the corners.
+
+## After the rework
+
+| Attempt | Change | Result |
+|---|---|---|
+| 4 | switching paths and loops rebuilt, preset for the slow corner, the bench's amplitude loop from 4 us with part of the output capacitor (`signoff sim signoff/latrec.toml startup --corner slow_cold --schematic`, merged cells of 2026-12-22 before the comparator's ramp fix) | The levelled run at 1 kohm, 1X switches with one pulse a side a cycle and ends at VOUT 2.07 V, but its amplitude read 2.30 V, 15% above the target: the bench's loop cut the EMF while the uncalibrated edges put body-diode spikes on the terminal peaks, VOUT fell to 1.33 V, below READY, and the loop had not come back by the freeze. The run from 0 V at that EMF (0.635 V) ended passive at 71% of the levelled VOUT. No t90. The bench now prints no t90 where the levelled amplitude is more than 1% off. |
