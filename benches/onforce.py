@@ -15,30 +15,32 @@ HOLD_DELAY = 1e-9           # s after PON falls
 FORCE_TOLERANCE = 2e-3      # V
 LEAST_FORCE_CURRENT = 1e-9  # A
 SIDES = {
-    "a": ("pona", "honaa", "honsa", "fona", "ifona"),
-    "b": ("ponb", "honab", "honsb", "fonb", "ifonb"),
+    "a": ("g1a", "honaa", "honsa", "fona", "ifona"),
+    "b": ("g1b", "honab", "honsb", "fonb", "ifonb"),
 }
-REQUIRED = ("time", "emf", "vac1", "vac2", "vout", "g1a", "g1b",
+REQUIRED = ("time", "emf", "vac1", "vac2", "vout",
             *(name for side in SIDES.values() for name in side))
 
 
 # HELD ON-ERROR
 
-def held_readings(vectors, window, pon, sampled, reference, delay=HOLD_DELAY):
-    """Hold pair difference read `delay` after each PON fall through VOUT/2 in the window, in V."""
+def held_readings(vectors, window, gate, sampled, reference, delay=HOLD_DELAY):
+    """Hold pair difference read `delay` after each rise of the gate through VOUT/2 in the window, in V."""
+    # PON ends where the gate passes the switch's threshold, before VOUT/2. Where the guard
+    # sets the turn-on, PON is a runt that never reaches VOUT/2, so the gate times the reading.
     t = vectors["time"]
-    falls = crossings(t, vectors[pon] - vectors["vout"] / 2, rising=False)
-    falls = falls[(falls >= window[0]) & (falls < window[-1]) & (falls + delay <= t[-1])]
-    if not len(falls):
-        raise MeasureError(f"{pon} never falls through VOUT/2 in the window")
-    return np.interp(falls + delay, t, vectors[sampled] - vectors[reference])
+    rises = crossings(t, vectors[gate] - vectors["vout"] / 2, rising=True)
+    rises = rises[(rises >= window[0]) & (rises < window[-1]) & (rises + delay <= t[-1])]
+    if not len(rises):
+        raise MeasureError(f"{gate} never rises through VOUT/2 in the window")
+    return np.interp(rises + delay, t, vectors[sampled] - vectors[reference])
 
 
 def held_on_error(vectors, window, delay=HOLD_DELAY):
     # The pair is read once the sampling switches are open, so their charge injection is
     # included, and every reading of both sides in the window is averaged.
-    readings = [held_readings(vectors, window, pon, sampled, reference, delay)
-                for pon, sampled, reference, _, _ in SIDES.values()]
+    readings = [held_readings(vectors, window, gate, sampled, reference, delay)
+                for gate, sampled, reference, _, _ in SIDES.values()]
     return float(np.mean(np.concatenate(readings)))
 
 

@@ -92,8 +92,8 @@ def run_cli(*arguments):
 def test_held_readings_per_side():
     vectors = bench()
     window = window_of(vectors)
-    side_a = onforce.held_readings(vectors, window, "pona", "honaa", "honsa")
-    side_b = onforce.held_readings(vectors, window, "ponb", "honab", "honsb")
+    side_a = onforce.held_readings(vectors, window, "g1a", "honaa", "honsa")
+    side_b = onforce.held_readings(vectors, window, "g1b", "honab", "honsb")
     assert len(side_a) == len(side_b) == 10
     assert np.allclose(side_a, 0.03, atol=1e-12)
     assert np.allclose(side_b, -0.01, atol=1e-12)
@@ -113,7 +113,7 @@ def test_held_on_error_reads_after_the_window_closes():
     assert onforce.held_on_error(vectors, window, delay=2e-9) == pytest.approx(0.03, abs=1e-12)
 
     # Read before PON falls, the tracking value shows through
-    early = onforce.held_on_error(vectors, window, delay=-0.5e-9)
+    early = onforce.held_on_error(vectors, window, delay=-1.0e-9)
     assert early == pytest.approx(TRACKING, abs=1e-12)
 
 
@@ -127,9 +127,17 @@ def test_held_on_error_skips_cycles_before_the_window():
 
 def test_held_on_error_needs_a_window_edge():
     vectors = bench()
-    vectors["ponb"] = np.zeros_like(vectors["time"])
-    with pytest.raises(MeasureError, match="ponb never falls"):
+    vectors["g1b"] = np.zeros_like(vectors["time"])
+    with pytest.raises(MeasureError, match="g1b never rises"):
         onforce.held_on_error(vectors, window_of(vectors))
+
+
+def test_held_on_error_reads_after_a_runt_pon():
+    # A turn-on set by the guard leaves PON below VOUT/2; the gate still times the reading.
+    vectors = bench(held_a=0.03, held_b=0.03)
+    vectors["pona"] = 0.3 * vectors["pona"]
+    vectors["ponb"] = 0.3 * vectors["ponb"]
+    assert onforce.held_on_error(vectors, window_of(vectors)) == pytest.approx(0.03, abs=1e-12)
 
 
 @pytest.mark.parametrize("late, early, expected", [

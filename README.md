@@ -131,7 +131,7 @@ Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 fall
 - Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a share of the difference charges the filter: a quarter into 1.5 pF for the off loop, 7/24 into 1 pF for the on loop.
 - Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies.
 
-The sampler takes VAC at VSS level, with no level shift. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.
+The sampler takes VAC at VSS level, with no level shift. None is needed, because the hold pair is referred to VSS and the integrators' folded PMOS inputs work at and below VSS, while a shifted node would leave no sampling switch that closes at VCTL 1.6 V at slow_cold. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.
 
 | Node at VCTL 1.6 V, ss, -40 C | Needs | Has |
 |---|---|---|
