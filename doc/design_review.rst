@@ -225,8 +225,9 @@ the plan. The revised plan was reviewed once more by reading and hand calculatio
        devices' ratios.
      - minor
      - Budget on the row's mean; MP stays at 4 mm; the NMOS edges are cut first.
-     - pce with its 8 mismatch samples at tt in the whole run (row reverse). MP stays at 4 mm.
-       See the README's table of results for the figure and signoff/pending for its status.
+     - pce with its 8 mismatch samples at tt (row reverse), whole run in the work tree: 1.27
+       to 1.32% (met). With the ramp fix the NMOS return almost nothing, and the PMOS about
+       2.5% a device at 4 mm, as the budget expects.
    * - DR19
      - The bench's amplitude loop still moved in the window, and the amplitude printed 2 to 6%
        high at fast_hot.
