@@ -11,12 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from measure import MeasureError, read_raw  # noqa: E402
 
-FOLDER = ROOT / "build/signoff/latrec/spec/pce/tt"
+FOLDER = ROOT / "build/signoff/latrec/spec/pce/tt_vdd_3.0"
 OUT = ROOT / "doc/plots"
-STAMP = "made by doc/plots.py from the pce bench at tt"
+STAMP = "made by doc/plots.py from the pce bench"
 
 
-def settling(vectors, path):
+def settling(vectors, path, corner):
     t = 1e6 * vectors["time"]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.5))
     top.plot(t, vectors["vout"], lw=0.6, color="tab:blue")
@@ -29,13 +29,13 @@ def settling(vectors, path):
     bottom.legend(fontsize=7, ncol=2)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
-    top.set_title("Settling from 0 V holds at the levelling EMF, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
+    top.set_title(f"Settling from 0 V holds at the levelling EMF, 3.0 V, 200 ohm, 4X, {corner}", fontsize=9)
     figure.text(0.99, 0.005, STAMP, ha="right", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
 
-def switching(vectors, path):
+def switching(vectors, path, corner):
     t = vectors["time"]
     keep = t >= t[-1] - 2 / 13.56e6
     t = 1e9 * (t[keep] - t[keep][0])
@@ -55,7 +55,7 @@ def switching(vectors, path):
     for axis in (top, middle, bottom):
         axis.legend(fontsize=7, ncol=4)
         axis.grid(alpha=0.3)
-    top.set_title("Calibrated switching, 3.0 V, 200 ohm, 4X, tt", fontsize=9)
+    top.set_title(f"Calibrated switching, 3.0 V, 200 ohm, 4X, {corner}", fontsize=9)
     figure.text(0.99, 0.005, STAMP, ha="right", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -66,6 +66,7 @@ def main(argv=None):
         description="Draws the datasheet plots in doc/plots/ from the pce bench's run folder at tt.")
     parser.add_argument("--folder", default=str(FOLDER),
                         help="run folder holding run.raw (levelled) and settle.raw (settling)")
+    parser.add_argument("--corner", default="tt", help="corner named in the titles and file names")
     args = parser.parse_args(argv)
     try:
         levelled = read_raw(Path(args.folder) / "run.raw")
@@ -74,8 +75,8 @@ def main(argv=None):
         print(f"plots: {error}; run 'make check' first", file=sys.stderr)
         return 1
     OUT.mkdir(parents=True, exist_ok=True)
-    settling(settle, OUT / "settling_tt.png")
-    switching(levelled, OUT / "switching_tt.png")
+    settling(settle, OUT / f"settling_{args.corner}.png", args.corner)
+    switching(levelled, OUT / f"switching_{args.corner}.png", args.corner)
     return 0
 
 

@@ -111,11 +111,11 @@ CI runs the same check, now with 90-minute limits on the pce and vcr runs and 11
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` (`make plots`) from the pce run at tt of the whole run above, and the layout picture by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at fast_hot and 3.0 V of the whole run above (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/fast_hot_vdd_3.0 --corner fast_hot`), because the tt points of that run timed out. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
-![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
+![Settling from 0 V holds at the levelling EMF, fast_hot](doc/plots/settling_fast_hot.png)
 
-![Calibrated switching at tt](doc/plots/switching_tt.png)
+![Calibrated switching at fast_hot](doc/plots/switching_fast_hot.png)
 
 ![latrec_cal as drawn](doc/plots/latrec_cal_layout.png)
 
