@@ -46,7 +46,7 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 ## Results
 
 <!-- results: begin -->
-Figures from the whole `signoff run signoff/latrec.toml` started on 2026-12-22 at 23:57 in the work tree, on the cells of this commit, read from the benches' own logs in its run folders. The latrec_cal of every whole-circuit bench is the extracted layout. Where a figure comes from another run, the cell says so. In that run the pce points at tt and at slow_cold and 3.0 V, which make a second settling run, were stopped by signoff's 30-minute limit on a run while eight runs shared the machine. The pce, vcr and startup benches now have longer limits (`minutes`). The onforce post script was fixed after its run, and its rows were run again alone.
+Figures from the whole `signoff run signoff/latrec.toml` started on 2026-12-22 at 23:57 in the work tree, on the cells of this commit, read from the benches' own logs in its run folders. The latrec_cal of every whole-circuit bench is the extracted layout. Where a figure comes from another run, the cell says so. In that run the pce points at tt and at slow_cold and 3.0 V, which make a second settling run, were stopped by signoff's 30-minute limit on a run while eight runs shared the machine. The pce, vcr and startup benches now have longer limits (`minutes`). The onforce post script failed on that run and was fixed after it; the figures in its row are the fixed script's reading of the same run's raw files.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Figures from the whole `signoff run signoff/latrec.toml` started on 2026-12-22 a
 | off_step_early, off_step_late | at least 10 mV; 1 to 4 mV | 15.39; 2.57 | 17.03; 2.24 | 12.42; 2.78 | met | extracted loop |
 | on_step_late, on_step_early | at least 10 mV | 13.03; 25.64 | 14.95; 20.47 | 10.15; 28.11 | met | extracted loop |
 | acquire_max | at most 110 % | 103.7 | 98.6 | 103.3 | met | extracted loop |
-| on_error_sign, on_forced_25/50/100 | 1; at most 1 pulse | 1; 1, 1, 1 | - | - | met (run alone after the fix) | schematic |
+| on_error_sign, on_forced_25/50/100 | 1; at most 1 pulse | 1 (held -443 mV at 0%, +101 mV at 100%); 1, 1, 1 | - | - | met, from the run's raw files read by the fixed script | extracted loop |
 
 At tt the latest whole-circuit figures are from `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --schematic` on the cells of this commit with the on integrator at a quarter instead of 7/24 and the loop from the schematic: PCE 89.50%, VCR 95.72%, settle 0.66 us, overshoot 30.5% (one off filter's first step from 0 V holds, against a final value of 60 mV), reverse 1.30%, ictl 0.697 mA.
 <!-- results: end -->

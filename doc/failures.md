@@ -151,3 +151,13 @@ A 1/0.5 um NMOS now sinks the branch to VSS while the ramp runs, so the node rec
 
 The first split of the output capacitor joined its two parts at the freeze, so the ripple fell at the start of the window and the loops moved to a new point inside it: at slow_cold, 1 kohm, 1X the off filters drifted by 19 mV over the window and row vcr_loops failed.
 The parts now join 2.5 us before the freeze.
+
+## Onforce reading a runt PON
+
+With the on current at 100% of its range, the guard sets every turn-on, and PON is a runt that never reaches VOUT/2. The onforce script timed its reading of the hold pair from PON's fall through VOUT/2, found none, and failed (whole run, onforce at tt).
+It now reads the pair 1 ns after each rise of the gate through VOUT/2, which follows the end of PON: held -443 mV at 0% and +101 mV at 100% on the same raw files.
+
+## Runs over signoff's time limit
+
+With eight runs sharing the machine, a pce point at 3.0 V (a levelled run of 16.1 us and a settling run of 11.6 us) took more than 30 minutes, and so did the startup bench's two runs, so signoff stopped them (whole run, tt and slow_cold at 3.0 V, startup at slow_cold).
+The pce and vcr benches now allow 90 minutes and the startup bench 110, and the startup bench is listed first so that it starts first.
