@@ -121,12 +121,14 @@ The settling and switching plots are drawn by `doc/plots.py` from the pce point 
 
 ## Design notes
 
+Where a figure in these notes names no run, it comes from `signoff sim` runs of the block benches (path, calstep, droop) on the schematic while the blocks were designed, on 2026-12-22.
+
 ### Switching sequence
 
 - Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. The ramp waits until the opposite side has turned on and off again, so it never runs in the gap between the own turn-off and the other side's turn-on. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, and DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop).
 - Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. READY enters through GUARD too.
 - Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more.
-- Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.71 ns at slow_cold with VCTL 1.6 V (path bench).
+- Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.72 ns at slow_cold with VCTL 1.6 V (path bench, whole run in the work tree, schematic).
 - Width. IOFF is four times larger in 1X than in 4X, and ION four times smaller, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
 
 ### Calibration loops
