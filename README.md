@@ -83,7 +83,7 @@ Figures from the whole `signoff run signoff/latrec.toml` started on 2026-12-22 a
 At tt the latest whole-circuit figures are from `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --schematic` on the cells of this commit with the on integrator at a quarter instead of 7/24 and the loop from the schematic: PCE 89.50%, VCR 95.72%, settle 0.66 us, overshoot 30.5% (one off filter's first step from 0 V holds, against a final value of 60 mV), reverse 1.30%, ictl 0.697 mA.
 <!-- results: end -->
 
-The rectifier now switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds with the drawn loop extracted on both sides at fast_hot, where its point finished. Three rows are open. Row vcr fell just under 88% at 1 kohm and 1X, where the 1X turn-on comes late with the on loop next to its preset, and the 1X off preset is too small at slow_cold (row vcr_loops). Row startup has no t90, because at slow_cold, 1 kohm, 1X the bench's levelled run reads its amplitude 18% high. The tt points did not finish in the whole run, and row cal_overshoot reads 30.5% at tt in the latest `signoff sim` run. Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason and figure. The behavioural model and its planted fault come later. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier now switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds with the drawn loop extracted on both sides at fast_hot, where its point finished. Three rows are open. Row vcr fell just under 88% at 1 kohm and 1X, where the 1X turn-on comes late with the on loop next to its preset, and the 1X off preset is too small at slow_cold (row vcr_loops). Row startup has no t90, because at slow_cold, 1 kohm, 1X the bench's levelled run reads its amplitude 18% high. The tt points did not finish in the whole run in the work tree. The CI run of commit b372b95 finished them and met row cal_overshoot at every corner, against the 30.5% that an earlier `signoff sim` run read at tt on the schematic loop, so that row has left `signoff/pending`. Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason and figure. The behavioural model and its planted fault come later. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
