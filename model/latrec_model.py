@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -8,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 # BENCH TANK
 FREQ = 13.56e6
@@ -173,30 +175,31 @@ class _Table:
     """Piecewise linear in x, extended linearly at both ends, never below zero."""
 
     def __init__(self, x, y):
-        self.x = np.asarray(x, float)
-        self.y = np.asarray(y, float)
-        self.slope = np.diff(self.y) / np.diff(self.x)
-        low = self.y[0] - self.slope[0] * (self.x[0] + 100)
-        high = self.y[-1] + self.slope[-1] * (100 - self.x[-1])
-        self.x_wide = np.concatenate([[-100.0], self.x, [100.0]])
-        self.y_wide = np.concatenate([[low], self.y, [high]])
+        self.x = [float(v) for v in x]
+        self.y = [float(v) for v in y]
+        self.slope = [(y1 - y0) / (x1 - x0) for x0, x1, y0, y1
+                      in zip(self.x, self.x[1:], self.y, self.y[1:])]
+        self.inner = self.x[1:-1]
 
-    def value(self, v):
-        return np.maximum(np.interp(v, self.x_wide, self.y_wide), 0.0)
-
-    def __call__(self, v):
-        index = np.clip(np.searchsorted(self.x, v) - 1, 0, len(self.x) - 2)
+    def point(self, v):
+        index = bisect.bisect_right(self.inner, v)
         slope = self.slope[index]
         value = self.y[index] + slope * (v - self.x[index])
-        negative = value < 0
-        return np.where(negative, 0.0, value), np.where(negative, 0.0, slope)
+        if value < 0:
+            return 0.0, 0.0
+        return value, slope
+
+    def value(self, v):
+        return self.point(v)[0]
 
 
 def _limited_exp(u):
     # Linear above EXP_LIMIT, so that a Newton overshoot cannot overflow
-    clipped = np.minimum(u, EXP_LIMIT)
-    e = np.exp(clipped)
-    return e * (1 + u - clipped), e
+    if u > EXP_LIMIT:
+        e = math.exp(EXP_LIMIT)
+        return e * (1 + u - EXP_LIMIT), e
+    e = math.exp(u)
+    return e, e
 
 
 # RECTIFIER AND TANK
@@ -229,190 +232,204 @@ class _Rectifier:
         self.nvt_n = params["diode_n_n"] * thermal
         self.is_p = params["diode_p_is_a"]
         self.nvt_p = params["diode_p_n"] * thermal
-
-        # Rows: coil, terminal 1, terminal 2, output
-        c_self = CTUNE_F + self.c_term
-        self.mass = np.array([
-            [COIL_H, 0, 0, 0],
-            [0, c_self, -CTUNE_F, 0],
-            [0, -CTUNE_F, c_self, 0],
-            [0, 0, 0, COUT_F],
-        ])
+        self.c_self = CTUNE_F + self.c_term
 
     # DEVICES
 
     def _pmos(self, a, b, gate):
         # Square law between the terminals a and b, scaled to the measured 1/R at small VDS
-        vsg = np.maximum(a, b) - gate
-        g, slope = self.g_p(vsg)
-        vov = np.maximum(vsg - self.v_tp, 1e-9)
+        vsg = (a if a > b else b) - gate
+        vov = vsg - self.v_tp
+        if vov <= 0:
+            return 0.0, 0.0, 0.0, 0.0
+        g, slope = self.g_p.point(vsg)
         vds = a - b
-        x = np.abs(vds)
-        sign = np.sign(vds)
-        ratio = np.minimum(x / vov, 1.0)             # saturated at 1
+        ratio = min(abs(vds) / vov, 1.0)             # saturated at 1
         shape = ratio - 0.5 * ratio * ratio
         f = g * vov * shape
         f_x = g * (1 - ratio)
         f_v = slope * vov * shape + 0.5 * g * ratio * ratio
-        a_high = a > b
-        return sign * f, f_x + sign * f_v * a_high, -f_x + sign * f_v * ~a_high, -sign * f_v
+        if vds >= 0:
+            return f, f_x + f_v, -f_x, -f_v
+        return -f, f_x, -f_x - f_v, f_v
 
-    def _rhs(self, t, x, emf, gate):
-        i_l, vo = x[:, 0], x[:, 3]
-        v = x[:, 1:3]
-        g_n = self.g_n.value(vo)
-        i_gate = 2 * FREQ * self.q_g.value(vo)
-        i_c = self.i_ctl.value(vo)
-        vo2 = vo[:, None]
+    def _step(self, x, history, gh, t, emf, gate):
+        """One BDF2 (or backward Euler) step solved by Newton; returns state and currents."""
+        i_l, v1, v2, vo = x
+        h0, h1, h2, h3 = history
+        s1, s2 = gate
+        source = emf * math.sin(self.omega * t)
+        c_self, c_tune = self.c_self / gh, CTUNE_F / gh
+        c_coil, c_out = COIL_H / gh, COUT_F / gh
+        g_load = 1 / self.rl
+        is_n, nvt_n, is_p, nvt_p = self.is_n, self.nvt_n, self.is_p, self.nvt_p
+        for _ in range(12):
+            g_n = self.g_n.value(vo)
+            i_gate = 2 * FREQ * self.q_g.value(vo)
+            i_c = self.i_ctl.value(vo)
 
-        # NMOS channels and body diodes, as current out of each terminal
-        g_ch = gate * g_n[:, None]
-        n_ch = g_ch * v
-        e_n, de_n = _limited_exp(-v / self.nvt_n)
-        d_n = self.is_n * (1 - e_n)
-        dd_n = self.is_n / self.nvt_n * de_n
+            # NMOS channels and body diodes, as current out of each terminal
+            g1, g2 = s1 * g_n, s2 * g_n
+            e1, de1 = _limited_exp(-v1 / nvt_n)
+            e2, de2 = _limited_exp(-v2 / nvt_n)
+            dn1, dn2 = is_n * (1 - e1), is_n * (1 - e2)
+            ddn1, ddn2 = is_n / nvt_n * de1, is_n / nvt_n * de2
 
-        # PMOS channels, MP1 gated by VAC2 and MP2 by VAC1, and drain to n-well diodes
-        p, p_a, p_b, p_g = self._pmos(v, vo2, v[:, ::-1])
-        e_p, de_p = _limited_exp((v - vo2) / self.nvt_p)
-        d_p = self.is_p * (e_p - 1)
-        dd_p = self.is_p / self.nvt_p * de_p
+            # PMOS channels, MP1 gated by VAC2 and MP2 by VAC1, and drain to n-well diodes
+            p1, p1a, p1b, p1g = self._pmos(v1, vo, v2)
+            p2, p2a, p2b, p2g = self._pmos(v2, vo, v1)
+            f1, df1 = _limited_exp((v1 - vo) / nvt_p)
+            f2, df2 = _limited_exp((v2 - vo) / nvt_p)
+            dp1, dp2 = is_p * (f1 - 1), is_p * (f2 - 1)
+            ddp1, ddp2 = is_p / nvt_p * df1, is_p / nvt_p * df2
 
-        out = n_ch + d_n + p + d_p
-        to_vout = p + d_p
+            out1 = g1 * v1 + dn1 + p1 + dp1
+            out2 = g2 * v2 + dn2 + p2 + dp2
 
-        f = np.empty_like(x)
-        f[:, 0] = emf * np.sin(self.omega * t) - COIL_OHM * i_l - (v[:, 0] - v[:, 1])
-        f[:, 1] = i_l - out[:, 0] - v[:, 0] / RDC_OHM
-        f[:, 2] = -i_l - out[:, 1] - v[:, 1] / RDC_OHM
-        f[:, 3] = to_vout.sum(axis=1) - vo / self.rl - i_c - i_gate
+            # Residual of M (x - history) / gh = F(x)
+            r0 = c_coil * (i_l - h0) - (source - COIL_OHM * i_l - (v1 - v2))
+            r1 = c_self * (v1 - h1) - c_tune * (v2 - h2) - (i_l - out1 - v1 / RDC_OHM)
+            r2 = c_self * (v2 - h2) - c_tune * (v1 - h1) - (-i_l - out2 - v2 / RDC_OHM)
+            r3 = c_out * (vo - h3) - (p1 + p2 + dp1 + dp2 - vo * g_load - i_c - i_gate)
 
-        # Table slopes in VOUT are left out, as they barely move the Newton steps
-        self_term = g_ch + dd_n + p_a + dd_p
-        jac = np.zeros(x.shape + (4,))
-        jac[:, 0, :3] = (-COIL_OHM, -1, 1)
-        jac[:, 1, 0] = 1
-        jac[:, 2, 0] = -1
-        jac[:, 1, 1] = -self_term[:, 0] - 1 / RDC_OHM
-        jac[:, 2, 2] = -self_term[:, 1] - 1 / RDC_OHM
-        jac[:, 1, 2] = -p_g[:, 0]
-        jac[:, 2, 1] = -p_g[:, 1]
-        jac[:, 1:3, 3] = dd_p - p_b
-        jac[:, 3, 1:3] = p_a + dd_p + p_g[:, ::-1]
-        jac[:, 3, 3] = (p_b - dd_p).sum(axis=1) - 1 / self.rl
-        return f, jac, (n_ch, p, d_n, d_p, out, i_gate, i_c)
+            # Jacobian M / gh - dF/dx, table slopes in VOUT left out; the coil row is
+            # eliminated first, leaving three equations in the node voltages
+            a00 = c_coil + COIL_OHM
+            a11 = c_self + g1 + ddn1 + p1a + ddp1 + 1 / RDC_OHM + 1 / a00
+            a12 = -c_tune + p1g - 1 / a00
+            a13 = p1b - ddp1
+            a21 = -c_tune + p2g - 1 / a00
+            a22 = c_self + g2 + ddn2 + p2a + ddp2 + 1 / RDC_OHM + 1 / a00
+            a23 = p2b - ddp2
+            a31 = -(p1a + ddp1 + p2g)
+            a32 = -(p2a + ddp2 + p1g)
+            a33 = c_out - (p1b + p2b - ddp1 - ddp2) + g_load
+            b1 = -r1 - r0 / a00
+            b2 = -r2 + r0 / a00
+            b3 = -r3
 
-    def _powers(self, x, currents):
-        # Conduction, diode, gate, control, load and input power of trajectory 0
-        n_ch, p, d_n, d_p, out, i_gate, i_c = (c[0] for c in currents)
-        v, vo = x[0, 1:3], x[0, 3]
-        return np.array([
-            (n_ch * v).sum(),
-            (p * (v - vo)).sum(),
-            (d_n * v + d_p * (v - vo)).sum(),
-            vo * i_gate,
-            vo * i_c,
-            vo * vo / self.rl,
-            (out * v).sum(),
-        ])
+            m1 = a22 * a33 - a23 * a32
+            m2 = a21 * a33 - a23 * a31
+            m3 = a21 * a32 - a22 * a31
+            det = a11 * m1 - a12 * m2 + a13 * m3
+            d1 = (b1 * m1 - a12 * (b2 * a33 - a23 * b3) + a13 * (b2 * a32 - a22 * b3)) / det
+            d2 = (a11 * (b2 * a33 - a23 * b3) - b1 * m2 + a13 * (a21 * b3 - b2 * a31)) / det
+            d3 = (a11 * (a22 * b3 - b2 * a32) - a12 * (a21 * b3 - b2 * a31) + b1 * m3) / det
+            d0 = (-r0 - d1 + d2) / a00
+
+            i_l += d0
+            v1 += d1
+            v2 += d2
+            vo += d3
+            if (abs(d0) < STEP_TOL_A and abs(d1) < STEP_TOL_V and abs(d2) < STEP_TOL_V
+                    and abs(d3) < STEP_TOL_V):
+                powers = (
+                    g1 * v1 * v1 + g2 * v2 * v2,
+                    p1 * (v1 - vo) + p2 * (v2 - vo),
+                    dn1 * v1 + dn2 * v2 + dp1 * (v1 - vo) + dp2 * (v2 - vo),
+                    vo * i_gate,
+                    vo * i_c,
+                    vo * vo * g_load,
+                    out1 * v1 + out2 * v2,
+                )
+                return (i_l, v1, v2, vo), powers
+        raise ModelError("time step did not converge")
 
     def _gate(self, t, t_on, t_off):
         # Conductance share of each NMOS, ramping over the gate edge
-        rise = np.minimum(np.maximum((t - t_on) / self.edge, 0.0), 1.0)
-        fall = np.minimum(np.maximum((t - t_off) / self.edge, 0.0), 1.0)
-        return rise - fall
-
-    def _step(self, x, history, gh, t, emf, gate):
-        # BDF2 (or backward Euler on the first step) solved by Newton, rows scaled by 1/gh
-        mass = self.mass / gh
-        for _ in range(12):
-            f, jac, currents = self._rhs(t, x, emf, gate)
-            residual = (x - history) @ mass.T - f
-            dx = np.linalg.solve(mass - jac, -residual[..., None])[..., 0]
-            x = x + dx
-            if (np.abs(dx[:, 0]).max() < STEP_TOL_A
-                    and np.abs(dx[:, 1:]).max() < STEP_TOL_V):
-                return x, currents
-        raise ModelError("time step did not converge")
+        edge = self.edge
+        return tuple(min(max((t - on) / edge, 0.0), 1.0) - min(max((t - off) / edge, 0.0), 1.0)
+                     for on, off in zip(t_on, t_off))
 
     # ONE STRETCH OF THE CARRIER
 
     def run(self, x0, switches, drive, steps, record=False):
-        """Integrates a batch from x0; times in switches are relative to the start."""
+        """Integrates from x0; times in switches are relative to the start."""
         emf, phase, v_on, v_off, shift = drive
-        mode, t_on, t_off = (a.copy() for a in switches)
+        mode, t_on, t_off = (list(a) for a in switches)
         h = self.h
-        x_old = x0.copy()
-        x = x0.copy()
+        x_old = x = tuple(x0)
         trace = [] if record else None
         events = []
+        offset = phase / self.omega
         for n in range(steps):
             t = (n + 1) * h
             if n == 0:
                 history, gh, guess = x, h, x
             else:
-                history, gh, guess = (4 * x - x_old) / 3, 2 * h / 3, 2 * x - x_old
-            local = t + phase / self.omega
-            x_new, currents = self._step(guess, history, gh, local, emf,
-                                         self._gate(t, t_on, t_off))
+                history = tuple((4 * a - b) / 3 for a, b in zip(x, x_old))
+                guess = tuple(2 * a - b for a, b in zip(x, x_old))
+                gh = 2 * h / 3
+            x_new, powers = self._step(guess, history, gh, t + offset, emf,
+                                       self._gate(t, t_on, t_off))
 
             # Switch events, placed within the step by linear interpolation
-            v_old, v_new = x[:, 1:3], x_new[:, 1:3]
-            half = 0.5 * x_new[:, 3:4]
-            mode[(mode == 0) & (v_new > half)] = 1
-            on = (mode == 1) & (v_old > v_on) & (v_new <= v_on)
-            off = ((mode == 2) & (n * h >= t_on + self.edge)
-                   & (v_old < v_off) & (v_new >= v_off))
-            if on.any() or off.any():
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    t_on_cross = n * h + h * (v_old - v_on) / (v_old - v_new)
-                    t_off_cross = n * h + h * (v_old - v_off) / (v_old - v_new)
-                t_on = np.where(on, t_on_cross + shift, t_on)
-                t_off = np.where(on, NEVER, t_off)
-                t_off = np.where(off, np.maximum(t_off_cross + shift, t_on + self.edge), t_off)
-                mode = np.where(on, 2, np.where(off, 0, mode))
-                if on[0].any() or off[0].any():
-                    events.append(n * h)
-                x_new, currents = self._step(x_new, history, gh, local, emf,
-                                             self._gate(t, t_on, t_off))
+            changed = False
+            half = 0.5 * x_new[3]
+            for side in (0, 1):
+                old, new = x[1 + side], x_new[1 + side]
+                if mode[side] == 0 and new > half:
+                    mode[side] = 1
+                if mode[side] == 1 and old > v_on >= new:
+                    t_on[side] = n * h + h * (old - v_on) / (old - new) + shift
+                    t_off[side] = NEVER
+                    mode[side] = 2
+                    changed = True
+                elif (mode[side] == 2 and n * h >= t_on[side] + self.edge
+                      and old < v_off <= new):
+                    crossing = n * h + h * (old - v_off) / (old - new) + shift
+                    t_off[side] = max(crossing, t_on[side] + self.edge)
+                    mode[side] = 0
+                    changed = True
+            if changed:
+                events.append(n * h)
+                x_new, powers = self._step(x_new, history, gh, t + offset, emf,
+                                           self._gate(t, t_on, t_off))
 
             x_old, x = x, x_new
             if record:
-                trace.append(np.concatenate([self._powers(x, currents), x[0, 1:]]))
+                trace.append(powers + x[1:])
         span = steps * h
-        return x, (mode, t_on - span, t_off - span), np.array(trace) if record else None, events
+        switches = (tuple(mode), tuple(a - span for a in t_on), tuple(a - span for a in t_off))
+        return np.array(x), switches, np.array(trace) if record else None, events
 
     # PERIODIC STEADY STATE
 
     def steady(self, state, emf, v_on, v_off, shift):
         """Shooting with Newton on the state at the start of one carrier period."""
-        x0, switches, phase = state
-        scale = np.array(PERTURB)
+        x0, switches, phase, chord = state
+        drive = (emf, phase, v_on, v_off, shift)
+        last = None
         for _ in range(SHOOT_ITERATIONS):
-            batch = np.vstack([x0, x0 + np.diag(scale)])
-            count = len(batch)
-            batch_switches = tuple(np.repeat(a[:1], count, axis=0) for a in switches)
             drive = (emf, phase, v_on, v_off, shift)
-            end, end_switches, trace, events = self.run(batch, batch_switches, drive,
-                                                        STEPS, record=True)
-            residual = end[0] - x0
-            if not np.array_equal(end_switches[0][0], switches[0][0]):
-                # An edge crossed the start of the period, so start elsewhere
+            end, end_switches, trace, events = self.run(x0, switches, drive, STEPS, record=True)
+            residual = end - x0
+            if end_switches[0] != switches[0] or self._too_close(events):
+                # An edge is at the start of the period, so start elsewhere
                 x0, switches, phase = self._rephase(x0, switches, phase, drive, events)
+                chord = last = None
                 continue
             if np.all(np.abs(residual) < SHOOT_TOL):
-                if self._too_close(events):
-                    x0, switches, phase = self._rephase(x0, switches, phase, drive, events)
-                    continue
-                return (x0, switches, phase), trace
-            monodromy = (end[1:] - end[0]).T / scale
-            step = np.linalg.solve(monodromy - np.eye(4), -residual)
-            limit = 0.3
+                return (x0, switches, phase, chord), trace
+            size = np.abs(residual / SHOOT_TOL).max()
+            if chord is None or (last is not None and size > 0.3 * last):
+                chord = self._monodromy(x0, switches, drive, end)
+            last = size
+            step = linalg.lu_solve(chord, -residual)
             largest = np.abs(step[1:]).max()
-            if largest > limit:
-                step *= limit / largest
+            if largest > 0.3:
+                step *= 0.3 / largest
             x0 = x0 + step
         raise ModelError(f"no periodic steady state at EMF {emf:.4f} V")
+
+    def _monodromy(self, x0, switches, drive, end):
+        # Finite differences of the period map, factored for the chord iterations
+        columns = []
+        for index, delta in enumerate(PERTURB):
+            moved = x0.copy()
+            moved[index] += delta
+            columns.append((self.run(moved, switches, drive, STEPS)[0] - end) / delta)
+        return linalg.lu_factor(np.array(columns).T - np.eye(4))
 
     def _too_close(self, events):
         margin = 2 * self.edge + 4 * self.h
@@ -426,22 +443,18 @@ class _Rectifier:
         else:
             gaps = [(b - a, a) for a, b in zip(times, times[1:] + [times[0] + self.period])]
             gap, start = max(gaps)
-            shift_steps = int(round(((start + gap / 2) % self.period) / self.h))
-        if shift_steps == 0:
-            return x0, switches, phase
-        one = tuple(a[:1] for a in switches)
-        emf, _, v_on, v_off, shift = drive
-        end, end_switches, _, _ = self.run(x0[None, :], one, (emf, phase, v_on, v_off, shift),
-                                           shift_steps)
-        return end[0], end_switches, phase + self.omega * shift_steps * self.h
+            shift_steps = int(round(((start + gap / 2) % self.period) / self.h)) or STEPS // 4
+        end, end_switches, _, _ = self.run(x0, switches, drive, shift_steps)
+        return end, end_switches, phase + self.omega * shift_steps * self.h
 
     def start(self, emf, amplitude, v_on, v_off, shift):
-        x0 = np.array([[0.0, 0.0, 0.0, 0.95 * amplitude]])
-        switches = (np.ones((1, 2), int), np.full((1, 2), LONG_AGO), np.full((1, 2), LONG_AGO))
+        x0 = np.array([0.0, 0.0, 0.0, 0.95 * amplitude])
+        switches = ((1, 1), (LONG_AGO, LONG_AGO), (LONG_AGO, LONG_AGO))
         drive = (emf, 0.0, v_on, v_off, shift)
         end, switches, _, _ = self.run(x0, switches, drive, RUN_IN * STEPS)
         end, switches, _, events = self.run(end, switches, drive, STEPS)
-        return self._rephase(end[0], switches, 0.0, drive, events)
+        x0, switches, phase = self._rephase(end, switches, 0.0, drive, events)
+        return x0, switches, phase, None
 
 
 def _peak(samples):
@@ -507,7 +520,8 @@ def solve(params, rl_ohm, amplitude_v, width="4x"):
 
     # Calibrated edges first, then the same edges with no residual, then each edge
     # moved by one sigma either way: the mean of the two is a two-point Gaussian
-    # quadrature of the loss over the jitter.
+    # quadrature of the loss over the jitter. The sigma is an estimate from ngspice
+    # .noise at the comparator's trip point, because ngspice has no periodic noise analysis.
     runs = {}
     runs["calibrated"], state, slope = _level(rectifier, amplitude_v, emf_guess, None, None,
                                               v_on, v_off, 0.0)
@@ -527,10 +541,10 @@ def solve(params, rl_ohm, amplitude_v, width="4x"):
         chosen = [runs["calibrated"]]
 
     # The physical losses are those of the reported runs and add up to P_in - P_load.
-    # Timing and jitter are each the loss that the fall of PCE against the reference
-    # run stands for at the reported load power. They overlap the physical losses, and
-    # they are not taken at equal absolute loss, because a residual also moves VOUT for
-    # the same terminal amplitude (an early turn-off dips VAC below VSS and adds to the peak).
+    # Timing and jitter are the fall of PCE against their reference run, as a loss at
+    # the reported load power, and overlap the physical ones. A plain difference of
+    # losses would mislead, because a residual also moves VOUT at the same amplitude
+    # (an early turn-off dips VAC below VSS, which adds to the peak).
     def mean(name, chosen_runs):
         return float(np.mean([run.powers[name] for run in chosen_runs]))
 

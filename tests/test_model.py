@@ -161,6 +161,17 @@ def test_early_turn_on_dumps_the_terminal_charge(tmp_path):
     assert loss == pytest.approx(126.8e-12 * 0.1 ** 2 * 13.56e6, rel=0.1)
 
 
+def test_jitter_loss_grows_as_sigma_squared(tmp_path):
+    # The mean loss over a Gaussian jitter is quadratic in sigma near the calibrated edge
+    losses = []
+    for sigma in (100e-12, 300e-12):
+        raw = raw_case()
+        raw["jitter_rms_s"] = sigma
+        losses.append(solve(tmp_path, raw).losses_w["jitter"])
+    assert losses[0] > 0
+    assert losses[1] / losses[0] == pytest.approx(9.0, rel=0.15)
+
+
 # PARAMETER FILE ERRORS
 
 def test_missing_file(tmp_path):
