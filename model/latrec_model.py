@@ -349,10 +349,13 @@ class _Rectifier:
         mode, t_on, t_off = (list(a) for a in switches)
         h = self.h
         x_old = x = tuple(x0)
-        trace = [] if record else None
+        saved = []
+        trace = []
         events = []
         offset = phase / self.omega
-        for n in range(steps):
+        n = 0
+        while n < steps:
+            saved.append((x_old, x, tuple(mode), tuple(t_on), tuple(t_off)))
             t = (n + 1) * h
             if n == 0:
                 history, gh, guess = x, h, x
@@ -365,6 +368,7 @@ class _Rectifier:
 
             # Switch events, placed within the step by linear interpolation
             changed = False
+            rewind = None
             half = 0.5 * x_new[3]
             for side in (0, 1):
                 old, new = x[1 + side], x_new[1 + side]
@@ -377,10 +381,25 @@ class _Rectifier:
                     changed = True
                 elif (mode[side] == 2 and n * h >= t_on[side] + self.edge
                       and old < v_off <= new):
+                    # The channel is half closed at the crossing, so its gate falls from
+                    # half an edge earlier and the last steps are taken again
                     crossing = n * h + h * (old - v_off) / (old - new) + shift
-                    t_off[side] = max(crossing, t_on[side] + self.edge)
+                    start = max(crossing - 0.5 * self.edge, t_on[side] + self.edge)
+                    if start < n * h:
+                        rewind = (side, start)
+                    t_off[side] = start
                     mode[side] = 0
                     changed = True
+            if rewind is not None:
+                side, start = rewind
+                back = max(int(start // h), 0)
+                x_old, x, kept_mode, kept_on, kept_off = saved[back]
+                mode, t_on, t_off = list(kept_mode), list(kept_on), list(kept_off)
+                mode[side], t_off[side] = 0, start
+                del saved[back:], trace[back:]
+                events = [time for time in events if time < back * h] + [start]
+                n = back
+                continue
             if changed:
                 events.append(n * h)
                 x_new, powers = self._step(x_new, history, gh, t + offset, emf,
@@ -389,6 +408,7 @@ class _Rectifier:
             x_old, x = x, x_new
             if record:
                 trace.append(powers + x[1:])
+            n += 1
         span = steps * h
         switches = (tuple(mode), tuple(a - span for a in t_on), tuple(a - span for a in t_off))
         return np.array(x), switches, np.array(trace) if record else None, events
