@@ -397,7 +397,7 @@ class _Rectifier:
                 mode, t_on, t_off = list(kept_mode), list(kept_on), list(kept_off)
                 mode[side], t_off[side] = 0, start
                 del saved[back:], trace[back:]
-                events = [time for time in events if time < back * h] + [start]
+                events = [moment for moment in events if moment < back * h] + [start]
                 n = back
                 continue
             if changed:
@@ -418,7 +418,6 @@ class _Rectifier:
     def steady(self, state, emf, v_on, v_off, shift):
         """Shooting with Newton on the state at the start of one carrier period."""
         x0, switches, phase, chord = state
-        drive = (emf, phase, v_on, v_off, shift)
         last = None
         for _ in range(SHOOT_ITERATIONS):
             drive = (emf, phase, v_on, v_off, shift)
