@@ -617,17 +617,21 @@ def _print_point(result):
     print(f"# {JITTER_NOTE}")
 
 
-def _print_grid(params):
+def _print_grid(params, json_path=None):
     print(f"PCE and VCR from the behavioural model, corner {params['corner']}, "
           f"{params['temp_c']:g} C, parameters from {Path(params['file']).name}.")
     print()
     print("| Load (ohm) | Width | Amplitude (V) | PCE (%) | VCR (%) | VOUT (V) |")
     print("|---|---|---|---|---|---|")
     failed = 0
+    points = []
     for rl, width, amplitude in _grid_points():
         try:
             result = solve(params, rl, amplitude, width)
             cells = f"{result.pce_pct:.2f} | {result.vcr_pct:.2f} | {result.vout_v:.3f}"
+            points.append({"rl_ohm": rl, "width": width, "amplitude_v": amplitude,
+                           "pce_pct": result.pce_pct, "vcr_pct": result.vcr_pct,
+                           "vout_v": result.vout_v})
         except ModelError as error:
             failed += 1
             print(f"{rl} ohm, {width}, {amplitude} V: {error}", file=sys.stderr)
@@ -635,6 +639,10 @@ def _print_grid(params):
         print(f"| {rl} | {width.upper()} | {amplitude:.1f} | {cells} |", flush=True)
     print()
     print(f"The {JITTER_NOTE}.")
+    if json_path:
+        Path(json_path).parent.mkdir(parents=True, exist_ok=True)
+        Path(json_path).write_text(json.dumps(
+            {"corner": params["corner"], "params": str(params["file"]), "points": points}, indent=1))
     return failed
 
 
@@ -645,12 +653,13 @@ def main(argv=None):
     parser.add_argument("--amp", type=float, default=3.0, help="peak of VAC1 - VAC2 in V")
     parser.add_argument("--width", choices=WIDTHS, default="4x")
     parser.add_argument("--grid", action="store_true", help="datasheet table over load and amplitude")
+    parser.add_argument("--json", help="with --grid, also write the grid's points to this file")
     args = parser.parse_args(argv)
 
     try:
         params = load_params(args.params)
         if args.grid:
-            return 1 if _print_grid(params) else 0
+            return 1 if _print_grid(params, args.json) else 0
         began = time.process_time()
         result = solve(params, args.rl, args.amp, args.width)
         _print_point(result)
