@@ -332,10 +332,11 @@ def sources(corner, vdd, vctl):
                 f"on their own switch, {side}, 4X, averaged over the last 2 of 6 cycles with the "
                 "loops' filters started at 0.2 V; the driver less 13.56 MHz times the 4X gate "
                 "charge; latrec_bias from a 2 us transient with VCTL ramped up over 1 us",
-        "v_res": "residual deck, latrec_cal alone as in the calstep bench, VAC held at -50 and "
-                 "+50 mV at both samples for 8 cycles; the residual is the held error at which "
-                 "the straight line through the filter's two steps a cycle crosses zero, where "
-                 "each loop stands still, with its sign",
+        "v_res": "residual deck, latrec_cal alone as in the calstep bench, VAC held at -50, 0 "
+                 "and +50 mV at both samples for 8 cycles; the residual is the held error at "
+                 "which the straight line fitted to the filter's steps a cycle crosses zero, "
+                 "where each loop stands still, with its sign; the integrators are proportional, "
+                 "so their step shrinks to zero there instead of dithering",
         "jitter_rms_s": "jitter deck, latrec_cmp with READY low and the other side on, trip "
                         "point from a DC sweep of VAC, .noise at the decision node integrated "
                         f"from {decks.NOISE_BAND[0]:g} to {decks.NOISE_BAND[1]:g} Hz, divided by "

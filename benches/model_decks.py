@@ -30,8 +30,8 @@ def values(numbers):
 
 
 # SWITCHES
-# On-resistance over the gate drive, the body diodes at two forward currents,
-# and the terminal capacitance at mid swing, all from operating points.
+# On-resistance over the gate drive and the body diodes at two forward currents from
+# operating points, and the terminal capacitance at mid swing from an AC point at the carrier.
 
 def switch_deck(header, netlist, vctl):
     return head("switch on-resistance, body diodes and terminal capacitance", header, netlist) + f"""
@@ -119,8 +119,8 @@ echo "c_term = $&cterm"
 
 
 # GATE CHARGE
-# Both gates ramp slowly together, drain and source at VSS; the charge is read at each
-# gate_v from the written waveform.
+# Each segment's gate ramps slowly in its own latrec_nsw with drain and source at VSS, and
+# the charge is read at each gate_v from the written waveform.
 
 def charge_deck(header, netlist, raw):
     top = GATE_V[-1]
@@ -347,7 +347,7 @@ end
 # latrec_cal alone, as in the calstep bench, with VAC held at a small error of each sign at
 # both sampling pulses. The error at which a filter stands still is where its loop settles.
 
-RESIDUAL_ERRORS = (-0.05, 0.05)
+RESIDUAL_ERRORS = (-0.05, 0.0, 0.05)
 
 
 def residual_deck(header, netlist, vdd):

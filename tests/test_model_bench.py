@@ -278,11 +278,20 @@ def test_control_current_fails_when_gate_charge_exceeds_the_driver():
 
 
 def test_residual_from_the_log():
-    log = "on_step_0 = -0.000758412\noff_step_0 = 0.00258224\non_step_1 = 0.00281716\noff_step_1 = -0.00131969\n"
-    params = model.residual_parameters(log)
-    assert params["v_res_on_v"] == pytest.approx(-0.05 - 0.1 * -0.000758412 / (0.00281716 + 0.000758412))
-    assert params["v_res_on_v"] < 0
-    assert params["v_res_off_v"] > 0
+    # On loop standing at -29 mV (late), off loop at +16 mV (late), filters moving opposite ways
+    lines = []
+    for k, error in enumerate(decks.RESIDUAL_ERRORS):
+        lines.append(f"on_step_{k} = {0.036 * (error + 0.029):.9g}")
+        lines.append(f"off_step_{k} = {-0.039 * (error - 0.016):.9g}")
+    params = model.residual_parameters("\n".join(lines) + "\n")
+    assert params["v_res_on_v"] == pytest.approx(-0.029, abs=1e-7)
+    assert params["v_res_off_v"] == pytest.approx(0.016, abs=1e-7)
+    assert params["loop_gain_on_v_per_v"] == pytest.approx(0.036, rel=1e-6)
+
+
+def test_residual_fails_on_a_missing_step():
+    with pytest.raises(MeasureError):
+        model.residual_parameters("on_step_0 = 0.001\noff_step_0 = 0.001\n")
 
 
 def test_non_finite_parameters_fail():
