@@ -29,20 +29,23 @@ COUNTS = {"bias": 1, "comparator": 2, "driver": 2, "pulse": 2, "calibration": 2}
 ECHO_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)$")
 LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|aborted",
                        re.IGNORECASE)
+# A block deck whose operating point struggles may still run, from a transient start
+OP_TROUBLE = re.compile(r"singular matrix|stepping failed|no convergence|iteration limit",
+                        re.IGNORECASE)
 
 
 # SIMULATION
 
-def check_log(text, source):
+def check_log(text, source, strict=True):
     for line in text.splitlines():
-        if LOG_ERROR.search(line):
+        if LOG_ERROR.search(line) or (strict and OP_TROUBLE.search(line)):
             raise MeasureError(f"{source}: {line.strip()}")
 
 
 RUNNING = set()
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, strict=True):
     """Runs one deck in folder and returns its log."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
@@ -58,7 +61,7 @@ def simulate(folder, name, text):
     if code != 0:
         raise MeasureError(f"ngspice exited with {code} on {name}.sp, see {log}")
     output = log.read_text(errors="replace")
-    check_log(output, log)
+    check_log(output, log, strict)
     return output
 
 
@@ -419,7 +422,7 @@ def parameter_figures(params):
 
 def transistor_figures(folder, header, netlist):
     folder = Path(folder)
-    simulate(folder, "whole", decks.whole_deck(header, netlist, AMPLITUDE))
+    simulate(folder, "whole", decks.whole_deck(header, netlist, AMPLITUDE), strict=False)
     qg = read_number(folder / "qg.txt")
     figures, messages = measure(read_raw(folder / "run.raw"), RL, AMPLITUDE, decks.FREQ, 20, qg, FRAIL)
     for message in messages:
@@ -448,11 +451,13 @@ def model_figures(path):
 
 
 def model_grid(folder, path):
+    """The model's datasheet grid into grid.md; a point that fails is noted, not fatal."""
+    # The comparison row needs only the 200 ohm point, which is solved and checked on its own.
     result = subprocess.run([sys.executable, str(MODEL / "latrec_model.py"), str(path), "--grid"],
                             capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasureError(f"model grid failed: {result.stderr.strip()}")
     (Path(folder) / "grid.md").write_text(result.stdout)
+    if result.returncode != 0:
+        print(f"model: the model's grid failed: {result.stderr.strip()}", file=sys.stderr)
 
 
 # COMMAND LINE

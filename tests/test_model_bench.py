@@ -136,6 +136,13 @@ def test_clean_log_passes():
     model.check_log(GOOD_LOG, "test")
 
 
+def test_operating_point_trouble_fails_a_block_deck_only():
+    log = "Warning: singular matrix:  check node gth\nWarning: source stepping failed\n"
+    with pytest.raises(MeasureError):
+        model.check_log(log, "test")
+    model.check_log(log, "test", strict=False)
+
+
 # TABLES
 
 def test_charge_table_of_a_linear_capacitor():
