@@ -29,9 +29,10 @@ COUNTS = {"bias": 1, "comparator": 2, "driver": 2, "pulse": 2, "calibration": 2}
 ECHO_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S*)$")
 LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|aborted",
                        re.IGNORECASE)
-# A block deck whose operating point struggles may still run, from a transient start
-OP_TROUBLE = re.compile(r"singular matrix|stepping failed|no convergence|iteration limit",
-                        re.IGNORECASE)
+# A block deck whose operating point fails may still run, from a transient start. Dynamic gmin
+# stepping fails on its own at slow_cold in the jitter deck, and the next method then converges.
+OP_TROUBLE = re.compile(r"singular matrix|source stepping failed|no convergence|iteration limit"
+                        r"|non-increasing", re.IGNORECASE)
 
 
 # SIMULATION

@@ -217,15 +217,18 @@ SIDE_AVERAGE = 2
 
 
 def tank_pwl(cycles, first, slope, conduct=33e-9, vdiode=0.8, rise=0.03):
+    # A swing from VCTL takes at most 15 ns, so the PWL stays in order where VCTL is high
+    # against the amplitude's slope (3.6 V at slow_cold).
+    swing = f"min(vctl / {slope:.6g}, 15n)"
     points = ["0 {vctl}"]
     for k in range(cycles):
         zero = first + k * PERIOD
         points += [
-            f"{{{zero:.6g} - vctl / {slope:.6g}}} {{vctl}}",
+            f"{{{zero:.6g} - {swing}}} {{vctl}}",
             f"{zero + vdiode / slope:.6g} {-vdiode:g}",
             f"{zero + conduct - vdiode / (rise * 1e9):.6g} {-vdiode:g}",
             f"{zero + conduct + 3e-9:.6g} {3 * rise:g}",
-            f"{{{zero + conduct + 3e-9:.6g} + vctl / {slope:.6g}}} {{vctl}}",
+            f"{{{zero + conduct + 3e-9:.6g} + {swing}}} {{vctl}}",
         ]
     return "\n+ ".join(points)
 

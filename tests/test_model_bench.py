@@ -141,6 +141,7 @@ def test_operating_point_trouble_fails_a_block_deck_only():
     with pytest.raises(MeasureError):
         model.check_log(log, "test")
     model.check_log(log, "test", strict=False)
+    model.check_log("Warning: Dynamic gmin stepping failed\n", "test")
 
 
 # TABLES
