@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle crossings plots results clean
+.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle crossings model plots results datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -60,12 +60,28 @@ crossings: setup layout
 	done
 	grep -H "^row \|^signoff sim exit" build/crossings/*.log
 
+# Model PCE and VCR over load and amplitude at each corner, from the switch bench's block decks
+MODEL_CORNERS = tt slow_cold fast_hot
+model: setup layout
+	mkdir -p build/model
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim $(CONFIG) switch --corner $$corner --samples 0 > build/model/switch_$$corner.log 2>&1 || exit 1; \
+		cp build/signoff/latrec.sim.switch/spec/switch/$$corner/params.json build/model/params_$$corner.json || exit 1; \
+		$(PYTHON) model/latrec_model.py build/model/params_$$corner.json --grid \
+			--json build/model/grid_$$corner.json || exit 1; \
+	done
+
 plots: setup
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py --model
 
 # README's table of results from the last `make check`; RUN names that run
 results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
+
+# datasheet tables from the last `make check` and `make model`; RUN names the sign-off run
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build

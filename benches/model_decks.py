@@ -2,6 +2,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RUN = ROOT / "benches" / "include" / "run.sp"
+PCE = ROOT / "benches" / "pce.sp"
 
 FREQ = 13.56e6
 PERIOD = 1 / FREQ
@@ -144,21 +145,20 @@ write {raw} vgate iq1 iq3
 
 
 # WHOLE CIRCUIT
-# The pce bench's levelled run at 200 ohm and 4X, without its settling run.
+# The pce bench's own deck at 200 ohm and 4X, without its settling run.
 
 def whole_deck(header, netlist, vdd):
     run = RUN.read_text().replace("$ROOT", str(ROOT))
+    lines = PCE.read_text().splitlines()[1:]
+    body = "\n".join(line for line in lines if line.strip() != ".end")
+    for old, new in ((".param settle = 1", ".param settle = 0"),
+                     (".include $ROOT/benches/include/run.sp", run)):
+        if old not in body:
+            raise ValueError(f"{PCE} has no line '{old}'")
+        body = body.replace(old, new)
     return head("whole circuit, levelled run, 200 ohm, 4X", header, netlist) + f"""
 .param vdd = {vdd:g}
-.param rl = 200
-.param sel = 1
-.param cin = 20p
-.param emf0 = {{vdd * (0.19 + 144 / rl)}}
-.param vstart = {{vdd * (1 - 10 / rl)}}
-.param tstop = 16.1u
-.param settle = 0
-
-{run}
+{body}
 .end
 """
 

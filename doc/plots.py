@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import csv
+import json
 import sys
 from pathlib import Path
 
@@ -61,13 +63,75 @@ def switching(vectors, path, corner):
     figure.savefig(path, dpi=90)
 
 
+def model_curves(grids, values, path):
+    colours = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.6))
+    for corner, grid in grids.items():
+        for amplitude, style, width in ((3.0, "-", 1.4), (2.0, ":", 0.9), (3.3, "--", 0.9)):
+            if corner != "tt" and amplitude != 3.0:
+                continue
+            # 4X up to 500 ohm and 1X from 1 kohm, as the datasheet's operating conditions
+            points = sorted((p for p in grid["points"] if abs(p["amplitude_v"] - amplitude) < 1e-6
+                             and (p["width"] == "4x") == (p["rl_ohm"] <= 500)),
+                            key=lambda p: p["rl_ohm"])
+            if not points:
+                continue
+            loads = [p["rl_ohm"] for p in points]
+            label = f"model {corner}, {amplitude:g} V"
+            left.plot(loads, [p["pce_pct"] for p in points], style, lw=width,
+                      color=colours[corner], label=label)
+            right.plot(loads, [p["vcr_pct"] for p in points], style, lw=width,
+                       color=colours[corner], label=label)
+    for row, axis, load in (("pce", left, 200), ("vcr", right, 1000)):
+        for corner, figures in values.get(row, {}).items():
+            axis.plot([load] * len(figures), figures, "o", ms=5, mfc="none",
+                      color=colours.get(corner, "black"), label=f"transistors {corner}, 3 V")
+    left.set_ylabel("PCE (%)")
+    right.set_ylabel("VCR (%)")
+    for axis in (left, right):
+        axis.set_xscale("log")
+        axis.set_xlabel("load (ohm)")
+        axis.grid(alpha=0.3, which="both")
+    left.legend(fontsize=6)
+    left.set_title("PCE, 4X to 500 ohm and 1X above", fontsize=9)
+    right.set_title("VCR", fontsize=9)
+    figure.text(0.99, 0.005, "made by doc/plots.py from the model grids and the sign-off figures",
+                ha="right", fontsize=6, color="gray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def read_figures(path):
+    figures = {}
+    with open(path, newline="") as stream:
+        for record in csv.DictReader(stream):
+            if "sample" in record["where"]:
+                continue
+            corner = record["where"].split()[0]
+            figures.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Draws the datasheet plots in doc/plots/ from the pce bench's run folder at tt.")
     parser.add_argument("--folder", default=str(FOLDER),
                         help="run folder holding run.raw (levelled) and settle.raw (settling)")
     parser.add_argument("--corner", default="tt", help="corner named in the titles and file names")
+    parser.add_argument("--model", action="store_true",
+                        help="draw only the model curves, from build/model/grid_CORNER.json and values.csv")
     args = parser.parse_args(argv)
+    if args.model:
+        try:
+            grids = {corner: json.loads((ROOT / f"build/model/grid_{corner}.json").read_text())
+                     for corner in ("tt", "slow_cold", "fast_hot")}
+            values = read_figures(ROOT / "build/signoff/latrec/spec/values.csv")
+        except (OSError, ValueError, KeyError) as error:
+            print(f"plots: {error}; run 'make model' and 'make check' first", file=sys.stderr)
+            return 1
+        OUT.mkdir(parents=True, exist_ok=True)
+        model_curves(grids, values, OUT / "model_curves.png")
+        return 0
     try:
         levelled = read_raw(Path(args.folder) / "run.raw")
         settle = read_raw(Path(args.folder) / "settle.raw")

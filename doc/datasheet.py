@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+from results import CORNERS, holds, limit, read_values, rows, worst  # noqa: E402
+
+DATASHEET = ROOT / "doc/datasheet.md"
+VALUES = ROOT / "build/signoff/latrec/spec/values.csv"
+GRIDS = ROOT / "build/model"
+STAMP = "<!-- made by doc/datasheet.py; do not edit by hand -->"
+
+# signoff's netlist column, in the datasheet's words
+SOURCES = {"schematic": "schematic", "layout": "extracted layout", "extracted": "extracted layout",
+           "mixed": "extracted layout"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def source(row, netlists):
+    if row["name"] == "model":
+        return "model against transistors"
+    words = {SOURCES.get(name, name) for name in netlists}
+    return ", ".join(sorted(words)) or "-"
+
+
+def rows_table(values, run):
+    lines = [
+        f"Figures from {run}. Each cell is the worst figure at that corner over its points and "
+        "mismatch samples, and a dash means that the row does not run there.",
+        "",
+        "| Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows():
+        measured = values.get(row["name"], {})
+        corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
+        cells, verdicts, netlists = [], [], set()
+        for corner in CORNERS:
+            points = measured.get(corner)
+            if points:
+                figure = worst(row, points)
+                cells.append(f"{figure:.4g}")
+                verdicts.append(holds(row, figure))
+                netlists.update(netlist for _, netlist in points)
+            elif corner in corners:
+                cells.append("not measured")
+                verdicts.append(False)
+            else:
+                cells.append("-")
+        status = "met" if verdicts and all(verdicts) else "not met"
+        if row.get("stretch"):
+            status += " (stretch)"
+        about = row.get("about", "").replace("|", "/")
+        lines.append(f"| {row['name']} | {about} | {limit(row)} | " + " | ".join(cells)
+                     + f" | {status} | {source(row, netlists)} |")
+    return "\n".join(lines)
+
+
+def read_grid(path):
+    try:
+        grid = json.loads(path.read_text())
+        points = grid["points"]
+        for point in points:
+            for key in ("rl_ohm", "amplitude_v", "width", "pce_pct", "vcr_pct"):
+                point[key]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"cannot read the model grid {path}: {error}")
+    return grid
+
+
+def grid_table(grid):
+    amplitudes = sorted({point["amplitude_v"] for point in grid["points"]})
+    keys = sorted({(point["rl_ohm"], point["width"]) for point in grid["points"]})
+    found = {(p["rl_ohm"], p["width"], p["amplitude_v"]): p for p in grid["points"]}
+    header = " | ".join(f"{a:g} V" for a in amplitudes)
+    lines = [f"| Load | Width | {header} |", "|---|---|" + "---|" * len(amplitudes)]
+    for rl, width in keys:
+        cells = []
+        for amplitude in amplitudes:
+            point = found.get((rl, width, amplitude))
+            cells.append("-" if point is None else f"{point['pce_pct']:.1f} / {point['vcr_pct']:.1f}")
+        lines.append(f"| {rl:g} ohm | {width.upper()} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def model_block(values):
+    parts = []
+    for corner in CORNERS:
+        path = GRIDS / f"grid_{corner}.json"
+        if not path.exists():
+            parts.append(f"No model grid at {corner}: `make model` has not been run there.")
+            continue
+        grid = read_grid(path)
+        parts.append(f"PCE / VCR in % from the model at {corner}, parameters from {grid.get('run', 'the switch bench')}:")
+        parts.append("")
+        parts.append(grid_table(grid))
+        parts.append("")
+    gap = values.get("model", {}).get("tt")
+    if gap:
+        parts.append(f"The model bench puts the model {gap[0][0]:.2f} points from the transistors "
+                     "at tt, 3.0 V, 200 ohm, 4X (row model).")
+    else:
+        parts.append("Row model has no figure in this run.")
+    return "\n".join(parts)
+
+
+def fill(text, name, block):
+    begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
+    if begin not in text or end not in text:
+        raise DatasheetError(f"{DATASHEET.name} has no {begin} ... {end} block")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return f"{head}{begin}\n{STAMP}\n{block}\n{end}{tail}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        description="Fills the datasheet's tables from the last whole sign-off run and the model grids.")
+    parser.add_argument("--values", default=str(VALUES))
+    parser.add_argument("--run", required=True, help="words naming the run that made the figures")
+    args = parser.parse_args(argv)
+    try:
+        values = read_values(args.values)
+        text = DATASHEET.read_text()
+        text = fill(text, "rows", rows_table(values, args.run))
+        text = fill(text, "model", model_block(values))
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    DATASHEET.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
