@@ -3,9 +3,9 @@
 .param rl = 200
 .param sel = 1
 .param cin = 20p
-.param emf0 = {vdd * (0.19 + 144 / rl)}
-.param vstart = {vdd * (1 - 10 / rl)}
-.param tstop = 16.1u
+.param emf0 = {vdd * (0.154 + 160 / rl) - 0.132}
+.param vstart = {vdd * (0.9 + 10 / rl)}
+.param tstop = 9.7u
 .param settle = 1
 
 .include $ROOT/benches/include/run.sp

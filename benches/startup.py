@@ -21,8 +21,8 @@ FREQ = 13.56e6
 CYCLES = 20
 TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
-LEVEL_US = 4.0
-FREEZE_US = 14.5
+LEVEL_US = 2.0
+FREEZE_US = 8.0
 WINDOW_US = 1.6           # 20 carrier cycles after the freeze, with margin
 EMF_TOLERANCE = 1e-4      # share of the amplitude
 VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
@@ -37,7 +37,7 @@ LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|abo
 # DECKS
 
 LEVELLED_START = """\
-.ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(cbulk) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vdd * (0.9 + 10 / rl)} v(vctl) = {vdd * (0.9 + 10 / rl)} v(cbulk) = {vdd * (0.9 + 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
@@ -286,7 +286,7 @@ def main(argv=None):
 
         # LEVELLED RUN
         levelled_stop = args.freeze_us + WINDOW_US
-        text = deck("levelled run, 1 kohm, 1X", header, netlist, "{vdd * (0.19 + 144 / rl)}",
+        text = deck("levelled run, 1 kohm, 1X", header, netlist, "{vdd * (0.154 + 160 / rl) - 0.132}",
                     LEVEL_US, args.freeze_us, levelled_stop, LEVELLED_START, "levelled.raw")
         levelled = simulate(folder, "levelled", text, levelled_stop)
         print(f"startup: levelled run took {cpu_seconds():.0f} s of CPU", file=sys.stderr)

@@ -3,8 +3,8 @@
 * settle.
 * Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
-.param tlevel = 4u
-.param tfreeze = 14.5u
+.param tlevel = 2u
+.param tfreeze = 8u
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice
 
@@ -36,9 +36,9 @@ Vflagsettle flagsettle 0 {settle}
 run
 
 * GATE CHARGE OF ONE SIDE
-* The replica's gates ramp from 14.6 us and are settled 150 ns later.
-meas tran qg1 integ i(vq1) from=14.6u to=14.75u
-meas tran qg3 integ i(vq3) from=14.6u to=14.75u
+* The replica's gates ramp from 8.1 us and are settled 150 ns later.
+meas tran qg1 integ i(vq1) from=8.1u to=8.25u
+meas tran qg3 integ i(vq3) from=8.1u to=8.25u
 let qg = qg1 + qg3
 echo "$&qg" > qg.txt
 
