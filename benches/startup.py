@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,97 +8,23 @@ import numpy as np
 from measure import (AMPLITUDE_TOLERANCE, MeasureError, amplitude, crossings, mean,
                      pulse_counts, report, read_raw, window_edges)
 
-ROOT = Path(__file__).resolve().parents[1]
-FIXTURE = ROOT / "benches" / "include" / "tank.sp"
-TOP = ROOT / "cells" / "latrec.spice"
-
-RL = 1000.0
 FREQ = 13.56e6
 CYCLES = 20
 TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
-LEVEL_US = 2.0
-FREEZE_US = 8.0
-WINDOW_US = 1.6           # 20 carrier cycles after the freeze, with margin
-EMF_TOLERANCE = 1e-4      # share of the amplitude
+LEVELLED_US = 9.6         # end of the levelled run in benches/startup.sp
 VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
 
-# The run from 0 V lasts 30 us. A start that meets the 20 us limit then has 10 us more,
-# about two time constants of the passive charge at slow_cold, before its final VOUT is judged.
-START_US = 30.0
-LOG_ERROR = re.compile(r"\berror\b|simulation interrupted|timestep too small|aborted",
-                       re.IGNORECASE)
+# The run from 0 V lasts 24 us. A start that meets the 20 us limit then has 4 us more
+# before its final VOUT is judged against the levelled run.
+START_US = 24.0
+EMF_TOLERANCE = 1e-4      # share of the amplitude
 
 
-# DECKS
+# RUN FILES
 
-LEVELLED_START = """\
-.ic v(vout) = {vdd * (0.9 + 10 / rl)} v(vctl) = {vdd * (0.9 + 10 / rl)} v(cbulk) = {vdd * (0.9 + 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}
-+ v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
-+ v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
-+ v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
-"""
-
-# Every node but the EMF amplitude starts at 0 V, because uic sets nodes without an .ic to zero.
-ZERO_START = """\
-.ic v(ea) = {emf0}
-"""
-
-
-def deck(title, header, netlist, emf0, tlevel_us, tfreeze_us, tstop_us, start, raw):
-    return f"""\
-* LATREC start-up bench: {title}
-
-.include {header}
-.include {netlist}
-
-.param rl = {RL:g}
-.param sel = 0
-.param cin = 20p
-.param emf0 = {emf0}
-.param tlevel = {tlevel_us:g}u
-.param tfreeze = {tfreeze_us:g}u
-.param tstop = {tstop_us:g}u
-
-.include {FIXTURE}
-.include {TOP}
-
-xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
-
-{start}
-.save v(e1) v(t2) v(vac1) v(vac2) v(vout) v(vctl) v(xdut.g1a) v(xdut.g1b)
-
-.tran 0.5n {{tstop}} uic
-
-.control
-run
-let emf = v(e1) - v(t2)
-let g1a = v(xdut.g1a)
-let g1b = v(xdut.g1b)
-write {raw} emf vac1 vac2 vout vctl g1a g1b
-.endc
-.end
-"""
-
-
-# SIMULATION
-
-def simulate(folder, name, text, tstop_us):
-    folder = Path(folder)
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    raw = folder / f"{name}.raw"
-    raw.unlink(missing_ok=True)
-
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode} on {name}.sp, see {log}")
-    for line in log.read_text(errors="replace").splitlines():
-        if LOG_ERROR.search(line):
-            raise MeasureError(f"{log}: {line.strip()}")
-
+def read_run(folder, name, tstop_us):
+    raw = Path(folder) / f"{name}.raw"
     vectors = read_raw(raw)
     check_vectors(vectors, tstop_us * 1e-6, raw)
     return vectors
@@ -258,47 +180,21 @@ def startup_figures(vectors, levelled_vout, levelled_problems=(), cycles=CYCLES)
 
 # COMMAND LINE
 
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise MeasureError(f"{name} is not set; run the bench through signoff")
-    return value
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Start-up from 0 V against a levelled run, at 1 kohm and 1X.")
-    parser.add_argument("--freeze-us", type=float, default=FREEZE_US,
-                        help="end of the levelled run's amplitude loop, us (shorten only while developing)")
-    parser.add_argument("--start-us", type=float, default=START_US,
-                        help="length of the run from 0 V, us (shorten only while developing)")
+        description="Start-up from 0 V against a levelled run, at 1 kohm and 1X, "
+                    "from the raw files that benches/startup.sp writes.")
+    parser.add_argument("folder", help="run folder holding levelled.raw and start.raw")
+    parser.add_argument("--vdd", type=float, required=True, help="amplitude that the levelled run holds, V")
+    parser.add_argument("--levelled-us", type=float, default=LEVELLED_US)
+    parser.add_argument("--start-us", type=float, default=START_US)
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-
-        # LEVELLED RUN
-        levelled_stop = args.freeze_us + WINDOW_US
-        text = deck("levelled run, 1 kohm, 1X", header, netlist, "{vdd * (0.154 + 160 / rl) - 0.132}",
-                    LEVEL_US, args.freeze_us, levelled_stop, LEVELLED_START, "levelled.raw")
-        levelled = simulate(folder, "levelled", text, levelled_stop)
-        print(f"startup: levelled run took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
-        figures, levelled_problems = levelled_figures(levelled, float(environment("SIGNOFF_VDD")))
-
-        # RUN FROM 0 V
-        emf0 = f"{figures['levelled_emf_v']:.9g}"
-        text = deck("from 0 V, 1 kohm, 1X", header, netlist, emf0, 0, 0, args.start_us,
-                    ZERO_START, "start.raw")
-        start = simulate(folder, "start", text, args.start_us)
-        check_emf(start, float(emf0))
-        print(f"startup: both runs took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
+        levelled = read_run(args.folder, "levelled", args.levelled_us)
+        figures, levelled_problems = levelled_figures(levelled, args.vdd)
+        start = read_run(args.folder, "start", args.start_us)
+        check_emf(start, figures["levelled_emf_v"])
         start_figures, notes = startup_figures(start, figures["levelled_vout_v"],
                                                levelled_problems)
     except MeasureError as error:

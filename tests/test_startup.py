@@ -1,8 +1,3 @@
-import os
-import re
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -308,7 +303,7 @@ def test_check_vectors():
         startup.check_vectors(broken, tstop, "run.raw")
 
 
-# WHOLE BENCH WITH A STAND-IN SIMULATOR
+# WHOLE POST SCRIPT ON WRITTEN RUN FILES
 
 def write_ascii_raw(path, vectors):
     names = ["time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b"]
@@ -324,56 +319,20 @@ def write_ascii_raw(path, vectors):
     path.write_text("\n".join(lines) + "\n")
 
 
-FAKE_NGSPICE = """\
-#!{python}
-import os, shutil, sys
-from pathlib import Path
-
-deck = Path(sys.argv[-1])
-mode = os.environ["FAKE_MODE"]
-source = Path(os.environ["FAKE_SOURCE"]) / (deck.stem + ".raw")
-print("No. of Data Rows : 1")
-if mode == "exit":
-    sys.exit(1)
-if mode == "error":
-    print("Error: no such vector g1a")
-if mode == "garbled":
-    Path(deck.stem + ".raw").write_bytes(source.read_bytes()[:2000])
-elif mode != "noraw":
-    shutil.copy(source, deck.stem + ".raw")
-"""
-
-
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    source = tmp_path / "source"
-    source.mkdir()
-    write_ascii_raw(source / "levelled.raw", levelled_run(cycles=27))
-    write_ascii_raw(source / "start.raw", start_run(cycles=80))
-
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
-    fake.chmod(0o755)
-
-    folder = tmp_path / "run"
-    folder.mkdir()
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setenv("FAKE_SOURCE", str(source))
-    monkeypatch.setenv("FAKE_MODE", "good")
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_HEADER", "/corner/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/corner/cells.spice")
-    monkeypatch.setenv("SIGNOFF_VDD", str(2 * SWING))
-    return folder
+def folder(tmp_path):
+    write_ascii_raw(tmp_path / "levelled.raw", levelled_run(cycles=27))
+    write_ascii_raw(tmp_path / "start.raw", start_run(cycles=80))
+    return tmp_path
 
 
-SHORT = ["--freeze-us", "0.4", "--start-us", "5.5"]
+def lengths(levelled_cycles=27, start_cycles=80):
+    return ["--vdd", str(2 * SWING), "--levelled-us", f"{1e6 * levelled_cycles * PERIOD:.6g}",
+            "--start-us", f"{1e6 * start_cycles * PERIOD:.6g}"]
 
 
-def test_bench_prints_figures(bench, capsys):
-    assert startup.main(SHORT) == 0
+def test_bench_prints_figures(folder, capsys):
+    assert startup.main([str(folder), *lengths()]) == 0
     captured = capsys.readouterr()
     figures = parse_figures(captured.out)
     assert figures["t90_us"] == pytest.approx(1e6 * T90, abs=1e-4)
@@ -383,58 +342,38 @@ def test_bench_prints_figures(bench, capsys):
     assert figures["vctl_first_pulse_v"] == pytest.approx(rising(ONSET), abs=1e-4)
     assert "no t90_us" not in captured.err
 
-    levelled = (bench / "levelled.sp").read_text()
-    start = (bench / "start.sp").read_text()
-    for text in (levelled, start):
-        assert text.startswith("* LATREC start-up bench")
-        assert ".include /corner/header.spice\n.include /corner/cells.spice\n" in text
-        assert f".include {ROOT}/benches/include/tank.sp\n.include {ROOT}/cells/latrec.spice" in text
-        assert "\nxdut vac1 vac2 vout vctl 0 ibias sel4x latrec\n" in text
-        assert ".param rl = 1000\n.param sel = 0\n" in text
-        assert ".tran 0.5n {tstop} uic" in text
-    assert ".param tfreeze = 0.4u\n.param tstop = 2u" in levelled
-    assert ".ic v(vout) = {vdd * (1 - 10 / rl)} v(vctl) = {vdd * (1 - 10 / rl)} v(cbulk) = {vdd * (1 - 10 / rl)} v(ea) = {emf0} v(hold) = {vdd}" in levelled
-    assert ".param emf0 = 0.6\n" in start
-    assert ".param tfreeze = 0u\n.param tstop = 5.5u" in start
-    assert re.search(r"^\.ic v\(ea\) = \{emf0\}$", start, re.MULTILINE)
-    assert "v(vout) =" not in start
+
+def test_deck_lengths_match_the_script():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    assert f".tran 0.5n {startup.LEVELLED_US:g}u uic" in deck
+    assert f"tran 0.5n {startup.START_US:g}u uic" in deck
+    assert startup.START_US > 20
 
 
-def test_bench_default_lengths(bench, monkeypatch):
-    monkeypatch.setenv("FAKE_MODE", "noraw")
-    assert startup.main([]) == 1
-    levelled = (bench / "levelled.sp").read_text()
-    assert ".param tfreeze = 14.5u\n.param tstop = 16.1u" in levelled
-    assert startup.START_US == 30
-
-
-@pytest.mark.parametrize("mode, message", [
-    ("exit", "exited with 1"),
-    ("error", "Error: no such vector"),
-    ("noraw", "cannot read raw file"),
-    ("garbled", "truncated"),
+@pytest.mark.parametrize("name, damage, message", [
+    ("levelled.raw", "missing", "cannot read raw file"),
+    ("start.raw", "missing", "cannot read raw file"),
+    ("start.raw", "garbled", "truncated"),
+    ("levelled.raw", "garbled", "truncated"),
 ])
-def test_bench_fails_on_simulation_fault(bench, capsys, monkeypatch, mode, message):
-    monkeypatch.setenv("FAKE_MODE", mode)
-    assert startup.main(SHORT) == 1
+def test_bench_fails_on_bad_run_file(folder, capsys, name, damage, message):
+    path = folder / name
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:2000])
+    assert startup.main([str(folder), *lengths()]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
 
 
-def test_bench_fails_on_other_emf(bench, capsys):
-    source = Path(os.environ["FAKE_SOURCE"])
-    write_ascii_raw(source / "start.raw", run(80, rising, True, True, emf=0.7))
-    assert startup.main(SHORT) == 1
+def test_bench_fails_on_other_emf(folder, capsys):
+    write_ascii_raw(folder / "start.raw", run(80, rising, True, True, emf=0.7))
+    assert startup.main([str(folder), *lengths()]) == 1
     assert "0.6 V was set" in capsys.readouterr().err
 
 
-def test_bench_fails_on_short_run(bench, capsys):
-    assert startup.main(["--freeze-us", "0.4", "--start-us", "7"]) == 1
-    assert "before 7 us" in capsys.readouterr().err
-
-
-def test_bench_needs_environment(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert startup.main(SHORT) == 1
-    assert "SIGNOFF_DIR" in capsys.readouterr().err
+def test_bench_fails_on_short_run(folder, capsys):
+    assert startup.main([str(folder), *lengths(start_cycles=100)]) == 1
+    assert "before" in capsys.readouterr().err
