@@ -2,7 +2,7 @@
 
 LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a small start switch a side. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
 
-Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. There is no behavioural model yet.
+Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. A behavioural model (`model/latrec_model.py`) predicts PCE and VCR against load and amplitude from block-deck parameters, and `doc/datasheet.md` gives every row with its corner and source.
 
 ## Block diagram
 
@@ -165,8 +165,8 @@ Measured by the ready bench on the schematic: slow_cold in the whole run of 2026
 
 Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm.
 
-- The levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs (VOUT at 1 - 10 ohm/RL of the amplitude, the EMF at 0.19 + 144 ohm/RL of it) and every hold and filter at 0 V.
-- From 4 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 14.5 us, then holds it. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it at 12 us, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
+- The levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V.
+- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 8 us, then holds it. The window is the last 20 cycles of the 9.7 us run. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it at 5.5 us, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
 - At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone.
 

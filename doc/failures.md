@@ -161,3 +161,18 @@ It now reads the pair 1 ns after each rise of the gate through VOUT/2, which fol
 
 With eight runs sharing the machine, a pce point at 3.0 V (a levelled run of 16.1 us and a settling run of 11.6 us) took more than 30 minutes, and so did the startup bench's two runs, so signoff stopped them (whole run, tt and slow_cold at 3.0 V, startup at slow_cold).
 The pce and vcr benches now allow 90 minutes and the startup bench 110, and the startup bench is listed first so that it starts first.
+
+## CI reading no verdict for the drawn loop
+
+`.ci/run` looked for each configuration's verdict as its name followed by a space. signoff ends the drawn loop's line with its name and a colon (`SIGNOFF PASS latrec_cal: 6 passed`), so a clean-clone run that signoff passed still failed CI with "verdict for latrec_cal was 'missing'" (clean clone of commit 60fc689, 2026-12-23).
+The script now takes the name followed by a space or a colon.
+
+## Start-up bench started last
+
+The startup bench was a command bench, and signoff started it only after every deck point of pce and vcr had started, 39 minutes into the clean-clone run of commit 60fc689, so its two runs set the end of CI.
+It is now a deck (`benches/startup.sp`) that makes its run from 0 V in its control section after the levelled run, with `benches/startup.py` as its post script, and its run from 0 V lasts 24 us instead of 30.
+
+## Levelled runs longer than they need
+
+Every levelled run spent 10.5 us in the amplitude loop, from 4 to 14.5 us, although at 200 ohm the EMF estimate was already within 0.3% of its levelled value (whole run in the work tree, 2026-12-22). At 1 kohm the estimate was 23% high, and the loop's first cut dragged VOUT below READY.
+The estimates are now fitted over load and amplitude (EMF 0.154 + 160 ohm/RL of the amplitude less 0.132 V, VOUT 0.9 + 10 ohm/RL of it), and the loop runs from 2 to 8 us with the window at the end of a 9.7 us run. On the same cells the pce points then read 89.55% at tt, 90.35% at slow_cold and 88.61% at fast_hot at 3.0 V, with amplitude errors below 0.35% and VOUT drifts below 0.35% (`signoff sim signoff/latrec.toml pce` at each corner, 2026-12-23).
