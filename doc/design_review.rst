@@ -244,8 +244,12 @@ the plan. The revised plan was reviewed once more by reading and hand calculatio
      - minor
      - Budget revised; the calibration's additions are paid for out of the comparators.
      - pce at tt, ictl_ma: 0.697 mA against 0.8 mA (`signoff sim` pce at tt, merged cells),
-       with the T-switch samplers, folded integrators and converters. Per-block ammeters were not
-       added.
+       with the T-switch samplers, folded integrators and converters. The switch bench's block
+       decks give each block's idle current at 3.0 V (`signoff sim signoff/latrec.toml switch
+       --corner tt`, 2026-12-23): bias 39 uA, both comparators 288 uA, both drivers 332 uA
+       without gate charge, both pulse blocks 35 uA and both calibration loops 42 uA, 0.737 mA
+       in all. The calibration loops take 42 uA, and the whole-circuit run leaves 0.103 mA under
+       the limit. These are block decks, not ammeters on each block's pin in the pce run.
    * - DR21
      - A switched-capacitor level shift leaks at ff, 85 C, and the first cut's droop bench
        never took VAC below VSS.
