@@ -27,7 +27,9 @@ SHOOT_ITERATIONS = 30
 EMF_ITERATIONS = 40
 PERTURB = (1e-6, 1e-6, 1e-6, 1e-6)
 SHOOT_TOL = (1e-8, 1e-7, 1e-7, 1e-7)
-EMF_TOL = 1e-6
+# An edge that moves by one integration step shifts the amplitude by about 1e-5 of itself, so
+# the EMF search stops at 1e-4 rather than chasing that step.
+EMF_TOL = 1e-4
 STEP_TOL_V = 1e-10
 STEP_TOL_A = 1e-11
 EXP_LIMIT = 40.0
