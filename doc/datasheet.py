@@ -13,26 +13,34 @@ VALUES = ROOT / "build/signoff/latrec/spec/values.csv"
 GRIDS = ROOT / "build/model"
 STAMP = "<!-- made by doc/datasheet.py; do not edit by hand -->"
 
-# signoff's netlist column, in the datasheet's words
-SOURCES = {"schematic": "schematic", "layout": "extracted layout", "extracted": "extracted layout",
-           "mixed": "extracted layout"}
+# Which netlist each bench simulates. Every bench that holds latrec_cal takes it from its
+# extracted layout, and the other blocks from their schematics.
+BENCH_SOURCES = {
+    "pce": "extracted loop", "vcr": "extracted loop", "onforce": "extracted loop",
+    "startup": "extracted loop", "switch": "extracted loop",
+    "model": "model against transistors, extracted loop",
+    "droop": "extracted layout", "calstep": "extracted layout",
+    "path": "schematic", "ready": "schematic",
+}
 
 
 class DatasheetError(Exception):
     pass
 
 
-def source(row, netlists):
-    if row["name"] == "model":
-        return "model against transistors"
-    words = {SOURCES.get(name, name) for name in netlists}
-    return ", ".join(sorted(words)) or "-"
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in BENCH_SOURCES:
+        raise DatasheetError(f"row {row['name']} reads bench {bench}, whose netlist is not known here")
+    return BENCH_SOURCES[bench]
 
 
 def rows_table(values, run):
     lines = [
         f"Figures from {run}. Each cell is the worst figure at that corner over its points and "
-        "mismatch samples, and a dash means that the row does not run there.",
+        "mismatch samples, and a dash means that the row does not run there. \"Extracted loop\" "
+        "means that latrec_cal comes from its extracted layout on both sides and every other "
+        "block from its schematic.",
         "",
         "| Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |",
         "|---|---|---|---|---|---|---|---|",
@@ -40,14 +48,13 @@ def rows_table(values, run):
     for row in rows():
         measured = values.get(row["name"], {})
         corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
-        cells, verdicts, netlists = [], [], set()
+        cells, verdicts = [], []
         for corner in CORNERS:
             points = measured.get(corner)
             if points:
                 figure = worst(row, points)
                 cells.append(f"{figure:.4g}")
                 verdicts.append(holds(row, figure))
-                netlists.update(netlist for _, netlist in points)
             elif corner in corners:
                 cells.append("not measured")
                 verdicts.append(False)
@@ -58,7 +65,7 @@ def rows_table(values, run):
             status += " (stretch)"
         about = row.get("about", "").replace("|", "/")
         lines.append(f"| {row['name']} | {about} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {status} | {source(row, netlists)} |")
+                     + f" | {status} | {source(row)} |")
     return "\n".join(lines)
 
 
@@ -97,7 +104,8 @@ def model_block(values):
             parts.append(f"No model grid at {corner}: `make model` has not been run there.")
             continue
         grid = read_grid(path)
-        parts.append(f"PCE / VCR in % from the model at {corner}, parameters from {grid.get('run', 'the switch bench')}:")
+        parts.append(f"PCE / VCR in % from the model at {corner}, with its parameters from the "
+                     f"switch bench's block decks at {corner} (`make model`):")
         parts.append("")
         parts.append(grid_table(grid))
         parts.append("")
