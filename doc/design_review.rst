@@ -92,7 +92,9 @@ First review
        8 us and back at 11 us. Run once on the first cut's cells (`signoff sim benches/extra.toml
        toggle --corner tt`, 2026-12-22): G1 to G3 skew 0.02 ns, one pulse a side in every cycle,
        PCE 88.2% in 4X and 87.2% in 1X, back within 2 points 5 cycles after the change to 1X and
-       at once after the change back. Not run again on the reworked cells.
+       at once after the change back. Run again on the reworked cells of commit 60fc689 (same
+       command, 2026-12-23): skew 0.063 ns, one pulse a side in every cycle, PCE 91.0% in 4X and
+       88.7% in 1X, back within 2 points at once after both changes.
    * - DR11
      - 16 us whole-circuit runs take 3 to 6 minutes each.
      - minor

@@ -27,3 +27,27 @@ The run was made on the schematic, on commit f7e3303 of 2026-12-22, with the ben
 | ss_passives_low | droop | droop 0.143 mV at 85 C, acquisition 102.9% |
 
 No block stopped working at these crossings. The ready thresholds at ff_hot_2v0 lie below the limits that rows ready_fall and calrdy_fall set at slow_cold, which is where those rows apply: the comparator, driver and loops are faster at ff and 85 C, and the rectifier switches there with one pulse a side a cycle at 2.0 V. The off loops' overshoot at ff_hot_2v0 and 3.0 V is the same fault as row cal_overshoot at fast_hot on that commit, which the comparator's ramp fix addressed afterwards.
+
+## Second run, on the final cells
+
+The path and calstep benches at all four crossings, and ready and droop at ff_passives_high, were run on 2026-12-23 with `signoff sim benches/extra.toml BENCH --corner CROSSING` on the cells of commit 1ff34ba, whose cells and layout are those of commit 60fc689. calstep and droop simulate latrec_cal from its extracted layout, path and ready the schematic.
+
+| Crossing | Bench | Result |
+|---|---|---|
+| ss_cold_3v3 | calstep | every step row met: off 17.6 mV early and 2.55 mV late, on 16.2 mV late and 25.1 mV early |
+| ss_cold_3v3 | path | on path 0.34 ns, off path 1.30 ns, guard 0.91 ns ahead, PON ends 0.15 ns after the threshold; at VCTL 1.6 and 1.75 V the gate reaches its threshold 0.44 to 1.47 ns after VAC reaches VSS |
+| ff_hot_2v0 | calstep | every step row met: off 13.0 and 2.64 mV, on 10.8 and 24.9 mV |
+| ff_hot_2v0 | path | on path 0.97 ns, off path 2.49 ns at VCTL 1.8 V, guard 2.8 ns ahead, PON ends 0.30 ns after the threshold |
+| ss_passives_low | calstep | every step row met: off 22.0 and 3.46 mV, on 19.4 and 26.8 mV |
+| ss_passives_low | path | on path 1.29 ns, off path 2.69 ns at VCTL 1.8 V, guard 3.5 ns ahead, 2.2 ns at VCTL 1.6 V |
+| ff_passives_high | calstep | off step early 9.27 mV and on step late 7.42 mV, under the 10 mV of rows off_step_early and on_step_late; off step late 1.88 mV and on step early 19.6 mV met |
+| ff_passives_high | path | on path 0.35 ns, off path 1.15 ns, guard 0.45 ns ahead; at VCTL 1.6 and 1.75 V the gate reaches its threshold 0.36 to 0.78 ns after VAC reaches VSS |
+| ff_passives_high | ready | READY falls at 1.283 V and CALRDY at 1.469 V, as at fast_hot |
+| ff_passives_high | droop | droop 0.53 mV at 85 C, acquisition 102.8% |
+
+Most of the misses that signoff printed are set by a crossing that puts a row's condition where the product never runs:
+- At ss_cold_3v3 and ff_passives_high the path bench swings VAC by 3.3 V with VCTL held at 1.6 or 1.75 V. VCTL is VOUT, which stands near 3.1 V at that amplitude, so the late guard there describes no operating point. At the crossing's own VCTL the guard is 0.91 and 0.45 ns ahead.
+- At ff_hot_2v0 and ss_passives_low the off path is 2.5 to 2.7 ns at VCTL 1.8 V, over the 2 ns that row off_path sets at tt and fast_hot, where VCTL is 2.7 to 3.1 V. The off loop's preset covers up to about 5 ns (row off_path_slow), and the pce bench at ff_hot_2v0 switched with one pulse a side a cycle (first run above).
+- The READY and CALRDY thresholds at ff lie below the limits that rows ready_fall and calrdy_fall set at slow_cold, as expected.
+
+One miss is real. At ff_passives_high, where the filter capacitors are large and the degeneration resistors high, the off loop's step for an early error and the on loop's step for a late error fall to 93% and 74% of the 10 mV floor (1/40 of the 0.4 V travel). The loops still converge, only more slowly. It is not mended yet and stands in `signoff/pending` under a key of the project's own.
