@@ -5,7 +5,9 @@
 .param cin = 20p
 .param emf0 = {vdd * (0.154 + 160 / rl) - 0.132}
 .param vstart = {vdd * (0.9 + 10 / rl)}
-.param tstop = 9.7u
+.param tlevel = 2u
+.param tfreeze = 6u
+.param tstop = 7.7u
 .param settle = 1
 
 .include $ROOT/benches/include/run.sp

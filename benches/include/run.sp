@@ -1,10 +1,8 @@
 * One levelled run and its 20-cycle window, shared by the pce and vcr decks, and at 3.0 V
-* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, vstart, tstop,
-* settle.
+* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, vstart, tlevel,
+* tfreeze, tstop, settle.
 * Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
-.param tlevel = 2u
-.param tfreeze = 8u
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice
 
@@ -14,6 +12,7 @@ xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 Vflagvdd flagvdd 0 {vdd}
 Vflagmm flagmm 0 {MC_MM_SWITCH}
 Vflagsettle flagsettle 0 {settle}
+Vflagqg flagqg 0 {tq0}
 
 * START
 * VOUT and the EMF at their estimates, every hold and filter at 0 V.
@@ -23,7 +22,7 @@ Vflagsettle flagsettle 0 {settle}
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
 .save v(e1) v(t2) v(vac1) v(vac2) i(vam1) i(vam2) v(vout) i(vctl) i(vq1) i(vq3)
-+ v(ea) v(pterm) v(flagvdd) v(flagmm) v(flagsettle)
++ v(ea) v(pterm) v(flagvdd) v(flagmm) v(flagsettle) v(flagqg)
 + v(xdut.g1a) v(xdut.g3a) v(xdut.g1b) v(xdut.g3b)
 + v(xdut.xcal1.fon) v(xdut.xcal1.foff) v(xdut.xcal2.fon) v(xdut.xcal2.foff)
 + @m.xdut.xnsw1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xnsw1.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -36,9 +35,11 @@ Vflagsettle flagsettle 0 {settle}
 run
 
 * GATE CHARGE OF ONE SIDE
-* The replica's gates ramp from 8.1 us and are settled 150 ns later.
-meas tran qg1 integ i(vq1) from=8.1u to=8.25u
-meas tran qg3 integ i(vq3) from=8.1u to=8.25u
+* The replica's gates ramp from 100 ns after tfreeze and are settled 150 ns later.
+let qgfrom = v(flagqg)[0]
+let qgto = qgfrom + 150n
+meas tran qg1 integ i(vq1) from=$&qgfrom to=$&qgto
+meas tran qg3 integ i(vq3) from=$&qgfrom to=$&qgto
 let qg = qg1 + qg3
 echo "$&qg" > qg.txt
 
