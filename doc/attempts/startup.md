@@ -17,3 +17,7 @@ The first cut keeps attempt 3. What stops the row is not the start any more, but
 | Attempt | Change | Result |
 |---|---|---|
 | 4 | switching paths and loops rebuilt, preset for the slow corner, the bench's amplitude loop from 4 us with part of the output capacitor (`signoff sim signoff/latrec.toml startup --corner slow_cold --schematic`, merged cells of 2026-12-22 before the comparator's ramp fix) | The levelled run at 1 kohm, 1X switches with one pulse a side a cycle and ends at VOUT 2.07 V, but its amplitude read 2.30 V, 15% above the target: the bench's loop cut the EMF while the uncalibrated edges put body-diode spikes on the terminal peaks, VOUT fell to 1.33 V, below READY, and the loop had not come back by the freeze. The run from 0 V at that EMF (0.635 V) ended passive at 71% of the levelled VOUT. No t90. The bench now prints no t90 where the levelled amplitude is more than 1% off. |
+| 5 | the larger 1X presets of attempt 4 on row vcr (doc/attempts/vcr_light_load.md), not merged; the bench as a deck with its levelled run from 2 to 8 us (`signoff sim signoff/latrec.toml startup --corner slow_cold`, 2026-12-23) | With 7.5 uA of 1X ION the levelled run ended passive at VOUT 1.353 V and an amplitude 22% low. With 10 uA it switched with one pulse a side a cycle to the end but read its amplitude 8.65% high at VOUT 1.826 V: the turn-on is 0.3 to 0.5 ns late at VCTL 2.09 V and 3.9 ns late at 1.80 V. No t90. On the merged cells with the bench as a deck, the levelled run again fell passive (VOUT 1.29 V, amplitude 25% low). |
+
+At VCTL near 1.6 V, ss and -40 C the turn-on hardly depends on ION: DEC lands 3.5 ns after VAC reaches VSS at any ION from 7.5 to 20 uA, because the comparator's decision inverter trips far below VCTL/2 at that supply (ND crosses VCTL/2 11 ns into the ramp, its output rises 6 ns later, and DEC 3.1 ns after that). The next attempt belongs in latrec_cmp: a decision stage whose threshold and latch stay fast below about 1.9 V at the slow corner.
+
