@@ -94,7 +94,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml and signoff/latrec_cal.toml, whole, then the project's own tests
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make plots` redraws the settling and switching plots from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the switch bench's block decks at each corner and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -171,3 +171,22 @@ Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 
 - At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone.
 
 The model reports the switches' channel current as a magnitude, so the benches take its direction from the terminal voltages.
+
+### Behavioural model
+
+`model/latrec_model.py` solves the bench's tank and the rectifier as switches with their on-resistances, body diodes and terminal capacitance, into RL and 10 nF, to a periodic steady state by shooting over one carrier period. The switches change state at the residual error of the calibrated edges, their gates ramp over the driver's edge time, and the gate charge and control current are drawn from VOUT. The EMF is searched until the terminals' peak matches the requested amplitude.
+
+The model bench (`benches/model.py`) takes every parameter from block decks at the bench's corner and writes them to `params.json` in its run folder:
+
+| Parameter | Block deck |
+|---|---|
+| on-resistance of XMN1, XMN3 and MP over gate drive | latrec_nsw and latrec_psw at 50 mV |
+| gate charge of each segment | latrec_nsw with its gates ramped, drains at VSS |
+| body and drain-to-well diodes | forward sweeps, Is and n fitted at two currents |
+| terminal capacitance | the switch drains and the start switch |
+| gate edges | latrec_drv driving latrec_nsw through a real source impedance |
+| control current of each block | idle currents from a short transient |
+| residual of the calibrated edges | latrec_cal alone, the held error where the filter's step a cycle crosses zero |
+| comparator jitter | latrec_cmp at its trip point, `.noise` at the decision node over the slope there |
+
+The jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. The bench then runs the pce deck's levelled run at 200 ohm, 4X and 3.0 V and prints `pce_gap_pts`, the model's PCE less the transistors', as a magnitude. The model is never fitted to that run. Row switch_ron_4x, on the switch bench (the same decks without the model and the whole circuit), catches the planted fault that draws XMN3 at a third of its width.
