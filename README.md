@@ -166,7 +166,7 @@ Measured by the ready bench on the schematic: slow_cold in the whole run of 2026
 Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm.
 
 - The levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V.
-- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 8 us, then holds it. The window is the last 20 cycles of the 9.7 us run. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it at 5.5 us, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
+- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce) and 8 us at 1 kohm (vcr, startup), then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
 - At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone.
 
