@@ -176,3 +176,4 @@ It is now a deck (`benches/startup.sp`) that makes its run from 0 V in its contr
 
 Every levelled run spent 10.5 us in the amplitude loop, from 4 to 14.5 us, although at 200 ohm the EMF estimate was already within 0.3% of its levelled value (whole run in the work tree, 2026-12-22). At 1 kohm the estimate was 23% high, and the loop's first cut dragged VOUT below READY.
 The estimates are now fitted over load and amplitude (EMF 0.154 + 160 ohm/RL of the amplitude less 0.132 V, VOUT 0.9 + 10 ohm/RL of it), and the loop runs from 2 to 8 us with the window at the end of a 9.7 us run. On the same cells the pce points then read 89.55% at tt, 90.35% at slow_cold and 88.61% at fast_hot at 3.0 V, with amplitude errors below 0.35% and VOUT drifts below 0.35% (`signoff sim signoff/latrec.toml pce` at each corner, 2026-12-23).
+At 200 ohm the loop has still less to do, so the pce deck now levels from 2 to 6 us in a 7.7 us run, while the vcr and startup decks keep 8 us at 1 kohm. The pce points then read 89.44% at tt, 90.24% at slow_cold and 88.53% at fast_hot at 3.0 V, with amplitude errors of 0.26 to 0.45% and VOUT drifts below 0.1% (`signoff sim signoff/latrec.toml pce` at each corner on commit bdb5cd2, 2026-12-23).
