@@ -64,12 +64,14 @@ crossings: setup layout
 MODEL_CORNERS = tt slow_cold fast_hot
 model: setup layout
 	mkdir -p build/model
+	failed=""; \
 	for corner in $(MODEL_CORNERS); do \
 		signoff sim $(CONFIG) switch --corner $$corner --samples 0 > build/model/switch_$$corner.log 2>&1 || exit 1; \
 		cp build/signoff/latrec.sim.switch/spec/switch/$$corner/params.json build/model/params_$$corner.json || exit 1; \
 		$(PYTHON) model/latrec_model.py build/model/params_$$corner.json --grid \
-			--json build/model/grid_$$corner.json || exit 1; \
-	done
+			--json build/model/grid_$$corner.json || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "model: grid points without a solution at$$failed"; exit 1; fi
 
 plots: setup
 	$(PYTHON) doc/plots.py
