@@ -109,6 +109,9 @@ def model_block(values):
         parts.append("")
         parts.append(grid_table(grid))
         parts.append("")
+    parts.append("A dash marks a point where the model found no steady state that repeats every "
+                 "carrier period.")
+    parts.append("")
     gap = values.get("model", {}).get("tt")
     if gap:
         parts.append(f"The model bench puts the model {gap[0][0]:.2f} points from the transistors "
