@@ -6,33 +6,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
-from results import CORNERS, holds, limit, read_values, rows, worst  # noqa: E402
+from results import CORNERS, holds, limit, read_values, rows, source, worst  # noqa: E402
 
 DATASHEET = ROOT / "doc/datasheet.md"
 VALUES = ROOT / "build/signoff/latrec/spec/values.csv"
 GRIDS = ROOT / "build/model"
 STAMP = "<!-- made by doc/datasheet.py; do not edit by hand -->"
 
-# Which netlist each bench simulates. Every bench that holds latrec_cal takes it from its
-# extracted layout, and the other blocks from their schematics.
-BENCH_SOURCES = {
-    "pce": "extracted loop", "vcr": "extracted loop", "onforce": "extracted loop",
-    "startup": "extracted loop", "switch": "extracted loop",
-    "model": "model against transistors, extracted loop",
-    "droop": "extracted layout", "calstep": "extracted layout",
-    "path": "schematic", "ready": "schematic",
-}
-
-
 class DatasheetError(Exception):
     pass
-
-
-def source(row):
-    bench = row["figure"].split(".")[0]
-    if bench not in BENCH_SOURCES:
-        raise DatasheetError(f"row {row['name']} reads bench {bench}, whose netlist is not known here")
-    return BENCH_SOURCES[bench]
 
 
 def rows_table(values, run):
@@ -53,7 +35,7 @@ def rows_table(values, run):
             points = measured.get(corner)
             if points:
                 figure = worst(row, points)
-                cells.append(f"{figure:.4g}")
+                cells.append(f"{figure:.5g}")
                 verdicts.append(holds(row, figure))
             elif corner in corners:
                 cells.append("not measured")

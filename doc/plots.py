@@ -120,12 +120,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", help="corner named in the titles and file names")
     parser.add_argument("--model", action="store_true",
                         help="draw only the model curves, from build/model/grid_CORNER.json and values.csv")
+    parser.add_argument("--values", default=str(ROOT / "build/signoff/latrec/spec/values.csv"),
+                        help="signoff's values.csv, for the transistor points of the model curves")
     args = parser.parse_args(argv)
     if args.model:
         try:
             grids = {corner: json.loads((ROOT / f"build/model/grid_{corner}.json").read_text())
                      for corner in ("tt", "slow_cold", "fast_hot")}
-            values = read_figures(ROOT / "build/signoff/latrec/spec/values.csv")
+            values = read_figures(args.values)
         except (OSError, ValueError, KeyError) as error:
             print(f"plots: {error}; run 'make model' and 'make check' first", file=sys.stderr)
             return 1

@@ -21,6 +21,24 @@ def rows():
     return found
 
 
+# Which netlist each bench simulates. Every bench that holds latrec_cal takes it from its
+# extracted layout, and the other blocks from their schematics.
+BENCH_SOURCES = {
+    "pce": "extracted loop", "vcr": "extracted loop", "onforce": "extracted loop",
+    "startup": "extracted loop", "switch": "schematic",
+    "model": "model against transistors, extracted loop",
+    "droop": "extracted layout", "calstep": "extracted layout",
+    "path": "schematic", "ready": "schematic",
+}
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench not in BENCH_SOURCES:
+        raise SystemExit(f"results: row {row['name']} reads bench {bench}, whose netlist is not known here")
+    return BENCH_SOURCES[bench]
+
+
 def read_values(path):
     values = {}
     try:
@@ -62,16 +80,15 @@ def table(values, run):
     ]
     for row in rows():
         measured = values.get(row["name"], {})
-        cells, verdicts, sources = [], [], set()
+        cells, verdicts = [], []
         # a mismatch row runs at the typical corner alone
         corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
         for corner in CORNERS:
             points = measured.get(corner)
             if points:
                 figure = worst(row, points)
-                cells.append(f"{figure:.4g}")
+                cells.append(f"{figure:.5g}")
                 verdicts.append(holds(row, figure))
-                sources.update(netlist for _, netlist in points)
             elif corner in corners:
                 cells.append("not measured")
                 verdicts.append(False)
@@ -81,7 +98,7 @@ def table(values, run):
         if row.get("stretch"):
             status += " (stretch)"
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
-                     + f" | {status} | {', '.join(sorted(sources)) or '-'} |")
+                     + f" | {status} | {source(row)} |")
     return "\n".join(lines)
 
 

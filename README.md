@@ -46,44 +46,52 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 ## Results
 
 <!-- results: begin -->
-Figures from the whole `signoff run signoff/latrec.toml` started on 2026-12-22 at 23:57 in the work tree, on the cells of this commit, read from the benches' own logs in its run folders. The latrec_cal of every whole-circuit bench is the extracted layout. Where a figure comes from another run, the cell says so. In that run the pce points at tt and at slow_cold and 3.0 V, which make a second settling run, were stopped by signoff's 30-minute limit on a run while eight runs shared the machine. The pce, vcr and startup benches now have longer limits (`minutes`). The onforce post script failed on that run and was fixed after it; the figures in its row are the fixed script's reading of the same run's raw files.
+<!-- made by doc/results.py; do not edit by hand -->
+Figures from the clean-clone `.ci/run` of commit 6d0e5cc with an empty HOME on 2026-12-23 (39.8 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| pce | at least 80 % | timed out | timed out | 88.56 | met at fast_hot | extracted loop |
-| pce_stretch | at least 88 % | timed out | - | - | not measured | - |
-| vcr | at least 88 % | 87.84 | 88.34 | 87.92 | not met | extracted loop |
-| function_tt | at least 80 % | timed out | - | - | not measured | - |
-| function | at least 80 % | timed out | 93.27 | 95.01 | met where measured | extracted loop |
-| settle | at most 10 us | timed out | timed out | 0.66 | met at fast_hot | extracted loop |
-| cal_overshoot | at most 20 % | timed out | timed out | 14.78 | met at fast_hot | extracted loop |
-| reverse | at most 2 %, 8 samples | 1.27 to 1.32 | - | - | met | extracted loop |
-| droop | at most 2 mV (85 C) | 0.468 | 0.485 | 0.676 | met | extracted loop |
-| startup | at most 20 us | - | no t90 | - | not met | extracted loop |
-| ictl | at most 0.8 mA | 0.70 (8 samples) | - | - | met | extracted loop |
-| model | at most 2 points | not built | - | - | not met | - |
-| ready_fall | at least 1.45 V | - | 1.487 | - | met | schematic |
-| calrdy_fall | at least 1.6 V | - | 1.637 | - | met | schematic |
-| calrdy_rise | at most 1.75 V | - | 1.698 | - | met | schematic |
-| acquire | at least 90 % | 103.7 | 98.6 | 103.3 | met | extracted loop |
-| pulses_max, pulses_min | 1 pulse | timed out | 1, 1 | 1, 1 | met where measured | extracted loop |
+| pce | at least 80 % | 89.441 | 90.236 | 88.529 | met | extracted loop |
+| pce_stretch | at least 88 % | 89.441 | - | - | met (stretch) | extracted loop |
+| vcr | at least 88 % | 87.997 | 88.425 | 88.071 | not met | extracted loop |
+| function_tt | at least 80 % | 95.782 | - | - | met | extracted loop |
+| function | at least 80 % | 95.782 | 93.19 | 95.009 | met | extracted loop |
+| settle | at most 10 us | 0.58997 | 0.66372 | 0.66372 | met | extracted loop |
+| cal_overshoot | at most 20 % | 7.6003 | 9.118 | 15.219 | met | extracted loop |
+| reverse | at most 2 % | 1.3116 | - | - | met | extracted loop |
+| droop | at most 2 mV | 0.46767 | 0.48549 | 0.6759 | met | extracted layout |
+| startup | at most 20 us | - | not measured | - | not met | extracted loop |
+| ictl | at most 0.8 mA | 0.71589 | - | - | met | extracted loop |
+| model | at most 2 points | 0.66523 | - | - | met | model against transistors, extracted loop |
+| ready_fall | at least 1.45 V | - | 1.4874 | - | met | schematic |
+| calrdy_fall | at least 1.6 V | - | 1.6369 | - | met | schematic |
+| calrdy_rise | at most 1.75 V | - | 1.6979 | - | met | schematic |
+| acquire | at least 90 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| pulses_max | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
+| pulses_min | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | vcr_loops | at least 1 | 1 | 0 | 1 | not met | extracted loop |
-| on_path | at most 2.5 ns | 0.417 | - | 0.352 | met | schematic |
-| on_path_slow | at most 4 ns (VCTL 1.75 V) | - | 1.438 | - | met | schematic |
+| on_error_sign | at least 1 | 1 | - | - | met | extracted loop |
+| on_forced_25 | at most 1 pulses | 1 | - | - | met | extracted loop |
+| on_forced_50 | at most 1 pulses | 1 | - | - | met | extracted loop |
+| on_forced_100 | at most 1 pulses | 1 | - | - | met | extracted loop |
+| off_step_early | at least 10 mV | 15.387 | 17.031 | 12.421 | met | extracted layout |
+| off_step_late | at least 1 and at most 4 mV | 2.5729 | 2.2432 | 2.7793 | met | extracted layout |
+| on_step_late | at least 10 mV | 13.026 | 14.946 | 10.154 | met | extracted layout |
+| on_step_early | at least 10 mV | 25.642 | 20.47 | 28.115 | met | extracted layout |
+| acquire_max | at most 110 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| on_path | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
+| on_path_slow | at most 4 ns | - | 1.4377 | - | met | schematic |
 | off_path | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
-| off_path_slow | at most 5 ns (VCTL 1.6 V) | - | 3.719 | - | met | schematic |
-| guard_early | at most 0 ns | -1.006 | -3.54 (`signoff sim` path) | -0.451 | met | schematic |
-| guard_early_slow | at most 0 ns (VCTL 1.6, 1.75 V) | - | -2.248, -3.313 | - | met | schematic |
-| pon_end | at most 0.5 ns | 0.182 | 0.292 to 0.372 | 0.193 | met | schematic |
-| off_step_early, off_step_late | at least 10 mV; 1 to 4 mV | 15.39; 2.57 | 17.03; 2.24 | 12.42; 2.78 | met | extracted loop |
-| on_step_late, on_step_early | at least 10 mV | 13.03; 25.64 | 14.95; 20.47 | 10.15; 28.11 | met | extracted loop |
-| acquire_max | at most 110 % | 103.7 | 98.6 | 103.3 | met | extracted loop |
-| on_error_sign, on_forced_25/50/100 | 1; at most 1 pulse | 1 (held -443 mV at 0%, +101 mV at 100%); 1, 1, 1 | - | - | met, from the run's raw files read by the fixed script | extracted loop |
-
-At tt the latest whole-circuit figures are from `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --schematic` on the cells of this commit with the on integrator at a quarter instead of 7/24 and the loop from the schematic: PCE 89.50%, VCR 95.72%, settle 0.66 us, overshoot 30.5% (one off filter's first step from 0 V holds, against a final value of 60 mV), reverse 1.30%, ictl 0.697 mA.
+| off_path_slow | at most 5 ns | - | 3.7186 | - | met | schematic |
+| guard_early | at most 0 ns | -1.0058 | - | -0.4513 | met | schematic |
+| pon_end | at most 0.5 ns | 0.1815 | - | 0.1927 | met | schematic |
+| pon_end_slow | at most 0.5 ns | - | 0.3719 | - | met | schematic |
+| guard_early_slow | at most 0 ns | - | -2.2477 | - | met | schematic |
+| switch_ron_4x | at most 0.95 ohm | 0.65362 | 0.53972 | 0.75341 | met | schematic |
+| switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier now switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds with the drawn loop extracted on both sides at fast_hot, where its point finished. Three rows are open. Row vcr fell just under 88% at 1 kohm and 1X, where the 1X turn-on comes late with the on loop next to its preset, and the 1X off preset is too small at slow_cold (row vcr_loops). Row startup has no t90, because at slow_cold, 1 kohm, 1X the bench's levelled run reads its amplitude 18% high. The tt points did not finish in the whole run in the work tree. The CI run of commit b372b95 finished them and met row cal_overshoot at every corner, against the 30.5% that an earlier `signoff sim` run read at tt on the schematic loop, so that row has left `signoff/pending`. Every row that is not met, and every part of the specification not built yet, stands in `signoff/pending` with its reason and figure. The behavioural model and its planted fault come later. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.67 points at tt. Three locked rows are open, all at 1 kohm and 1X. Row vcr reads 87.997% at tt, just under 88%, because the 1X turn-on comes late with the on loop next to its preset, and the 1X off preset is too small at slow_cold (row vcr_loops). Row startup has no t90, because at slow_cold the levelled run at 2.0 V falls passive, where the comparator's decision comes late at VCTL below about 1.9 V. Every row that is not met, the calstep miss at one corner crossing and the held-filter runs that have no bench stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -104,18 +112,22 @@ Measured on this machine (8 cores), with one ngspice thread a run.
 
 | Run | Time | Against |
 |---|---|---|
-| one pce run at tt, levelled run of 16.1 us and settling run of 11.6 us (`signoff sim`, with seven other runs on the machine) | 1177 s of CPU, 24.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
-| whole `signoff run signoff/latrec.toml` in the work tree, 2026-12-22 23:57 | 71.6 minutes on 8 cores, 423 minutes of CPU; the pce points at tt and slow_cold, 3.0 V, and the startup bench hit signoff's 30-minute limit | the plan's 30 minutes for CI, not met |
+| one pce point at tt, levelled run of 7.7 us and settling run of 11.6 us, with seven other runs on the machine (clean-clone run below) | 17.1 minutes | the plan's budget of 4 minutes for 16 us, not met |
+| one mismatch sample of pce (7.7 us), one vcr point (9.7 us), the startup bench (9.6 and 24 us), the same run | 7.8, 9.7 and 12.4 minutes | - |
+| the model bench at tt: block decks, the pce deck's levelled run and the model (clean-clone run below) | 700 s of CPU for the decks | - |
+| clean-clone `CI=true bash .ci/run` of commit 6d0e5cc with an empty HOME, 2026-12-23 | 39.8 minutes: spec 30.4 minutes, faults 7.4 minutes, latrec_cal 37 s, pytest 74 s | the 30 minutes that CI aims at, not met |
 
-CI runs the same check, now with 90-minute limits on the pce and vcr runs and 110 minutes on the startup bench, and is expected near 70 minutes, within the 120 minutes that CI allows but over the plan's 30. The levelled runs' 14.5 us of settling and the second run at 3.0 V are what cost the time. A faster amplitude loop, now that it starts near its final EMF, is the first thing to shorten.
+signoff starts each bench's points in the order of the rows that read them, locked rows first. The startup bench (9.6 us levelled and 24 us from 0 V) feeds the tenth locked row, so it starts only once the 23 points of pce, vcr, the mismatch samples and droop have started, 17 minutes in, and its 12.4 minutes set the end of the spec check. The faults then rerun their rows at every corner, the model fault the switch bench's block decks.
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at fast_hot and 3.0 V of the whole run above (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/fast_hot_vdd_3.0 --corner fast_hot`), because the tt points of that run timed out. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run above (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
-![Settling from 0 V holds at the levelling EMF, fast_hot](doc/plots/settling_fast_hot.png)
+![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 
-![Calibrated switching at fast_hot](doc/plots/switching_fast_hot.png)
+![Calibrated switching at tt](doc/plots/switching_tt.png)
+
+![Model PCE and VCR against load, with the transistor points](doc/plots/model_curves.png)
 
 ![latrec_cal as drawn](doc/plots/latrec_cal_layout.png)
 

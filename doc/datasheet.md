@@ -53,6 +53,49 @@ The corners of the rows below are tt (27 C, 3.0 V), slow_cold (ss, -40 C, 2.0 V,
 Every row of the specification and of the project's configuration, as signoff judged it. A source of "extracted layout" means that latrec_cal, the drawn calibration loop, was simulated from its extracted netlist on both sides, with every other block on the schematic with junction areas and estimated wire loads.
 
 <!-- rows: begin -->
+<!-- made by doc/datasheet.py; do not edit by hand -->
+Figures from the clean-clone `.ci/run` of commit 6d0e5cc with an empty HOME on 2026-12-23 (39.8 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+
+| Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
+|---|---|---|---|---|---|---|---|
+| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.441 | 90.236 | 88.529 | met | extracted loop |
+| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.441 | - | - | met (stretch) | extracted loop |
+| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 87.997 | 88.425 | 88.071 | not met | extracted loop |
+| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.782 | - | - | met | extracted loop |
+| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.782 | 93.19 | 95.009 | met | extracted loop |
+| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.58997 | 0.66372 | 0.66372 | met | extracted loop |
+| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 7.6003 | 9.118 | 15.219 | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3116 | - | - | met | extracted loop |
+| droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46767 | 0.48549 | 0.6759 | met | extracted layout |
+| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | not measured | - | not met | extracted loop |
+| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.71589 | - | - | met | extracted loop |
+| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.66523 | - | - | met | model against transistors, extracted loop |
+| ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.4874 | - | met | schematic |
+| calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6369 | - | met | schematic |
+| calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6979 | - | met | schematic |
+| acquire | share of a 100 mV step that one sampling pulse acquires, VCTL 1.6 V at the slow corner | at least 90 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| pulses_max | most rising gate edges a side in one cycle of the window, 200 ohm, 4X | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
+| pulses_min | fewest rising gate edges a side in one cycle of the window, 200 ohm, 4X | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
+| vcr_loops | calibration loops off their rails and converged at 1 kohm, 1X (1 = yes) | at least 1 | 1 | 0 | 1 | not met | extracted loop |
+| on_error_sign | held on-error negative with the on current at 0% of its range and positive at 100% (1 = yes) | at least 1 | 1 | - | - | met | extracted loop |
+| on_forced_25 | most rising gate edges a side in one cycle, on current forced to 25% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
+| on_forced_50 | most rising gate edges a side in one cycle, on current forced to 50% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
+| on_forced_100 | most rising gate edges a side in one cycle, on current forced to 100% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
+| off_step_early | off filter's rise a cycle, VAC held 0.7 V below VSS at POFF, latrec_cal alone | at least 10 mV | 15.387 | 17.031 | 12.421 | met | extracted layout |
+| off_step_late | off filter's fall a cycle, VAC held 0.1 V above VSS at POFF, latrec_cal alone | at least 1 and at most 4 mV | 2.5729 | 2.2432 | 2.7793 | met | extracted layout |
+| on_step_late | on filter's fall a cycle, VAC held 0.7 V below VSS at the end of PON, latrec_cal alone | at least 10 mV | 13.026 | 14.946 | 10.154 | met | extracted layout |
+| on_step_early | on filter's rise a cycle, VAC held 0.7 V above VSS at the end of PON, latrec_cal alone | at least 10 mV | 25.642 | 20.47 | 28.115 | met | extracted layout |
+| acquire_max | share of a 100 mV step that one sampling pulse acquires, at most | at most 110 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| on_path | on path, DEC rising to the later switch gate at its threshold, VCTL 0.9 of the amplitude | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
+| on_path_slow | on path at the slow corner and -40 C with VCTL at the settled VOUT of 1.75 V | at most 4 ns | - | 1.4377 | - | met | schematic |
+| off_path | off path, decision inverter at VCTL/2 to the later switch gate below its threshold | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
+| off_path_slow | off path at the slow corner and -40 C with VCTL at the calibration's lowest 1.6 V | at most 5 ns | - | 3.7186 | - | met | schematic |
+| guard_early | switch gate at its threshold against VAC reaching VSS with ION at full scale (negative = before) | at most 0 ns | -1.0058 | - | -0.4513 | met | schematic |
+| pon_end | end of PON after the 1X gate crosses the switch threshold, DR17 | at most 0.5 ns | 0.1815 | - | 0.1927 | met | schematic |
+| pon_end_slow | as pon_end, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0.5 ns | - | 0.3719 | - | met | schematic |
+| guard_early_slow | as guard_early, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0 ns | - | -2.2477 | - | met | schematic |
+| switch_ron_4x | 4X NMOS on-resistance (XMN1 and XMN3 of latrec_nsw in parallel), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 0.95 ohm | 0.65362 | 0.53972 | 0.75341 | met | schematic |
+| switch_ron_1x | 1X NMOS on-resistance (XMN1 of latrec_nsw), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- rows: end -->
 
 ## Typical curves
@@ -70,6 +113,49 @@ Every row of the specification and of the project's configuration, as signoff ju
 `model/latrec_model.py` solves the bench's tank (1 uH, Q 10, tuned to 13.56 MHz) driven by its EMF, with the rectifier as switches with their on-resistances, body diodes and terminal capacitance, into RL and 10 nF, to a periodic steady state. The switches turn on and off at the residual error of the calibrated edges, and their gates ramp over the driver's edge time. Gate charge and the control current are drawn from VOUT. The comparator jitter is an estimate from ngspice `.noise` at the comparator's trip point divided by the slope at its decision node, because ngspice has no periodic noise analysis, and its loss is taken from runs with every edge moved by one sigma either way. The model bench (`signoff sim signoff/latrec.toml model`) takes every parameter from block decks at the same corner and never from the whole-circuit run that it is compared with.
 
 <!-- model: begin -->
+<!-- made by doc/datasheet.py; do not edit by hand -->
+PCE / VCR in % from the model at tt, with its parameters from the switch bench's block decks at tt (`make model`):
+
+| Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
+|---|---|---|---|---|---|
+| 50 ohm | 4X | 84.2 / 84.2 | 87.8 / 88.3 | 89.6 / 90.3 | 90.2 / 91.0 |
+| 100 ohm | 4X | 87.5 / 90.0 | 89.7 / 92.6 | 90.8 / 93.9 | 91.2 / 94.4 |
+| 200 ohm | 1X | 85.8 / 88.7 | 88.1 / 91.5 | 89.2 / 92.9 | 89.4 / 93.4 |
+| 200 ohm | 4X | 86.5 / 92.8 | 88.1 / 94.7 | 88.8 / 95.7 | 89.0 / 96.1 |
+| 500 ohm | 4X | 78.6 / 94.8 | 79.9 / 96.1 | 80.3 / 96.8 | 80.3 / 97.1 |
+| 1000 ohm | 1X | 74.5 / 94.9 | 75.8 / 96.0 | 75.8 / 96.6 | 75.5 / 96.8 |
+| 1000 ohm | 4X | 67.0 / 95.7 | 68.3 / 96.7 | 68.6 / 97.3 | 68.4 / 97.5 |
+| 2000 ohm | 1X | 61.5 / 96.1 | 62.7 / 96.9 | 62.4 / 97.3 | 61.9 / 97.5 |
+
+PCE / VCR in % from the model at slow_cold, with its parameters from the switch bench's block decks at slow_cold (`make model`):
+
+| Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
+|---|---|---|---|---|---|
+| 50 ohm | 4X | 84.6 / 85.0 | 88.7 / 89.5 | 90.5 / 91.4 | 91.1 / 92.1 |
+| 100 ohm | 4X | 87.3 / 90.3 | 89.9 / 93.2 | 91.1 / 94.5 | 91.5 / 95.0 |
+| 200 ohm | 1X | 86.7 / 89.8 | 89.1 / 92.6 | 90.1 / 93.9 | 90.3 / 94.4 |
+| 200 ohm | 4X | 85.6 / 92.7 | 87.5 / 94.9 | 88.5 / 95.9 | 88.9 / 96.3 |
+| 500 ohm | 4X | 76.4 / 94.4 | 78.3 / 95.9 | 79.4 / 96.7 | 79.6 / 96.9 |
+| 1000 ohm | 1X | 74.8 / 95.2 | 76.3 / 96.3 | 76.6 / 96.9 | 76.4 / 97.1 |
+| 1000 ohm | 4X | 63.9 / 95.0 | 65.9 / 96.3 | 67.1 / 96.9 | 67.4 / 97.2 |
+| 2000 ohm | 1X | 61.8 / 96.2 | 63.2 / 97.0 | 63.4 / 97.4 | 62.9 / 97.6 |
+
+PCE / VCR in % from the model at fast_hot, with its parameters from the switch bench's block decks at fast_hot (`make model`):
+
+| Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
+|---|---|---|---|---|---|
+| 50 ohm | 4X | 83.9 / 83.8 | 87.1 / 87.5 | 88.8 / 89.4 | 89.4 / 90.2 |
+| 100 ohm | 4X | 87.2 / 89.7 | 89.3 / 92.1 | 90.2 / 93.4 | 90.6 / 93.9 |
+| 200 ohm | 1X | 85.0 / 87.9 | 87.2 / 90.6 | 88.2 / 92.0 | 88.4 / 92.6 |
+| 200 ohm | 4X | 86.3 / 92.7 | 87.7 / 94.4 | 88.3 / 95.3 | 88.4 / 95.7 |
+| 500 ohm | 4X | 78.5 / 94.9 | 79.6 / 96.0 | 79.7 / 96.7 | 79.5 / 96.9 |
+| 1000 ohm | 1X | 73.5 / 94.6 | 74.6 / 95.6 | 74.3 / 96.2 | 73.8 / 96.4 |
+| 1000 ohm | 4X | 67.0 / 95.8 | - | 67.8 / 97.2 | 67.4 / 97.5 |
+| 2000 ohm | 1X | 60.4 / 95.8 | 61.2 / 96.6 | 60.6 / 97.0 | 59.7 / 97.2 |
+
+A dash marks a point where the model found no steady state that repeats every carrier period.
+
+The model bench puts the model 0.67 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
 What the model leaves out:
