@@ -100,6 +100,8 @@ Figures from the clean-clone `.ci/run` of commit 6d0e5cc with an empty HOME on 2
 
 ## Typical curves
 
+The model curves are drawn from the grids below, with the transistor points of rows pce (200 ohm, 4X) and vcr (1 kohm, 1X) from the clean-clone run. The settling and switching plots come from that run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
+
 ![PCE and VCR against load from the model, with the transistor points](plots/model_curves.png)
 
 ![Settling of the four loop filters from 0 V holds](plots/settling_tt.png)
@@ -158,7 +160,10 @@ A dash marks a point where the model found no steady state that repeats every ca
 The model bench puts the model 0.67 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
+The grids come from `make model` on 2026-12-23, on commit 5df788d, whose cells and layout are those of the clean-clone run above. A grid point takes about 3 s of CPU.
+
 What the model leaves out:
+- edges that a loop cannot reach because its filter sits at its preset. At 1 kohm, 1X the transistors' turn-on comes late with the on filter next to its preset, so the model's VCR there (96.6% at tt, 3.0 V) stands 8.6 points above the transistors' 88.0%;
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;
