@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
-from results import CORNERS, holds, limit, read_values, rows, source, worst  # noqa: E402
+from results import CORNERS, limit, read_values, row_cells, rows, source  # noqa: E402
 
 DATASHEET = ROOT / "doc/datasheet.md"
 VALUES = ROOT / "build/signoff/latrec/spec/values.csv"
@@ -28,23 +28,7 @@ def rows_table(values, run):
         "|---|---|---|---|---|---|---|---|",
     ]
     for row in rows():
-        measured = values.get(row["name"], {})
-        corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
-        cells, verdicts = [], []
-        for corner in CORNERS:
-            points = measured.get(corner)
-            if points:
-                figure = worst(row, points)
-                cells.append(f"{figure:.5g}")
-                verdicts.append(holds(row, figure))
-            elif corner in corners:
-                cells.append("not measured")
-                verdicts.append(False)
-            else:
-                cells.append("-")
-        status = "met" if verdicts and all(verdicts) else "not met"
-        if row.get("stretch"):
-            status += " (stretch)"
+        cells, status = row_cells(row, values)
         about = row.get("about", "").replace("|", "/")
         lines.append(f"| {row['name']} | {about} | {limit(row)} | " + " | ".join(cells)
                      + f" | {status} | {source(row)} |")

@@ -70,6 +70,29 @@ def limit(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
+def row_cells(row, values):
+    """Worst figure at each corner, and the row's status."""
+    measured = values.get(row["name"], {})
+    cells, verdicts = [], []
+    # a mismatch row runs at the typical corner alone
+    corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
+    for corner in CORNERS:
+        points = measured.get(corner)
+        if points:
+            figure = worst(row, points)
+            cells.append(f"{figure:.5g}")
+            verdicts.append(holds(row, figure))
+        elif corner in corners:
+            cells.append("not measured")
+            verdicts.append(False)
+        else:
+            cells.append("-")
+    status = "met" if verdicts and all(verdicts) else "not met"
+    if row.get("stretch"):
+        status += " (stretch)"
+    return cells, status
+
+
 def table(values, run):
     lines = [
         f"Figures from {run}. Each cell is the worst figure at that corner, over its points "
@@ -79,24 +102,7 @@ def table(values, run):
         "|---|---|---|---|---|---|---|",
     ]
     for row in rows():
-        measured = values.get(row["name"], {})
-        cells, verdicts = [], []
-        # a mismatch row runs at the typical corner alone
-        corners = row.get("corners", ("tt",) if row.get("samples") else CORNERS)
-        for corner in CORNERS:
-            points = measured.get(corner)
-            if points:
-                figure = worst(row, points)
-                cells.append(f"{figure:.5g}")
-                verdicts.append(holds(row, figure))
-            elif corner in corners:
-                cells.append("not measured")
-                verdicts.append(False)
-            else:
-                cells.append("-")
-        status = "met" if verdicts and all(verdicts) else "not met"
-        if row.get("stretch"):
-            status += " (stretch)"
+        cells, status = row_cells(row, values)
         lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(cells)
                      + f" | {status} | {source(row)} |")
     return "\n".join(lines)
