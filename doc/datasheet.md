@@ -50,7 +50,11 @@ The corners of the rows below are tt (27 C, 3.0 V), slow_cold (ss, -40 C, 2.0 V,
 
 ## Electrical characteristics
 
-Every row of the specification and of the project's configuration, as signoff judged it. A source of "extracted layout" means that latrec_cal, the drawn calibration loop, was simulated from its extracted netlist on both sides, with every other block on the schematic with junction areas and estimated wire loads.
+Every row of the specification and of the project's configuration, as signoff judged it. The sources are:
+- extracted loop: the whole circuit, or the bench's blocks, with latrec_cal from its extracted layout on both sides and every other block from its schematic, with junction areas and estimated wire loads;
+- extracted layout: latrec_cal alone, from its extracted layout;
+- schematic: blocks without latrec_cal, from their schematics;
+- model against transistors: row model, the model's PCE against the pce deck's levelled run on the extracted loop.
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
