@@ -60,14 +60,14 @@ crossings: setup layout
 	done
 	grep -H "^row \|^signoff sim exit" build/crossings/*.log
 
-# Model PCE and VCR over load and amplitude at each corner, from the switch bench's block decks
+# Model PCE and VCR over load and amplitude at each corner, from the params bench's block decks
 MODEL_CORNERS = tt slow_cold fast_hot
 model: setup layout
 	mkdir -p build/model
 	failed=""; \
 	for corner in $(MODEL_CORNERS); do \
-		signoff sim $(CONFIG) switch --corner $$corner --samples 0 > build/model/switch_$$corner.log 2>&1 || exit 1; \
-		cp build/signoff/latrec.sim.switch/spec/switch/$$corner/params.json build/model/params_$$corner.json || exit 1; \
+		signoff sim $(EXTRA) params --corner $$corner --samples 0 > build/model/params_$$corner.log 2>&1 || exit 1; \
+		cp build/signoff/extra.sim.params/spec/params/$$corner/params.json build/model/params_$$corner.json || exit 1; \
 		$(PYTHON) model/latrec_model.py build/model/params_$$corner.json --grid \
 			--json build/model/grid_$$corner.json || failed="$$failed $$corner"; \
 	done; \

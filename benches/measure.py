@@ -401,18 +401,27 @@ def settling(vectors, rl, cycles=20, frail=1.0):
     require(vectors, SETTLE_REQUIRED)
     edges = cycle_edges(vectors)
     window = window_edges(edges, cycles)
-    figures = {"settle_us": settle_time(vectors, edges, rl, efficiency(vectors, window, rl))}
+    settle_us = settle_time(vectors, edges, rl, efficiency(vectors, window, rl))
+    figures = {}
     messages = []
 
+    # The final values are those of the window, so both figures stand only where the loops hold
+    # still there and the PCE has settled before it starts.
     overshoots = loop_overshoot(vectors, edges, window)
     problems = loop_state(vectors, window, frail)
     if problems:
-        messages.extend(f"no overshoot_pct: {problem}" for problem in problems)
+        messages.extend(f"no settle_us or overshoot_pct: {problem}" for problem in problems)
+        messages.append(f"settle_us would be {settle_us:.4g}")
         messages.extend(f"overshoot_{name}_pct would be {value:.4g}"
                         for name, value in overshoots.items())
+        return figures, messages
+    if settle_us > 1e6 * window[0]:
+        messages.append(f"no settle_us: PCE settles at {settle_us:.4g} us, inside the final window "
+                        f"from {1e6 * window[0]:.4g} us; the run is too short")
     else:
-        figures["overshoot_pct"] = max(overshoots.values())
-        figures.update({f"overshoot_{name}_pct": value for name, value in overshoots.items()})
+        figures["settle_us"] = settle_us
+    figures["overshoot_pct"] = max(overshoots.values())
+    figures.update({f"overshoot_{name}_pct": value for name, value in overshoots.items()})
     return figures, messages
 
 

@@ -392,6 +392,20 @@ def extract(folder, header, netlist, corner, vdd, temp_c, pool):
     return params
 
 
+def ron_figures(folder, header, netlist, vdd, temp_c):
+    """On-resistances at FIGURE_V of gate drive from the switch deck alone, as the model reads them."""
+    gate_v = list(decks.GATE_V)
+    log = simulate(folder, "switch", decks.switch_deck(header, netlist, 0.9 * vdd))
+    params = switch_parameters(log, gate_v, 0.9 * vdd, temp_c)
+    finite_tree(params)
+    at = FIGURE_V
+    return {
+        "ron_n4x_ohm": interpolate(gate_v, parallel(params["ron_n1_ohm"], params["ron_n3_ohm"]), at),
+        "ron_n1x_ohm": interpolate(gate_v, params["ron_n1_ohm"], at),
+        "ron_p_ohm": interpolate(gate_v, params["ron_p_ohm"], at),
+    }
+
+
 def parameter_figures(params):
     gate_v = params["gate_v"]
     ron_4x = parallel(params["ron_n1_ohm"], params["ron_n3_ohm"])
@@ -451,16 +465,6 @@ def model_figures(path):
     return figures
 
 
-def model_grid(folder, path):
-    """The model's datasheet grid into grid.md; a point that fails is noted, not fatal."""
-    # The comparison row needs only the 200 ohm point, which is solved and checked on its own.
-    result = subprocess.run([sys.executable, str(MODEL / "latrec_model.py"), str(path), "--grid"],
-                            capture_output=True, text=True)
-    (Path(folder) / "grid.md").write_text(result.stdout)
-    if result.returncode != 0:
-        print(f"model: the model's grid failed: {result.stderr.strip()}", file=sys.stderr)
-
-
 # COMMAND LINE
 
 def environment(name):
@@ -478,8 +482,11 @@ def cpu_seconds():
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Model parameters from block decks, and the model against the transistors.")
-    parser.add_argument("--params-only", action="store_true",
-                        help="block decks only, no whole-circuit run and no model")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--params-only", action="store_true",
+                      help="block decks only, no whole-circuit run and no model")
+    mode.add_argument("--ron-only", action="store_true",
+                      help="the switch deck alone: on-resistance of each NMOS segment and of MP")
     args = parser.parse_args(argv)
 
     try:
@@ -491,9 +498,16 @@ def main(argv=None):
         temp_c = float(environment("SIGNOFF_TEMP"))
         (folder / ".spiceinit").write_text(decks.SPICEINIT)
 
-        # The comparison is made at the whole circuit's amplitude, so its decks are run there too
-        if not args.params_only:
+        # The comparison is made at the whole circuit's amplitude, so its decks are run there too;
+        # the parameters alone are taken at the corner's own amplitude
+        if not (args.params_only or args.ron_only):
             vdd = AMPLITUDE
+
+        if args.ron_only:
+            figures = ron_figures(folder, header, netlist, vdd, temp_c)
+            print(f"model: decks took {cpu_seconds():.0f} s of CPU", file=sys.stderr)
+            report("model", figures)
+            return 0
 
         # Two ngspice runs at most: the whole circuit on one, the block decks in turn on the other
         blocks = ThreadPoolExecutor(max_workers=1)
@@ -509,7 +523,6 @@ def main(argv=None):
 
             if not args.params_only:
                 figures.update(model_figures(path))
-                model_grid(folder, path)
                 circuit = transistors.result()
                 for name in ("pce_pct", "vcr_pct", "ictl_ma", "reverse_pct"):
                     if name in circuit:

@@ -71,7 +71,7 @@ def model_block(values):
             continue
         grid = read_grid(path)
         parts.append(f"PCE / VCR in % from the model at {corner}, with its parameters from the "
-                     f"switch bench's block decks at {corner} (`make model`):")
+                     f"params bench's block decks at {corner} (`make model`):")
         parts.append("")
         parts.append(grid_table(grid))
         parts.append("")

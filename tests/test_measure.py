@@ -398,24 +398,32 @@ def test_ictl_needs_qg():
 
 # SETTLING
 
-def test_settle_time():
+def boosted(last, factor=1.5):
+    """A bench whose input current is raised by factor up to cycle last, then nominal."""
     vectors = bench()
-    boost = per_cycle(vectors["time"], {k: 1.5 for k in range(-1, 25)}, 1.0)
+    boost = per_cycle(vectors["time"], {k: factor for k in range(-1, last + 1)}, 1.0)
     vectors["iac1"] = vectors["iac1"] * boost
     vectors["iac2"] = vectors["iac2"] * boost
-    figures, _ = settle(vectors)
+    return vectors
+
+
+def test_settle_time():
+    figures, _ = settle(boosted(24))
 
     # The last average still off holds cycles 24 to 27, so it ends at crossing 28
     assert figures["settle_us"] == pytest.approx(1e6 * (SHIFT + 28 * PERIOD), abs=1e-4)
 
 
 def test_settle_small_error_counts_as_settled():
-    vectors = bench()
-    boost = per_cycle(vectors["time"], {k: 1.02 for k in range(-1, 40)}, 1.0)
-    vectors["iac1"] = vectors["iac1"] * boost
-    vectors["iac2"] = vectors["iac2"] * boost
-    figures, _ = settle(vectors)
+    figures, _ = settle(boosted(39, 1.02))
     assert figures["settle_us"] == 0
+
+
+def test_settle_inside_window_withheld():
+    # PCE still off until cycle 44, after the 20-cycle window has begun
+    figures, messages = settle(boosted(40))
+    assert "settle_us" not in figures
+    assert any("too short" in message for message in messages)
 
 
 # LOOP OVERSHOOT
@@ -487,8 +495,10 @@ def test_overshoot_unconverged_loop():
     ramp = np.clip((t - (SHIFT + 39 * PERIOD)) / (20 * PERIOD), 0, 1)
     vectors["foffa"] = 0.3 + 0.1 * ramp
     figures, messages = settle(vectors)
-    assert "overshoot_pct" not in figures
+    # The final values are not final, so neither settling figure stands
+    assert "overshoot_pct" not in figures and "settle_us" not in figures
     assert any("foffa drifts" in message for message in messages)
+    assert any("settle_us would be" in message for message in messages)
     assert run(vectors)[0]["loops_ok"] == 0
 
     vectors["foffa"] = 0.3 + 0.008 * ramp

@@ -248,6 +248,27 @@ def test_switch_parameters_reject_a_reversed_current():
         model.switch_parameters(log, [2.0, 3.0], 2.7, 27)
 
 
+def test_ron_figures_from_the_switch_deck_alone(tmp_path, monkeypatch):
+    # The switch bench's figures: the segments in parallel and alone, at FIGURE_V of gate drive
+    gate_v = list(decks.GATE_V)
+    diode_v = {"n": [0.6, 0.8], "p": [0.75, 0.85]}
+    currents = [(0.01 * k, 0.03 * k, 0.02 * k) for k in range(1, len(gate_v) + 1)]
+    decks_run = []
+
+    def simulate(folder, name, text, strict=True):
+        decks_run.append(name)
+        return switch_log(currents, diode_v, 2e-12)
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    figures = model.ron_figures(tmp_path, "header", "netlist", 3.0, 27)
+    assert decks_run == ["switch"]
+    ron_1 = [decks.RON_VDS / n1 for n1, _, _ in currents]
+    ron_4x = [decks.RON_VDS / (n1 + n3) for n1, n3, _ in currents]
+    assert figures["ron_n1x_ohm"] == pytest.approx(model.interpolate(gate_v, ron_1, model.FIGURE_V))
+    assert figures["ron_n4x_ohm"] == pytest.approx(model.interpolate(gate_v, ron_4x, model.FIGURE_V))
+    assert set(figures) == {"ron_n4x_ohm", "ron_n1x_ohm", "ron_p_ohm"}
+
+
 def control_logs(gate_v, high=None):
     side, bias = [], []
     for k, vctl in enumerate(gate_v):

@@ -68,6 +68,12 @@ write run.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa i
 * Rows settle and cal_overshoot are set on the pce bench at 3.0 V and judged on the nominal
 * run, so the run from 0 V holds at the EMF that levelled the calibrated rectifier is made there only.
 * Mismatch samples feed row reverse, which reads the levelled run.
+* The run lasts 7 us: measure.py takes the final values from its last 20 cycles (5.5 to 7 us),
+* and prints settle_us only where the PCE has settled before them and the loops hold still in
+* them, so a figure up to 5.5 us is measured and a longer settling prints none. PCE still creeps
+* up after the loops settle: in the 11.6 us settling run at tt of the clean-clone CI run of
+* commit 6d0e5cc it averaged 88.92% from 2 to 3.5 us, 89.22% from 3.5 to 5 us, 89.36% from 5 to
+* 7 us and 89.43% from 10 to 11.6 us, so the final value read here is within 0.1 point of that run's.
 let last = length(time) - 1
 let emflevel = v(ea)[last] + v(pterm)[last]
 let voutlevel = v(vout)[last]
@@ -77,7 +83,7 @@ if wanted
   alterparam vstart = $&voutlevel
   alterparam tfreeze = 0
   reset
-  tran 0.5n 11.6u uic
+  tran 0.5n 7u uic
   let emf = v(e1) - v(t2)
   let iac1 = i(vam1)
   let iac2 = i(vam2)

@@ -5,6 +5,11 @@
 
 .param fc = 13.56meg
 
+* KLU solves these whole-circuit runs about a quarter faster than Sparse, to the same waveforms
+* (VOUT within 0.5 mV after 1.5 us of the pce deck at tt, run beside Sparse on 2026-12-23).
+* No deck that includes the tank runs .noise.
+.options klu
+
 * COIL AND TUNING
 Bemf e1 t2 v = (v(ea) + v(pterm)) * sin(2 * pi * fc * time)
 L1 e1 e2 1u

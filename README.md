@@ -102,7 +102,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml and signoff/latrec_cal.toml, whole, then the project's own tests
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the switch bench's block decks at each corner and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -201,4 +201,4 @@ The model bench (`benches/model.py`) takes every parameter from block decks at t
 | residual of the calibrated edges | latrec_cal alone, the held error where the filter's step a cycle crosses zero |
 | comparator jitter | latrec_cmp at its trip point, `.noise` at the decision node over the slope there |
 
-The jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. The bench then runs the pce deck's levelled run at 200 ohm, 4X and 3.0 V and prints `pce_gap_pts`, the model's PCE less the transistors', as a magnitude. The model is never fitted to that run. Row switch_ron_4x, on the switch bench (the same decks without the model and the whole circuit), catches the planted fault that draws XMN3 at a third of its width.
+The jitter is an estimate from `.noise`, because ngspice has no periodic noise analysis. The bench then runs the pce deck's levelled run at 200 ohm, 4X and 3.0 V and prints `pce_gap_pts`, the model's PCE less the transistors', as a magnitude. The model is never fitted to that run. Row switch_ron_4x, on the switch bench (the model's switch deck alone), catches the planted fault that draws XMN3 at a third of its width. `make model` takes the model's parameters at each corner from the params bench of `benches/extra.toml` (every block deck, without the model and the whole circuit).

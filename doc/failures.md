@@ -177,3 +177,8 @@ It is now a deck (`benches/startup.sp`) that makes its run from 0 V in its contr
 Every levelled run spent 10.5 us in the amplitude loop, from 4 to 14.5 us, although at 200 ohm the EMF estimate was already within 0.3% of its levelled value (whole run in the work tree, 2026-12-22). At 1 kohm the estimate was 23% high, and the loop's first cut dragged VOUT below READY.
 The estimates are now fitted over load and amplitude (EMF 0.154 + 160 ohm/RL of the amplitude less 0.132 V, VOUT 0.9 + 10 ohm/RL of it), and the loop runs from 2 to 8 us with the window at the end of a 9.7 us run. On the same cells the pce points then read 89.55% at tt, 90.35% at slow_cold and 88.61% at fast_hot at 3.0 V, with amplitude errors below 0.35% and VOUT drifts below 0.35% (`signoff sim signoff/latrec.toml pce` at each corner, 2026-12-23).
 At 200 ohm the loop has still less to do, so the pce deck now levels from 2 to 6 us in a 7.7 us run, while the vcr and startup decks keep 8 us at 1 kohm. The pce points then read 89.44% at tt, 90.24% at slow_cold and 88.53% at fast_hot at 3.0 V, with amplitude errors of 0.26 to 0.45% and VOUT drifts below 0.1% (`signoff sim signoff/latrec.toml pce` at each corner on commit bdb5cd2, 2026-12-23).
+
+## CI over its 30 minutes
+
+The clean-clone runs of commits 6d0e5cc and ca7a99d took 39.8 and 41.8 minutes. Three things made most of it: every whole-circuit run used ngspice's Sparse solver; each pce point at 3.0 V made an 11.6 us settling run although the loops settle in under 0.7 us; and the model fault reran the switch bench's every block deck at each corner, 7.4 minutes with two corners at a time, for an on-resistance that one deck gives.
+The tank, which every whole-circuit deck includes, now sets KLU: a 1.5 us run of the pce deck at tt took 45 s against 59 s on Sparse, with VOUT within 0.5 mV, and a pce mismatch sample took about 4 minutes instead of 7.8 with eight runs on the machine (`signoff sim signoff/latrec.toml pce --corner tt`, 2026-12-23). The settling run lasts 7 us, and measure.py prints settle_us only where the PCE settled before the final 20 cycles and the loops hold still in them. The switch bench runs the switch deck alone (4 s at tt), and the block decks for `make model` moved to the params bench of `benches/extra.toml`. On these benches the figures moved by at most 0.15 us of settling and 0.3 points elsewhere: pce 89.46% at tt, 90.27% at slow_cold, 88.52% at fast_hot; vcr 87.98% at tt; overshoot 7.3%, 8.9% and 14.9%; settle 0.44, 0.59 and 0.66 us; model gap 0.69 points (`signoff sim` of pce at each corner, vcr at tt, startup at slow_cold, model and switch at tt, 2026-12-23).
