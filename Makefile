@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle crossings model plots results datasheet clean
+.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 crossings model plots results datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -48,6 +48,10 @@ SIMFLAGS ?=
 
 toggle: setup layout
 	signoff sim $(EXTRA) toggle --corner tt --samples 0
+
+# Outside CI: slow corner at 2.0 V with every calibration filter held at 0 V, 200 ohm 4X and 1 kohm 1X
+hold0: setup layout
+	signoff sim $(EXTRA) hold0 --corner slow_cold --samples 0
 
 crossings: setup layout
 	mkdir -p build/crossings

@@ -237,6 +237,7 @@ def conversion(vectors, window, vdd):
     vout = mean(t, vectors["vout"], window[0], window[-1])
     return {
         "vcr_pct": 100 * vout / amp,
+        "vout_v": vout,
         "amp_v": amp,
         "amp_err_pct": 100 * (amp - vdd) / vdd,
     }
@@ -362,7 +363,8 @@ def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
                               f"{VOUT_DRIFT_TOLERANCE:g}% allowed")
     if level_problems:
         messages.extend(f"no steady-state figures: {problem}" for problem in level_problems)
-        return {key: value for key, value in levelled.items() if key != "vcr_pct"}, messages
+        return {key: value for key, value in levelled.items()
+                if key not in ("vcr_pct", "vout_v")}, messages
 
     figures = {"pce_pct": efficiency(vectors, window, rl), **levelled}
 

@@ -5,6 +5,8 @@
 .param cin = 20p
 .param emf0 = {vdd * (0.154 + 160 / rl) - 0.132}
 .param vstart = {vdd * (0.9 + 10 / rl)}
+.param fon0 = 0
+.param foff0 = 0
 .param tlevel = 2u
 .param tfreeze = 6u
 .param tstop = 7.7u

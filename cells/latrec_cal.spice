@@ -6,6 +6,8 @@ XMNBP PB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.6 
 XMPB PB PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ wide, low drain headroom at 1.6 V
 XMPTO TVO PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ off converter tail, 2.5 uA
 XMPTN TVN PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ on converter tail, 2.5 uA
+XMPTM TVM PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6   $ 2.5 uA more in 1X
+XMPTS TVN SEL4X TVM TVM sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ closes in 1X, body on its source as the row draws it; in 4X the on converter keeps its own tail
 XMPRF VREF PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ 1.25 uA into the reference
 XMPOX SOX PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6   $ 1.25 uA a side
 XMPOY SOY PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -105,7 +107,11 @@ XMVOF DOF FOFF SVOF SVOF sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=
 XMVOR VSS VREF SVOR SVOR sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XRVOF TVO SVOF VSS sky130_fd_pr__res_high_po_0p35 l=35
 XRVOR TVO SVOR VSS sky130_fd_pr__res_high_po_0p35 l=35
-XMNDO DOF DOF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ sets the preset, IOFF in 4X is about 2.5 uA x 16/w
+XMNDO DOF DOF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ half of the diode, always on
+XMNDP DOP DOF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ the other half, on in 4X only
+XMDPS DOF SEL4X DOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ opens in 1X, which doubles each unit's current
+* IOFF at the preset is about 2.5 uA in 4X (two units, whole diode) and 20 uA in 1X (eight
+* units, half diode), so the 1X off loop leaves its rail at slow_cold.
 
 * IOFF MIRROR
 XMOF1 IOFF DOF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -124,6 +130,8 @@ XMVNR VSS VREF SVNR SVNR sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=
 XRVNF TVN SVNF VSS sky130_fd_pr__res_high_po_0p35 l=35
 XRVNR TVN SVNR VSS sky130_fd_pr__res_high_po_0p35 l=35
 XMNDN DON DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ sets the preset, ION in 4X is about 2.5 uA x 64/w
+* ION at the preset is about 20 uA in 4X (eight units) and 10 uA in 1X (two units, with the
+* tail doubled), so the 1X turn-on leads VAC at VSS before the loop moves it.
 
 * ION MIRROR
 XMON1 ION DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -134,6 +142,6 @@ XMON5 ON3X DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=1
 XMON6 ON3X DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMON7 ON3X DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMON8 ON3X DON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMONS ION SEL4X ON3X VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 4X adds six units, so the 1X ramp runs four times longer
+XMONS ION SEL4X ON3X VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6   $ 4X adds six units
 
 .ends

@@ -369,28 +369,35 @@ foreach net $bus_nets {
 set row_left [expr {2.0 + [llength $bus_nets] * $bus_pitch + 1.5}]
 
 # OUTPUT MIRRORS
-# Each converter diode is one or two 8 um units in the middle of its mirror.
+# The off converter's diode is two 8 um halves in the middle of its mirror, and the on
+# converter's one 8 um unit. The off diode's second half passes through a switch that
+# SEL4X closes, so that 1X, with that half open, doubles the current of each off mirror
+# unit. Each order lists the units from the left: a number for a mirror unit, D for the
+# diode (half) that is always on, H for the switched half.
 proc output_mirrors {channel x y} {
     set w 8
     set l 1
     set units {}
-    foreach {prefix diode diode_units gate unit out switch switch_gate} {
-        XMOF XMNDO 2 DOF OF1X IOFF XMOFS NSEL
-        XMON XMNDN 1 DON ON3X ION XMONS SEL4X
+    foreach {prefix diode half gate tap order unit out switch switch_gate} {
+        XMOF XMNDO XMNDP DOF DOP {3 4 5 H 1 2 D 6 7 8} OF1X IOFF XMOFS NSEL
+        XMON XMNDN - DON - {3 4 5 1 D 2 6 7 8} ON3X ION XMONS SEL4X
     } {
-        set middle [list ${prefix}1 $out ${prefix}2 $out]
-        if {$diode_units == 2} {
-            set middle [list $diode $gate {*}$middle $diode $gate]
-        } else {
-            set middle [linsert $middle 2 $diode $gate]
-        }
         lappend units [list ${prefix}D1 n $w $l VSS VSS VSS]
-        foreach {name drain} [list ${prefix}3 $unit ${prefix}4 $unit ${prefix}5 $unit {*}$middle \
-                ${prefix}6 $unit ${prefix}7 $unit ${prefix}8 $unit] {
-            lappend units [list $name n $w $l $gate VSS $drain]
+        foreach place $order {
+            switch -- $place {
+                D {lappend units [list $diode n $w $l $gate VSS $gate]}
+                H {lappend units [list $half n $w $l $gate VSS $tap]}
+                default {
+                    set drain [expr {$place <= 2 ? $out : $unit}]
+                    lappend units [list ${prefix}$place n $w $l $gate VSS $drain]
+                }
+            }
         }
         lappend units [list ${prefix}D2 n $w $l VSS VSS VSS]
         lappend units [list $switch n $w 0.5 $switch_gate $unit $out]
+        if {$half ne "-"} {
+            lappend units [list XMDPS n $w 0.5 SEL4X $tap $gate]
+        }
     }
     return [row $channel $x $y 0.8 $units]
 }
@@ -533,18 +540,21 @@ proc integrator_loads {channel x y} {
 }
 
 # BIAS PMOS
-# Every source is split into 5 um units, and the row is mirrored about its middle.
+# Every source is split into 5 um units, and the row is mirrored about its middle. The
+# on converter's second tail (M), which 1X switches in, stands next to its first, with
+# its switch past the end dummy.
 proc bias_pmos {channel x y} {
     global pmos_gap
-    set names {B {XMPB PB} O {XMPTO TVO} N {XMPTN TVN} R {XMPRF VREF} C {XMPCB VCAS}
+    set names {B {XMPB PB} O {XMPTO TVO} N {XMPTN TVN} M {XMPTM TVM} R {XMPRF VREF} C {XMPCB VCAS}
         OX {XMPOX SOX} OY {XMPOY SOY} NX {XMPNX SNX} NY {XMPNY SNY}}
-    set half {B O N OX NY R C NX OY N O B}
+    set half {B O N M OX NY R C NX OY M N O B}
     set units {{XMPBD1 p 5 2 VCTL VCTL VCTL}}
     foreach tag [concat $half [lreverse $half]] {
         lassign [dict get $names $tag] name drain
         lappend units [list $name p 5 2 PB VCTL $drain]
     }
     lappend units {XMPBD2 p 5 2 VCTL VCTL VCTL}
+    lappend units {XMPTS p 5 0.5 SEL4X TVM TVN}
     return [row $channel $x $y $pmos_gap $units]
 }
 
@@ -625,7 +635,7 @@ proc label_net {net} {
 # hang at their right from the integrator mirrors' channel.
 set y 2.5
 set lower_right [output_mirrors mirrors $row_left $y]
-set y [band mirrors $y {VSS DOF DON OF1X IOFF ON3X ION NSEL SEL4X}]
+set y [band mirrors $y {VSS DOF DOP DON OF1X IOFF ON3X ION NSEL SEL4X}]
 
 set lower_right [expr {max($lower_right, [bias_nmos bias_nmos $row_left $y])}]
 set y [band bias_nmos $y {VSS IB PB FOX FOY FNX FNY LOX LOY LNX LNY VCAS}]
@@ -640,7 +650,7 @@ integrator_loads loads $row_left $y
 set y [band loads $y {VCTL LOX LOY LNX LNY FOFF MOY FON MNY}]
 
 bias_pmos bias $row_left $y
-set y [band bias $y {VCTL PB TVO TVN VREF SOX SOY SNX SNY VCAS}]
+set y [band bias $y {VCTL PB TVO TVN TVM VREF SOX SOY SNX SNY VCAS SEL4X}]
 
 # The degeneration resistors and the filter capacitors share a band, the capacitors
 # wired up to its channel.

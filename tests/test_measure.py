@@ -303,6 +303,7 @@ def test_amplitude_and_vcr():
     figures, _ = run(vectors, vdd=2.24)
     assert figures["amp_v"] == pytest.approx(2.25, abs=0.001)
     assert figures["vcr_pct"] == pytest.approx(100 * 2.4 / 2.25, abs=0.05)
+    assert figures["vout_v"] == pytest.approx(VOUT, abs=0.001)
     assert figures["amp_err_pct"] == pytest.approx(100 * 0.01 / 2.24, abs=0.01)
 
 
@@ -312,7 +313,7 @@ def test_amplitude_off_withholds_figures(vdd):
     vectors["vac2"] = -0.5 * vectors["vac1"]
     figures, messages = run(vectors, vdd=vdd)
     assert figures["amp_err_pct"] == pytest.approx(100 * (2.25 - vdd) / vdd, abs=0.05)
-    for name in ("pce_pct", "vcr_pct", "reverse_pct", "loops_ok", "pulses_per_cycle_min"):
+    for name in ("pce_pct", "vcr_pct", "vout_v", "reverse_pct", "loops_ok", "pulses_per_cycle_min"):
         assert name not in figures
     assert any("amplitude" in message for message in messages)
 

@@ -1,6 +1,6 @@
 * One levelled run and its 20-cycle window, shared by the pce and vcr decks, and at 3.0 V
-* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, vstart, tlevel,
-* tfreeze, tstop, settle.
+* a settling run at the levelling EMF. Needs params: vdd, rl, sel, cin, emf0, vstart, fon0,
+* foff0, tlevel, tfreeze, tstop, settle.
 * Writes run.raw, qg.txt and settle.txt (settle.raw or none) in the run folder.
 
 .include $ROOT/benches/include/tank.sp
@@ -15,9 +15,9 @@ Vflagsettle flagsettle 0 {settle}
 Vflagqg flagqg 0 {tq0}
 
 * START
-* VOUT and the EMF at their estimates, every hold and filter at 0 V.
+* VOUT and the EMF at their estimates, the filters at fon0 and foff0, every hold at 0 V.
 .ic v(vout) = {vstart} v(vctl) = {vstart} v(cbulk) = {vstart} v(ea) = {emf0} v(hold) = {vdd}
-+ v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
++ v(xdut.xcal1.fon) = {fon0} v(xdut.xcal1.foff) = {foff0} v(xdut.xcal2.fon) = {fon0} v(xdut.xcal2.foff) = {foff0}
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
@@ -82,6 +82,8 @@ if wanted
   alterparam emf0 = $&emflevel
   alterparam vstart = $&voutlevel
   alterparam tfreeze = 0
+  alterparam fon0 = 0
+  alterparam foff0 = 0
   reset
   tran 0.5n 7u uic
   let emf = v(e1) - v(t2)

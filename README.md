@@ -141,15 +141,15 @@ Where a figure in these notes names no run, it comes from `signoff sim` runs of 
 - Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. READY enters through GUARD too.
 - Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more.
 - Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.72 ns at slow_cold with VCTL 1.6 V (path bench, whole run in the work tree, schematic).
-- Width. IOFF is four times larger in 1X than in 4X, and ION four times smaller, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
+- Width. At the preset IOFF is eight times larger in 1X than in 4X and ION half as large, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
 
 ### Calibration loops
 
 Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON opens once the own ramp runs and VAC is below the guard level, and a switch-type NMOS driven by G1 closes it, so it ends where the channel forms and holds VAC just before turn-on.
 
-- Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
+- Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X, IOFF 20 uA and ION 10 uA in 1X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
 - Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a share of the difference charges the filter: a quarter into 1.5 pF for the off loop, 7/24 into 1 pF for the on loop.
-- Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies.
+- Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies. 1X sets its own presets without touching what 4X sees: the off diode is two 8 um halves, and 1X opens the second, which doubles each IOFF unit's current; the on converter gets a second 2.5 uA tail through a PMOS switch that closes in 1X. Units added to the mirrors for 1X alone loaded the diodes and ION in 4X too, and on diode halves narrower than the mirror units fell in another width bin of the kit's model; both moved the 4X on loop (doc/attempts/vcr_light_load.md, attempts 5 and 6).
 
 The sampler takes VAC at VSS level, with no level shift. None is needed, because the hold pair is referred to VSS and the integrators' folded PMOS inputs work at and below VSS, while a shifted node would leave no sampling switch that closes at VCTL 1.6 V at slow_cold. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.
 
@@ -177,8 +177,8 @@ Measured by the ready bench on the schematic: slow_cold in the whole run of 2026
 
 Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm.
 
-- The levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V.
-- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce) and 8 us at 1 kohm (vcr, startup), then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
+- The pce deck's levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V. The vcr deck starts at the levels that 1X reaches at 1 kohm (VOUT at 0.94 of the amplitude, the EMF at 0.154 + 167 ohm/RL of it less 0.132 V), with the on filters at 0.2 V and the off filters at 0.08 V, near where they settle.
+- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce), 10 us at 1 kohm (vcr) and 8 us at 1 kohm in the startup bench, then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
 - At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone.
 

@@ -182,3 +182,8 @@ At 200 ohm the loop has still less to do, so the pce deck now levels from 2 to 6
 
 The clean-clone runs of commits 6d0e5cc and ca7a99d took 39.8 and 41.8 minutes. Three things made most of it: every whole-circuit run used ngspice's Sparse solver; each pce point at 3.0 V made an 11.6 us settling run although the loops settle in under 0.7 us; and the model fault reran the switch bench's every block deck at each corner, 7.4 minutes with two corners at a time, for an on-resistance that one deck gives.
 The tank, which every whole-circuit deck includes, now sets KLU: a 1.5 us run of the pce deck at tt took 45 s against 59 s on Sparse, with VOUT within 0.5 mV, and a pce mismatch sample took about 4 minutes instead of 7.8 with eight runs on the machine (`signoff sim signoff/latrec.toml pce --corner tt`, 2026-12-23). The settling run lasts 7 us, and measure.py prints settle_us only where the PCE settled before the final 20 cycles and the loops hold still in them. The switch bench runs the switch deck alone (4 s at tt), and the block decks for `make model` moved to the params bench of `benches/extra.toml`. On these benches the figures moved by at most 0.15 us of settling and 0.3 points elsewhere: pce 89.46% at tt, 90.27% at slow_cold, 88.52% at fast_hot; vcr 87.98% at tt; overshoot 7.3%, 8.9% and 14.9%; settle 0.44, 0.59 and 0.66 us; model gap 0.69 points (`signoff sim` of pce at each corner, vcr at tt, startup at slow_cold, model and switch at tt, 2026-12-23).
+
+## 1X presets that moved the 4X loops
+
+Mirror units added for 1X alone (attempt 5 on row vcr) left the 4X currents as they were but not the 4X loops: their gates loaded the converter diodes in 4X as well, and the longer mirror row added wire to ION, whose charge the comparator's ramp dumps onto its decision node. Row cal_overshoot read 22.6% at tt and 42.6% at fast_hot, and the slow corner at 2.0 V no longer levelled. Splitting the on diode into 4 um halves (attempt 6) put them in another width bin of the kit's model than the 8 um mirror units, so the 4X mirror ratio moved and the on filter settled 17 mV lower at fast_hot, where the row read 32.3% (`signoff sim` of vcr and pce at each corner in the work tree, 2026-12-23).
+1X now changes only what 4X does not see: it opens one of two 8 um halves of the off diode, and joins a second tail to the on converter through a PMOS switch. The 4X figures stay within a few tenths of a point and of a percent of overshoot of the cells before (doc/attempts/vcr_light_load.md, attempt 7).

@@ -21,3 +21,7 @@ The first cut keeps attempt 3. What stops the row is not the start any more, but
 
 At VCTL near 1.6 V, ss and -40 C the turn-on hardly depends on ION: DEC lands 3.5 ns after VAC reaches VSS at any ION from 7.5 to 20 uA, because the comparator's decision inverter trips far below VCTL/2 at that supply (ND crosses VCTL/2 11 ns into the ramp, its output rises 6 ns later, and DEC 3.1 ns after that). The next attempt belongs in latrec_cmp: a decision stage whose threshold and latch stay fast below about 1.9 V at the slow corner.
 
+
+| Attempt | Change | Result |
+|---|---|---|
+| 6 | the 1X presets of attempt 7 on row vcr, merged: the on converter's tail doubled and half of the off diode opened in 1X, so ION is 10 uA and IOFF 20 uA at the preset (`signoff sim signoff/latrec.toml startup --corner slow_cold` in the work tree, 2026-12-23) | The levelled run at 1 kohm, 1X and 2.0 V now stays active, with one pulse a side a cycle, and ends at VOUT 1.89 V with the amplitude 1.4% high (levelled EMF 0.433 V). From 0 V at that EMF the rectifier never leaves passive: no gate pulse in the last cycles, and VOUT ends at 58% of the levelled value, 1.10 V, below READY's rising threshold. So at that EMF the rectifier has two states, and the passive one is where it starts. The next attempt is in the start-up path (latrec_start and READY), which must carry the passive VOUT above READY at 2.0 V and 1 kohm. |
