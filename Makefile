@@ -85,9 +85,9 @@ plots: setup
 results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
 
-# datasheet tables from the last `make check` and `make model`; RUN names the sign-off run
+# datasheet tables from the last `make check` and `make model`; RUN names the sign-off run, MODEL_RUN the model's
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --model-run "$(MODEL_RUN)"
 
 clean:
 	rm -rf build

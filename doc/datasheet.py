@@ -62,8 +62,8 @@ def grid_table(grid):
     return "\n".join(lines)
 
 
-def model_block(values):
-    parts = []
+def model_block(values, model_run):
+    parts = [f"The grids below are from {model_run}.", ""]
     for corner in CORNERS:
         path = GRIDS / f"grid_{corner}.json"
         if not path.exists():
@@ -101,12 +101,13 @@ def main(argv=None):
         description="Fills the datasheet's tables from the last whole sign-off run and the model grids.")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", required=True, help="words naming the run that made the figures")
+    parser.add_argument("--model-run", required=True, help="words naming the `make model` run of the grids")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
         text = DATASHEET.read_text()
         text = fill(text, "rows", rows_table(values, args.run))
-        text = fill(text, "model", model_block(values))
+        text = fill(text, "model", model_block(values, args.model_run))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -47,38 +47,38 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 6d0e5cc with an empty HOME on 2026-12-23 (39.8 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2026-12-23 (28.4 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| pce | at least 80 % | 89.441 | 90.236 | 88.529 | met | extracted loop |
-| pce_stretch | at least 88 % | 89.441 | - | - | met (stretch) | extracted loop |
-| vcr | at least 88 % | 87.997 | 88.425 | 88.071 | not met | extracted loop |
-| function_tt | at least 80 % | 95.782 | - | - | met | extracted loop |
-| function | at least 80 % | 95.782 | 93.19 | 95.009 | met | extracted loop |
-| settle | at most 10 us | 0.58997 | 0.66372 | 0.66372 | met | extracted loop |
-| cal_overshoot | at most 20 % | 7.6003 | 9.118 | 15.219 | met | extracted loop |
-| reverse | at most 2 % | 1.3116 | - | - | met | extracted loop |
-| droop | at most 2 mV | 0.46767 | 0.48549 | 0.6759 | met | extracted layout |
+| pce | at least 80 % | 89.417 | 90.299 | 88.549 | met | extracted loop |
+| pce_stretch | at least 88 % | 89.417 | - | - | met (stretch) | extracted loop |
+| vcr | at least 88 % | 94.09 | 95.182 | 94.186 | met | extracted loop |
+| function_tt | at least 80 % | 95.738 | - | - | met | extracted loop |
+| function | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
+| settle | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
+| cal_overshoot | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
+| reverse | at most 2 % | 1.3553 | - | - | met | extracted loop |
+| droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | at most 20 us | - | not measured | - | not met | extracted loop |
-| ictl | at most 0.8 mA | 0.71589 | - | - | met | extracted loop |
-| model | at most 2 points | 0.66523 | - | - | met | model against transistors, extracted loop |
+| ictl | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
+| model | at most 2 points | 0.6464 | - | - | met | model against transistors, extracted loop |
 | ready_fall | at least 1.45 V | - | 1.4874 | - | met | schematic |
 | calrdy_fall | at least 1.6 V | - | 1.6369 | - | met | schematic |
 | calrdy_rise | at most 1.75 V | - | 1.6979 | - | met | schematic |
-| acquire | at least 90 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| acquire | at least 90 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | pulses_max | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | pulses_min | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
-| vcr_loops | at least 1 | 1 | 0 | 1 | not met | extracted loop |
+| vcr_loops | at least 1 | 1 | 1 | 1 | met | extracted loop |
 | on_error_sign | at least 1 | 1 | - | - | met | extracted loop |
 | on_forced_25 | at most 1 pulses | 1 | - | - | met | extracted loop |
 | on_forced_50 | at most 1 pulses | 1 | - | - | met | extracted loop |
 | on_forced_100 | at most 1 pulses | 1 | - | - | met | extracted loop |
-| off_step_early | at least 10 mV | 15.387 | 17.031 | 12.421 | met | extracted layout |
-| off_step_late | at least 1 and at most 4 mV | 2.5729 | 2.2432 | 2.7793 | met | extracted layout |
-| on_step_late | at least 10 mV | 13.026 | 14.946 | 10.154 | met | extracted layout |
-| on_step_early | at least 10 mV | 25.642 | 20.47 | 28.115 | met | extracted layout |
-| acquire_max | at most 110 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| off_step_early | at least 10 mV | 15.387 | 17.03 | 12.422 | met | extracted layout |
+| off_step_late | at least 1 and at most 4 mV | 2.5631 | 2.2389 | 2.7687 | met | extracted layout |
+| on_step_late | at least 10 mV | 13.031 | 14.953 | 10.153 | met | extracted layout |
+| on_step_early | at least 10 mV | 25.654 | 20.469 | 28.125 | met | extracted layout |
+| acquire_max | at most 110 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | on_path | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
 | on_path_slow | at most 4 ns | - | 1.4377 | - | met | schematic |
 | off_path | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
@@ -112,16 +112,17 @@ Measured on this machine (8 cores), with one ngspice thread a run.
 
 | Run | Time | Against |
 |---|---|---|
-| one pce point at tt, levelled run of 7.7 us and settling run of 11.6 us, with seven other runs on the machine (clean-clone run below) | 17.1 minutes | the plan's budget of 4 minutes for 16 us, not met |
-| one mismatch sample of pce (7.7 us), one vcr point (9.7 us), the startup bench (9.6 and 24 us), the same run | 7.8, 9.7 and 12.4 minutes | - |
-| the model bench at tt: block decks, the pce deck's levelled run and the model (clean-clone run below) | 700 s of CPU for the decks | - |
-| clean-clone `CI=true bash .ci/run` of commit 6d0e5cc with an empty HOME, 2026-12-23 | 39.8 minutes: spec 30.4 minutes, faults 7.4 minutes, latrec_cal 37 s, pytest 74 s | the 30 minutes that CI aims at, not met |
+| one pce point at tt, levelled run of 7.7 us and settling run of 7 us, with seven other runs on the machine (clean-clone run of commit 0714134 below) | 10.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
+| one mismatch sample of pce (7.7 us), one vcr point (11.7 us), the startup bench (9.6 and 24 us), the same run | 6.2 to 6.4, 8.2 to 8.6 and 11.0 minutes | - |
+| the model bench at tt: block decks, the pce deck's levelled run and the model, the same run | 626 s of CPU for the decks | - |
+| clean-clone `CI=true bash .ci/run` of commit 0714134 with an empty HOME, 2026-12-23 | 28.4 minutes: spec 26.1 minutes, faults 64 s, latrec_cal 47 s, pytest 41 s | the 30 minutes that CI aims at, met with 1.6 minutes to spare |
+| clean-clone `CI=true bash .ci/run` of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling), 2026-12-23 | 25.0 minutes: spec 22.3 minutes, faults 52 s | - |
 
-signoff starts each bench's points in the order of the rows that read them, locked rows first. The startup bench (9.6 us levelled and 24 us from 0 V) feeds the tenth locked row, so it starts only once the 23 points of pce, vcr, the mismatch samples and droop have started, 17 minutes in, and its 12.4 minutes set the end of the spec check. The faults then rerun their rows at every corner, the model fault the switch bench's block decks.
+The whole-circuit decks use KLU, which took a pce mismatch sample from 7.8 to about 6 minutes with eight runs on the machine (doc/failures.md, "CI over its 30 minutes"). signoff starts each bench's points in the order of the rows that read them, locked rows first. The startup bench feeds the tenth locked row, so it starts only once the 23 points of pce, vcr, the mismatch samples and droop have started, 15 minutes in, and its 11 minutes set the end of the spec check. The faults then rerun their rows at every corner; the model fault reruns only the switch deck.
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run above (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 6d0e5cc (before this session's shorter settling run) (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
 ![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 

@@ -58,38 +58,38 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 6d0e5cc with an empty HOME on 2026-12-23 (39.8 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2026-12-23 (28.4 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.441 | 90.236 | 88.529 | met | extracted loop |
-| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.441 | - | - | met (stretch) | extracted loop |
-| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 87.997 | 88.425 | 88.071 | not met | extracted loop |
-| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.782 | - | - | met | extracted loop |
-| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.782 | 93.19 | 95.009 | met | extracted loop |
-| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.58997 | 0.66372 | 0.66372 | met | extracted loop |
-| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 7.6003 | 9.118 | 15.219 | met | extracted loop |
-| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3116 | - | - | met | extracted loop |
-| droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46767 | 0.48549 | 0.6759 | met | extracted layout |
+| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.417 | 90.299 | 88.549 | met | extracted loop |
+| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.417 | - | - | met (stretch) | extracted loop |
+| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.09 | 95.182 | 94.186 | met | extracted loop |
+| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.738 | - | - | met | extracted loop |
+| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
+| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
+| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3553 | - | - | met | extracted loop |
+| droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | not measured | - | not met | extracted loop |
-| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.71589 | - | - | met | extracted loop |
-| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.66523 | - | - | met | model against transistors, extracted loop |
+| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
+| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.6464 | - | - | met | model against transistors, extracted loop |
 | ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.4874 | - | met | schematic |
 | calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6369 | - | met | schematic |
 | calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6979 | - | met | schematic |
-| acquire | share of a 100 mV step that one sampling pulse acquires, VCTL 1.6 V at the slow corner | at least 90 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| acquire | share of a 100 mV step that one sampling pulse acquires, VCTL 1.6 V at the slow corner | at least 90 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | pulses_max | most rising gate edges a side in one cycle of the window, 200 ohm, 4X | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | pulses_min | fewest rising gate edges a side in one cycle of the window, 200 ohm, 4X | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
-| vcr_loops | calibration loops off their rails and converged at 1 kohm, 1X (1 = yes) | at least 1 | 1 | 0 | 1 | not met | extracted loop |
+| vcr_loops | calibration loops off their rails and converged at 1 kohm, 1X (1 = yes) | at least 1 | 1 | 1 | 1 | met | extracted loop |
 | on_error_sign | held on-error negative with the on current at 0% of its range and positive at 100% (1 = yes) | at least 1 | 1 | - | - | met | extracted loop |
 | on_forced_25 | most rising gate edges a side in one cycle, on current forced to 25% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
 | on_forced_50 | most rising gate edges a side in one cycle, on current forced to 50% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
 | on_forced_100 | most rising gate edges a side in one cycle, on current forced to 100% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
-| off_step_early | off filter's rise a cycle, VAC held 0.7 V below VSS at POFF, latrec_cal alone | at least 10 mV | 15.387 | 17.031 | 12.421 | met | extracted layout |
-| off_step_late | off filter's fall a cycle, VAC held 0.1 V above VSS at POFF, latrec_cal alone | at least 1 and at most 4 mV | 2.5729 | 2.2432 | 2.7793 | met | extracted layout |
-| on_step_late | on filter's fall a cycle, VAC held 0.7 V below VSS at the end of PON, latrec_cal alone | at least 10 mV | 13.026 | 14.946 | 10.154 | met | extracted layout |
-| on_step_early | on filter's rise a cycle, VAC held 0.7 V above VSS at the end of PON, latrec_cal alone | at least 10 mV | 25.642 | 20.47 | 28.115 | met | extracted layout |
-| acquire_max | share of a 100 mV step that one sampling pulse acquires, at most | at most 110 % | 103.83 | 98.621 | 103.26 | met | extracted layout |
+| off_step_early | off filter's rise a cycle, VAC held 0.7 V below VSS at POFF, latrec_cal alone | at least 10 mV | 15.387 | 17.03 | 12.422 | met | extracted layout |
+| off_step_late | off filter's fall a cycle, VAC held 0.1 V above VSS at POFF, latrec_cal alone | at least 1 and at most 4 mV | 2.5631 | 2.2389 | 2.7687 | met | extracted layout |
+| on_step_late | on filter's fall a cycle, VAC held 0.7 V below VSS at the end of PON, latrec_cal alone | at least 10 mV | 13.031 | 14.953 | 10.153 | met | extracted layout |
+| on_step_early | on filter's rise a cycle, VAC held 0.7 V above VSS at the end of PON, latrec_cal alone | at least 10 mV | 25.654 | 20.469 | 28.125 | met | extracted layout |
+| acquire_max | share of a 100 mV step that one sampling pulse acquires, at most | at most 110 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | on_path | on path, DEC rising to the later switch gate at its threshold, VCTL 0.9 of the amplitude | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
 | on_path_slow | on path at the slow corner and -40 C with VCTL at the settled VOUT of 1.75 V | at most 4 ns | - | 1.4377 | - | met | schematic |
 | off_path | off path, decision inverter at VCTL/2 to the later switch gate below its threshold | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
@@ -120,7 +120,9 @@ The model curves are drawn from the grids below, with the transistor points of r
 
 <!-- model: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-PCE / VCR in % from the model at tt, with its parameters from the switch bench's block decks at tt (`make model`):
+The grids below are from `make model` on the cells of commit 834f5eb, before the 1X presets of commit 0714134; the model's parameters were not extracted again on the final cells.
+
+PCE / VCR in % from the model at tt, with its parameters from the params bench's block decks at tt (`make model`):
 
 | Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
 |---|---|---|---|---|---|
@@ -133,7 +135,7 @@ PCE / VCR in % from the model at tt, with its parameters from the switch bench's
 | 1000 ohm | 4X | 67.0 / 95.7 | 68.3 / 96.7 | 68.6 / 97.3 | 68.4 / 97.5 |
 | 2000 ohm | 1X | 61.5 / 96.1 | 62.7 / 96.9 | 62.4 / 97.3 | 61.9 / 97.5 |
 
-PCE / VCR in % from the model at slow_cold, with its parameters from the switch bench's block decks at slow_cold (`make model`):
+PCE / VCR in % from the model at slow_cold, with its parameters from the params bench's block decks at slow_cold (`make model`):
 
 | Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
 |---|---|---|---|---|---|
@@ -146,7 +148,7 @@ PCE / VCR in % from the model at slow_cold, with its parameters from the switch 
 | 1000 ohm | 4X | 63.9 / 95.0 | 65.9 / 96.3 | 67.1 / 96.9 | 67.4 / 97.2 |
 | 2000 ohm | 1X | 61.8 / 96.2 | 63.2 / 97.0 | 63.4 / 97.4 | 62.9 / 97.6 |
 
-PCE / VCR in % from the model at fast_hot, with its parameters from the switch bench's block decks at fast_hot (`make model`):
+PCE / VCR in % from the model at fast_hot, with its parameters from the params bench's block decks at fast_hot (`make model`):
 
 | Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
 |---|---|---|---|---|---|
@@ -161,7 +163,7 @@ PCE / VCR in % from the model at fast_hot, with its parameters from the switch b
 
 A dash marks a point where the model found no steady state that repeats every carrier period.
 
-The model bench puts the model 0.67 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
+The model bench puts the model 0.65 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
 The grids come from `make model` on 2026-12-23, on commit 5df788d, whose cells and layout are those of the clean-clone run above. A grid point takes about 3 s of CPU.
