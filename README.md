@@ -122,7 +122,7 @@ The whole-circuit decks use KLU, which took a pce mismatch sample from 7.8 to ab
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 6d0e5cc (before this session's shorter settling run) (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 6d0e5cc, whose settling run lasted 11.6 us (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
 ![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 

@@ -187,3 +187,8 @@ The tank, which every whole-circuit deck includes, now sets KLU: a 1.5 us run of
 
 Mirror units added for 1X alone (attempt 5 on row vcr) left the 4X currents as they were but not the 4X loops: their gates loaded the converter diodes in 4X as well, and the longer mirror row added wire to ION, whose charge the comparator's ramp dumps onto its decision node. Row cal_overshoot read 22.6% at tt and 42.6% at fast_hot, and the slow corner at 2.0 V no longer levelled. Splitting the on diode into 4 um halves (attempt 6) put them in another width bin of the kit's model than the 8 um mirror units, so the 4X mirror ratio moved and the on filter settled 17 mV lower at fast_hot, where the row read 32.3% (`signoff sim` of vcr and pce at each corner in the work tree, 2026-12-23).
 1X now changes only what 4X does not see: it opens one of two 8 um halves of the off diode, and joins a second tail to the on converter through a PMOS switch. The 4X figures stay within a few tenths of a point and of a percent of overshoot of the cells before (doc/attempts/vcr_light_load.md, attempt 7).
+
+## vcr fixture out of level after the 1X presets
+
+With the 1X presets of attempt 7 on row vcr, VOUT at 1 kohm, 1X levels near 2.82 V instead of 2.64 V, and the vcr bench printed no VCR at tt and fast_hot: VOUT drifted 0.86% and 0.72% over the window. The tank rings up in the first microsecond and VOUT dips while it does; the fixture's amplitude loop then lifts the EMF, and VOUT overshoots its level, which 1 kohm and 10 nF take about 10 us to forget. Starting VOUT higher did not help (0.7 to 1.0% of drift with VOUT at 1.0 and 1.03 of the amplitude).
+The vcr deck now starts VOUT, the EMF and the filters at the 1X levels and freezes the loop at 10 us in an 11.7 us run: VOUT drifts at most 0.3% (`signoff sim signoff/latrec.toml vcr --corner tt,slow_cold,fast_hot` in the work tree, 2026-12-23).
