@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 crossings model plots results datasheet clean
+.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 crossings model plots results datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,7 +18,10 @@ setup:
 run: setup layout
 	signoff sim $(CONFIG) pce --corner tt --samples 0
 
-test: setup check pytest
+# The drawn loop's check and the unit tests run beside the whole-circuit check, whose last
+# minutes leave most cores idle. -O prints each one's output whole once it has ended.
+test: setup
+	$(MAKE) --no-print-directory -j3 --output-sync=target check pytest
 
 # drawn calibration loop, from scratch
 layout:
@@ -30,9 +33,14 @@ PYTHON_EXE ?= $(PYTHON)
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py
 
-check: layout
-	signoff run $(CONFIG)
-	signoff run $(CAL_CONFIG)
+check: check-latrec check-cal
+
+# signoff's faults run make in a copy of the project; it gets no jobserver from this make.
+check-latrec: layout
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CONFIG)
+
+check-cal: layout
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -99,7 +99,7 @@ Both commands install the Python packages they need (`requirements.txt`) and che
 
 ```
 make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
-make test    # signoff run on signoff/latrec.toml and signoff/latrec_cal.toml, whole, then the project's own tests
+make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).

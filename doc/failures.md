@@ -192,3 +192,9 @@ Mirror units added for 1X alone (attempt 5 on row vcr) left the 4X currents as t
 
 With the 1X presets of attempt 7 on row vcr, VOUT at 1 kohm, 1X levels near 2.82 V instead of 2.64 V, and the vcr bench printed no VCR at tt and fast_hot: VOUT drifted 0.86% and 0.72% over the window. The tank rings up in the first microsecond and VOUT dips while it does; the fixture's amplitude loop then lifts the EMF, and VOUT overshoots its level, which 1 kohm and 10 nF take about 10 us to forget. Starting VOUT higher did not help (0.7 to 1.0% of drift with VOUT at 1.0 and 1.03 of the amplitude).
 The vcr deck now starts VOUT, the EMF and the filters at the 1X levels and freezes the loop at 10 us in an 11.7 us run: VOUT drifts at most 0.3% (`signoff sim signoff/latrec.toml vcr --corner tt,slow_cold,fast_hot` in the work tree, 2026-12-23).
+
+## CI at the edge of its 30 minutes
+
+The clean-clone runs of commits 0714134, 6597ed5 and 2852b5f, which simulate the same decks, took 28.4, 29.0 and 31.4 minutes. The 1X presets and the vcr bench's 10 us levelling had added 3.4 minutes, and the machine's speed moves a whole run by about 10%. signoff starts a bench's points in the order of the rows that read them, so the startup bench starts only when the thirteenth of the 20 points before it has ended: the vcr points (8.7 to 10 minutes) and then the first mismatch samples (8 minutes) that follow them set that moment, about 17 minutes in, and the startup bench's 10 to 12 minutes then end the spec check (clean-clone run of commit 2852b5f).
+The mismatch samples, which feed only row reverse, now level from 1 to 4 us in a 5.7 us run (benches/pce.sp gives what that moves). The drawn loop's check and pytest run beside the whole-circuit check instead of after it.
+Tried and not kept, on 2 us runs of the pce deck at tt, three and six side by side (2026-12-23): a maximum step of 1 or 2 ns instead of 0.5 ns saved nothing (the switching edges set the step), Gear integration took 44% longer, and reltol 2e-3 or chgtol 1e-13 took 28% off but moved VOUT by 0.2% and 0.13% and the off filter by 5 mV. The shorter levelling at every pce point lowered PCE by about 0.2 point at each corner, because VOUT still rose by up to 0.2% over the window (`signoff sim signoff/latrec.toml pce` at each corner, 2026-12-23), so the nominal points keep theirs.
