@@ -35,9 +35,16 @@ layout-plot: layout
 
 check: check-latrec check-cal
 
+# signoff starts the spec check's points in the order of the rows that read them, and the
+# startup bench, the longest, feeds the tenth locked row: with a slot for each of the 8 cores
+# it started when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end
+# of CI. With 24 slots every point up to the model bench starts at once and the runs share
+# the cores; each ngspice run keeps one thread.
+SIGNOFF_SLOTS = 24
+
 # signoff's faults run make in a copy of the project; it gets no jobserver from this make.
 check-latrec: layout
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CONFIG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(SIGNOFF_SLOTS) $(CONFIG)
 
 check-cal: layout
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
