@@ -47,7 +47,7 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2026-12-23 (28.4 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2026-12-23 (27.0 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2
 | function | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
 | settle | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
 | cal_overshoot | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
-| reverse | at most 2 % | 1.3553 | - | - | met | extracted loop |
+| reverse | at most 2 % | 1.3494 | - | - | met | extracted loop |
 | droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | at most 20 us | - | not measured | - | not met | extracted loop |
 | ictl | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
@@ -91,7 +91,7 @@ Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.67 points at tt. Three locked rows are open, all at 1 kohm and 1X. Row vcr reads 87.997% at tt, just under 88%, because the 1X turn-on comes late with the on loop next to its preset, and the 1X off preset is too small at slow_cold (row vcr_loops). Row startup has no t90, because at slow_cold the levelled run at 2.0 V falls passive, where the comparator's decision comes late at VCTL below about 1.9 V. Every row that is not met, the calstep miss at one corner crossing and the held-filter runs that have no bench stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90, because at slow_cold, 2.0 V, 1 kohm and 1X the rectifier started from 0 V stays passive at 1.10 V, below READY's threshold, while the levelled run at the same EMF switches at 1.89 V. Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -108,21 +108,22 @@ The project needs `signoff`, the machine's sign-off command, with ngspice 45 and
 
 ## Run times
 
-Measured on this machine (8 cores), with one ngspice thread a run.
+Measured on this machine (8 cores), with one ngspice thread a run. The machine's speed changes from hour to hour: three 2 us runs of the pce deck side by side took 69 s at 14:35, 150 s at 16:20 and 88 s at 17:15 on 2026-12-23.
 
 | Run | Time | Against |
 |---|---|---|
-| one pce point at tt, levelled run of 7.7 us and settling run of 7 us, with seven other runs on the machine (clean-clone run of commit 0714134 below) | 10.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
-| one mismatch sample of pce (7.7 us), one vcr point (11.7 us), the startup bench (9.6 and 24 us), the same run | 6.2 to 6.4, 8.2 to 8.6 and 11.0 minutes | - |
-| the model bench at tt: block decks, the pce deck's levelled run and the model, the same run | 626 s of CPU for the decks | - |
-| clean-clone `CI=true bash .ci/run` of commit 0714134 with an empty HOME, 2026-12-23 | 28.4 minutes: spec 26.1 minutes, faults 64 s, latrec_cal 47 s, pytest 41 s | the 30 minutes that CI aims at, met with 1.6 minutes to spare |
-| clean-clone `CI=true bash .ci/run` of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling), 2026-12-23 | 25.0 minutes: spec 22.3 minutes, faults 52 s | - |
+| clean-clone `CI=true bash .ci/run` of commit 0cf627a with an empty HOME, 24 signoff slots, 2026-12-23 | 27.0 minutes: spec 26.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met with 3 minutes to spare |
+| one pce point at tt in that run, levelled run of 7.7 us and settling run of 7 us, sharing the cores with up to 23 other runs | 25.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
+| a mismatch sample of pce (5.7 us), a vcr point (11.7 us), the startup bench (9.6 and 24 us), the same run | 17.7 to 18.1, 23.0 to 24.0 and 25.8 minutes | - |
+| clean-clone run of commit 75f4375 (8 slots, samples at 5.7 us), in the slow hour | 36.5 minutes | not met |
+| clean-clone runs of commits 0714134, 6597ed5 and 2852b5f (8 slots, samples at 7.7 us) | 28.4, 29.0 and 31.4 minutes | - |
+| clean-clone run of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling) | 25.0 minutes | - |
 
-The whole-circuit decks use KLU, which took a pce mismatch sample from 7.8 to about 6 minutes with eight runs on the machine (doc/failures.md, "CI over its 30 minutes"). signoff starts each bench's points in the order of the rows that read them, locked rows first. The startup bench feeds the tenth locked row, so it starts only once the 23 points of pce, vcr, the mismatch samples and droop have started, 15 minutes in, and its 11 minutes set the end of the spec check. The faults then rerun their rows at every corner; the model fault reruns only the switch deck.
+signoff starts each bench's points in the order of the rows that read them, locked rows first, and the startup bench feeds the tenth locked row. With a slot for each core it started only when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end of CI. The whole-circuit check now has 24 slots (`SIGNOFF_SLOTS` in the Makefile), so every point up to the model bench starts at once and the long runs end within 3.3 minutes of each other; the time then follows the sum of the work and the machine's speed. The whole-circuit decks use KLU (doc/failures.md, "CI over its 30 minutes"), and the mismatch samples level for 3 us instead of 4 (benches/pce.sp). The faults rerun their rows at every corner; the model fault reruns only the switch deck.
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 6d0e5cc, whose settling run lasted 11.6 us (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` and that run's figures. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 0cf627a (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt` in that clone), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` on commit 0cf627a and the figures of that clean-clone run. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
 ![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 
@@ -181,7 +182,7 @@ Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 
 - The pce deck's levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V. The vcr deck starts at the levels that 1X reaches at 1 kohm (VOUT at 0.94 of the amplitude, the EMF at 0.154 + 167 ohm/RL of it less 0.132 V), with the on filters at 0.2 V and the off filters at 0.08 V, near where they settle.
 - From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce), 10 us at 1 kohm (vcr) and 8 us at 1 kohm in the startup bench, then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
-- At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone.
+- At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone, and level from 1 to 4 us in a 5.7 us run, which moves their reverse charge by at most 0.01 point (benches/pce.sp).
 
 The model reports the switches' channel current as a magnitude, so the benches take its direction from the terminal voltages.
 

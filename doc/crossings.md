@@ -11,7 +11,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 
 ## What was run
 
-The run was made on the schematic, on commit f7e3303 of 2026-12-22, with the benches ready, droop and pce. It covered the first three crossings for ready and droop and the first two for pce. The rest of the run was stopped so that the whole sign-off run of the final cells could use the machine. The cells changed after f7e3303 (the comparator's ramp fix, the on integrator at 7/24 and the drawn loop), so these figures describe that commit only. The path and calstep benches, the ff_passives_high crossing and pce at ss_passives_low were not run. They stay to be run.
+The run was made on the schematic, on commit f7e3303 of 2026-12-22, with the benches ready, droop and pce. It covered the first three crossings for ready and droop and the first two for pce. The rest of the run was stopped so that the whole sign-off run of the final cells could use the machine. The cells changed after f7e3303 (the comparator's ramp fix, the on integrator at 7/24 and the drawn loop), so these figures describe that commit only. The path and calstep benches, the ff_passives_high crossing and pce at ss_passives_low were not run in it; the third run below covers every bench at every crossing.
 
 ## Results
 
@@ -51,3 +51,20 @@ Most of the misses that signoff printed are set by a crossing that puts a row's 
 - The READY and CALRDY thresholds at ff lie below the limits that rows ready_fall and calrdy_fall set at slow_cold, as expected.
 
 One miss is real. At ff_passives_high, where the filter capacitors are large and the degeneration resistors high, the off loop's step for an early error and the on loop's step for a late error fall to 93% and 74% of the 10 mV floor (1/40 of the 0.4 V travel). The loops still converge, only more slowly. It is not mended yet and stands in `signoff/pending` under a key of the project's own.
+
+## Third run, on the final cells
+
+Every bench of the crossings was run again at all four crossings on 2026-12-23, on commit 0cf627a, whose cells and layout are those of commit 0714134 (the 1X presets): `signoff sim benches/extra.toml ready droop calstep path --corner ss_cold_3v3,ff_hot_2v0,ss_passives_low,ff_passives_high --samples 0` and the same for pce. These are the benches that `make crossings` runs, at the same crossings, without `--schematic`: calstep, droop and pce simulate latrec_cal from its extracted layout, path and ready the schematic. The pce bench prints its rows at each crossing's own amplitude and at 3.0 V, where it also makes the settling run.
+
+ready, calstep and path give the figures of the second run above within 0.01 mV and 0.01 ns, and ready at the first three crossings those of the first run; at ss_passives_low READY falls at 1.487 V, CALRDY at 1.637 V and rises at 1.698 V, as at slow_cold. droop reads 0.35, 0.77, 0.58 and 0.53 mV at 85 C (ss_cold_3v3, ff_hot_2v0, ss_passives_low, ff_passives_high), with acquisition 101.4 to 103.3%.
+
+| Crossing | pce at its own amplitude | pce at 3.0 V |
+|---|---|---|
+| ss_cold_3v3 (3.3 V) | PCE 90.27%, VCR 96.18%, reverse 1.26%, one pulse a side a cycle | PCE 90.30%, settle 0.59 us, overshoot 6.7% |
+| ff_hot_2v0 (2.0 V) | PCE 87.46%, VCR 93.23%, reverse 1.19%, one pulse a side a cycle, loops off their rails | PCE 88.55%, settle 0.66 us, overshoot 16.4% |
+| ss_passives_low (2.0 V) | PCE 88.41%, VCR 92.41%, one pulse a side a cycle; the off filters end at their 0 V rail, as at slow_cold and 2.0 V | PCE 90.34%, settle 0.59 us, overshoot 28.9% |
+| ff_passives_high (3.3 V) | PCE 88.54%, VCR 95.60%, reverse 1.36%, one pulse a side a cycle | PCE 88.60%, settle 0.52 us, overshoot 3.9% |
+
+At 3.0 V, ss_cold_3v3 and ff_hot_2v0 are the slow_cold and fast_hot corners of the sign-off configuration at that amplitude, and give their figures.
+
+One more miss is real. At ss_passives_low and 3.0 V both on loops overshoot by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot (the off loops 6.8 and 23.4%). With the filter capacitors low and the resistors low, each loop takes a larger step a cycle; at ff_passives_high, the other end, the steps fall under their floor (above) and the overshoot is 3.9%. It is not mended yet and stands in `signoff/pending` under a key of the project's own.

@@ -58,7 +58,7 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2026-12-23 (28.4 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2026-12-23 (27.0 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Figures from the clean-clone `.ci/run` of commit 0714134 with an empty HOME on 2
 | function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
 | settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
 | cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
-| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3553 | - | - | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3494 | - | - | met | extracted loop |
 | droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | not measured | - | not met | extracted loop |
 | ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
@@ -120,7 +120,7 @@ The model curves are drawn from the grids below, with the transistor points of r
 
 <!-- model: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-The grids below are from `make model` on the cells of commit 834f5eb, before the 1X presets of commit 0714134; the model's parameters were not extracted again on the final cells.
+The grids below are from `make model` on commit 0cf627a of 2026-12-23, whose cells are the final cells, unchanged since commit 0714134.
 
 PCE / VCR in % from the model at tt, with its parameters from the params bench's block decks at tt (`make model`):
 
@@ -129,11 +129,11 @@ PCE / VCR in % from the model at tt, with its parameters from the params bench's
 | 50 ohm | 4X | 84.2 / 84.2 | 87.8 / 88.3 | 89.6 / 90.3 | 90.2 / 91.0 |
 | 100 ohm | 4X | 87.5 / 90.0 | 89.7 / 92.6 | 90.8 / 93.9 | 91.2 / 94.4 |
 | 200 ohm | 1X | 85.8 / 88.7 | 88.1 / 91.5 | 89.2 / 92.9 | 89.4 / 93.4 |
-| 200 ohm | 4X | 86.5 / 92.8 | 88.1 / 94.7 | 88.8 / 95.7 | 89.0 / 96.1 |
+| 200 ohm | 4X | 86.5 / 92.8 | 88.1 / 94.7 | 88.8 / 95.7 | 88.9 / 96.1 |
 | 500 ohm | 4X | 78.6 / 94.8 | 79.9 / 96.1 | 80.3 / 96.8 | 80.3 / 97.1 |
-| 1000 ohm | 1X | 74.5 / 94.9 | 75.8 / 96.0 | 75.8 / 96.6 | 75.5 / 96.8 |
+| 1000 ohm | 1X | 74.5 / 94.9 | 75.8 / 96.0 | 75.8 / 96.6 | 75.4 / 96.8 |
 | 1000 ohm | 4X | 67.0 / 95.7 | 68.3 / 96.7 | 68.6 / 97.3 | 68.4 / 97.5 |
-| 2000 ohm | 1X | 61.5 / 96.1 | 62.7 / 96.9 | 62.4 / 97.3 | 61.9 / 97.5 |
+| 2000 ohm | 1X | 61.5 / 96.0 | 62.7 / 96.9 | 62.4 / 97.3 | 61.8 / 97.5 |
 
 PCE / VCR in % from the model at slow_cold, with its parameters from the params bench's block decks at slow_cold (`make model`):
 
@@ -158,18 +158,18 @@ PCE / VCR in % from the model at fast_hot, with its parameters from the params b
 | 200 ohm | 4X | 86.3 / 92.7 | 87.7 / 94.4 | 88.3 / 95.3 | 88.4 / 95.7 |
 | 500 ohm | 4X | 78.5 / 94.9 | 79.6 / 96.0 | 79.7 / 96.7 | 79.5 / 96.9 |
 | 1000 ohm | 1X | 73.5 / 94.6 | 74.6 / 95.6 | 74.3 / 96.2 | 73.8 / 96.4 |
-| 1000 ohm | 4X | 67.0 / 95.8 | - | 67.8 / 97.2 | 67.4 / 97.5 |
-| 2000 ohm | 1X | 60.4 / 95.8 | 61.2 / 96.6 | 60.6 / 97.0 | 59.7 / 97.2 |
+| 1000 ohm | 4X | 67.0 / 95.8 | 67.9 / 96.7 | 67.8 / 97.2 | 67.4 / 97.5 |
+| 2000 ohm | 1X | 60.4 / 95.8 | 61.2 / 96.6 | 60.5 / 97.0 | 59.7 / 97.2 |
 
 A dash marks a point where the model found no steady state that repeats every carrier period.
 
 The model bench puts the model 0.65 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
-The grids come from `make model` on 2026-12-23, on commit 5df788d, whose cells and layout are those of the clean-clone run above. A grid point takes about 3 s of CPU.
+The grids come from `make model` on commit 0cf627a, whose cells and layout are those of the clean-clone run above. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- edges that a loop cannot reach because its filter sits at its preset. At 1 kohm, 1X the transistors' turn-on comes late with the on filter next to its preset, so the model's VCR there (96.6% at tt, 3.0 V) stands 8.6 points above the transistors' 88.0%;
+- the edges that the loops settle to at light load. At 1 kohm, 1X the model's VCR (96.6% at tt, 3.0 V) stands 2.5 points above the transistors' 94.1% (row vcr in the run above), with the loops off their rails there; what makes that difference has not been traced;
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;
