@@ -18,8 +18,8 @@ setup:
 run: setup layout
 	signoff sim $(CONFIG) pce --corner tt --samples 0
 
-# The drawn loop's check and the unit tests run beside the whole-circuit check, whose last
-# minutes leave most cores idle. -O prints each one's output whole once it has ended.
+# The drawn loop's check and the unit tests run beside the whole-circuit check, so their
+# minutes are not added to its own. -O prints each one's output whole once it has ended.
 test: setup
 	$(MAKE) --no-print-directory -j3 --output-sync=target check pytest
 
@@ -35,11 +35,10 @@ layout-plot: layout
 
 check: check-latrec check-cal
 
-# signoff starts the spec check's points in the order of the rows that read them, and the
-# startup bench, the longest, feeds the tenth locked row: with a slot for each of the 8 cores
-# it started when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end
-# of CI. With 24 slots every point up to the model bench starts at once and the runs share
-# the cores; each ngspice run keeps one thread.
+# signoff starts the spec check's points in row order, and the longest bench, startup, feeds
+# the tenth locked row. With 24 slots every point up to the model bench starts at once and the
+# runs share the cores, so startup no longer starts last (doc/failures.md, "CI at the edge of
+# its 30 minutes"); each ngspice run keeps one thread.
 SIGNOFF_SLOTS = 24
 
 # signoff's faults run make in a copy of the project; it gets no jobserver from this make.

@@ -91,7 +91,7 @@ Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. Row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90, because at slow_cold, 2.0 V, 1 kohm and 1X the rectifier started from 0 V stays passive at 1.10 V, below READY's threshold, while the levelled run at the same EMF switches at 1.89 V. Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90, because at slow_cold, 2.0 V, 1 kohm and 1X the rectifier started from 0 V stays passive at 1.10 V, below READY's threshold, while the levelled run at the same EMF switches at 1.89 V. Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -182,7 +182,7 @@ Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 
 - The pce deck's levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V. The vcr deck starts at the levels that 1X reaches at 1 kohm (VOUT at 0.94 of the amplitude, the EMF at 0.154 + 167 ohm/RL of it less 0.132 V), with the on filters at 0.2 V and the off filters at 0.08 V, near where they settle.
 - From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce), 10 us at 1 kohm (vcr) and 8 us at 1 kohm in the startup bench, then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
-- At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone, and level from 1 to 4 us in a 5.7 us run, which moves their reverse charge by at most 0.01 point (benches/pce.sp).
+- At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone, and level from 1 to 4 us in a 5.7 us run, which moved their reverse charge by at most 0.01 point (all 8 samples at tt and 3.0 V, extracted loop, `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --samples 8` against the clean-clone run of commit 2852b5f, 2026-12-23).
 
 The model reports the switches' channel current as a magnitude, so the benches take its direction from the terminal voltages.
 

@@ -195,7 +195,11 @@ The vcr deck now starts VOUT, the EMF and the filters at the 1X levels and freez
 
 ## CI at the edge of its 30 minutes
 
-The clean-clone runs of commits 0714134, 6597ed5 and 2852b5f, which simulate the same decks, took 28.4, 29.0 and 31.4 minutes. The 1X presets and the vcr bench's 10 us levelling had added 3.4 minutes, and the machine's speed moves a whole run by about 10%. signoff starts a bench's points in the order of the rows that read them, so the startup bench starts only when the thirteenth of the 20 points before it has ended: the vcr points (8.7 to 10 minutes) and then the first mismatch samples (8 minutes) that follow them set that moment, about 17 minutes in, and the startup bench's 10 to 12 minutes then end the spec check (clean-clone run of commit 2852b5f).
+The clean-clone runs of commits 0714134, 6597ed5 and 2852b5f, which simulate the same decks, took 28.4, 29.0 and 31.4 minutes. The 1X presets and the vcr bench's 10 us levelling had added 3.4 minutes, and the three runs of the same decks differed by 3 minutes. signoff starts a bench's points in the order of the rows that read them, so the startup bench starts only when the thirteenth of the 20 points before it has ended: the vcr points (8.7 to 10 minutes) and then the first mismatch samples (8 minutes) that follow them set that moment, about 17 minutes in, and the startup bench's 10 to 12 minutes then end the spec check (clean-clone run of commit 2852b5f).
 The mismatch samples, which feed only row reverse, now level from 1 to 4 us in a 5.7 us run (benches/pce.sp gives what that moves). The drawn loop's check and pytest run beside the whole-circuit check instead of after it. With these, the clean-clone run of commit 75f4375 still took 36.5 minutes, because the machine itself was slower that hour: every point took 1.3 to 1.5 times as long as in the run of commit 2852b5f, and three 2 us runs of the pce deck side by side took 150 s against 69 s three hours earlier. The startup bench started 20.7 minutes in and ended 14 minutes later.
-The whole-circuit check now gives signoff 24 slots instead of 8 (`-j 24` in the Makefile), so that every point up to the model bench starts at once and the runs share the 8 cores; the end of the spec check then follows the sum of the work rather than the last bench to start. Each ngspice run keeps one thread, and the onforce bench, which used to start late on a quiet machine, now allows 90 minutes like the other whole-circuit benches. The clean-clone run of commit 0cf627a then took 27.0 minutes, its long runs ending within 3.3 minutes of each other, at a machine speed between the two above (88 s for the three 2 us runs, measured just after it).
+The whole-circuit check now gives signoff 24 slots instead of 8 (`-j 24` in the Makefile), so that every point up to the model bench starts at once and the runs share the 8 cores; the end of the spec check then follows the sum of the work rather than the last bench to start. Each ngspice run keeps one thread. The onforce bench, which used to run near the end with the cores to itself, now shares them from the start and allows 90 minutes like the other whole-circuit benches. The clean-clone run of commit 0cf627a then took 27.0 minutes, its long runs ending within 3.3 minutes of each other, at a machine speed between the two above (88 s for the three 2 us runs, measured just after it).
 Tried and not kept, on 2 us runs of the pce deck at tt, three and six side by side (2026-12-23): a maximum step of 1 or 2 ns instead of 0.5 ns saved nothing (the switching edges set the step), Gear integration took 44% longer, and reltol 2e-3 or chgtol 1e-13 took 28% off but moved VOUT by 0.2% and 0.13% and the off filter by 5 mV. The shorter levelling at every pce point lowered PCE by about 0.2 point at each corner, because VOUT still rose by up to 0.2% over the window (`signoff sim signoff/latrec.toml pce` at each corner, 2026-12-23), so the nominal points keep theirs.
+
+## On loops overshooting with the passives low
+
+At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `benches/extra.toml`), the pce bench's settling run at 3.0 V shows both on loops overshooting by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot; the off loops overshoot by 6.8 and 23.4% (`signoff sim benches/extra.toml pce --corner ss_passives_low`, commit 0cf627a, extracted loop, 2026-12-23). Cause: the integrators take their step a cycle as a charge on the filter capacitor, so a low capacitor gives a larger step and a loop gain above the 0.05 to 0.2 of the plant that the design aims at; the same bench at ff_passives_high, with the capacitors high, overshoots by 3.9% while its steps fall under their floor. This was read off the two crossings and was not checked on the integrator's block bench. Fix: none yet. The step a cycle has to hold within both ends over the passives' spread, which the sign-off corners do not span (they pair ss with resistors and capacitors high and ff with them low); listed in `signoff/pending`.

@@ -14,3 +14,7 @@ The rows ask for PCE within 2 points of its final value within 10 us, and for no
 Settling is met at fast_hot in the whole run and at tt and slow_cold in the `signoff sim` runs since attempt 5. The comparator's premature turn-off at fast_hot was fixed by attempt 6.
 
 The row stays pending on tt: the first pulse from 0 V holds, not the loop's gain, sets the figure there.
+
+## At the corner crossings
+
+At ss_passives_low (ss, -40 C, resistors and capacitors low) and 3.0 V the on loops overshoot by 28.9% against the row's 20% (doc/crossings.md, third run, commit 0cf627a). No attempt has been made on it yet; the crossing stands in `signoff/pending` under a key of the project's own.
