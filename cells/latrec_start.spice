@@ -2,14 +2,24 @@
 * Junction areas assume 0.5 um of source and drain beside each finger.
 
 * START SWITCH
-* Closes from the opposite terminal while READY is low, so the passive start reaches
-* the ready threshold at 2.0 V amplitude instead of stalling a diode drop lower.
 XMS VAC GS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=300 l=0.5 nf=3 ad=87 as=87 pd=306 ps=306  $ about 25 ohm at 1.8 V of gate, ss -40 C
 
 * GATE
-* The pass PMOS copies OTHER onto GS while READY is low. GS is emptied once the own VAC
-* rises past a threshold, which ends the switch's backward conduction after its half cycle.
-XMP OTHER READY GS VOUT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=60 as=60 pd=210 ps=210  $ wide, since OTHER is barely a threshold above VSS at the start
-XMD GS VAC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81  $ empties GS within a few ns as VAC rises
-XMR GS READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1 as=1 pd=5 ps=5  $ holds GS at VSS once ready
+* GS follows OTHER up and down while SN is low, and is emptied when SN rises.
+XPA OTHER SN GS VOUT sky130_fd_pr__pfet_g5v0d10v5 w=30 l=0.5 nf=2 ad=8.7 as=8.7 pd=34 ps=34  $ gate a diode drop below VSS while the own side conducts
+XMDIS GS SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=7.5 as=7.5 pd=31 ps=31  $ empties GS within about 2 ns
+XMR GS READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ holds GS at VSS once ready
+
+* REVERSAL SENSE
+* A common-gate NMOS compares the own VAC with VSS. SN rises once VAC is about 20 mV
+* above VSS, which is where the start switch's current has reversed.
+XCG SN VB VAC VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21  $ 5:1 copy of XMB at VAC = VSS
+XMB VB VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+XRL VOUT SN VSS sky130_fd_pr__res_high_po_0p35 l=13  $ 29 kohm, half of XCG's current at VAC = VSS
+
+* SENSE BIAS
+* Cut at the release, so the sense draws nothing in operation.
+XPB NB READY VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
+XRB NB VB VSS sky130_fd_pr__res_high_po_0p35 l=130  $ 290 kohm, about 2 uA at 1.5 V
+XMBR VB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends latrec_start
