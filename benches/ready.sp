@@ -12,13 +12,14 @@ xdut ibias vctl 0 ready calrdy ibc1 ibc2 ibl1 ibl2 latrec_bias
 
 * LOADS
 * The bias outputs feed 4/2 NMOS diodes in the comparators and the calibration loops.
-* READY drives four gate pairs of the comparators and drivers, CALRDY one inverter a side.
+* CALRDY drives four gate pairs of the comparators and drivers and one inverter a side of the
+* calibration loops, READY three gates of each start switch.
 XL1 ibc1 ibc1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XL2 ibc2 ibc2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XL3 ibl1 ibl1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
 XL4 ibl2 ibl2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2 as=2 pd=9 ps=9
-XCR ready 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCC calrdy 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCR ready 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XCC calrdy 0 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 Bhalf half 0 v = 0.5 * v(vctl)
 
 .tran 5n 40u

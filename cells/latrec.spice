@@ -11,13 +11,13 @@ xstart2 VAC2 VAC1 VOUT READY VSS latrec_start
 xbias IBIAS VCTL VSS READY CALRDY IBC1 IBC2 IBL1 IBL2 latrec_bias
 
 * SIDE 1
-xcmp1 VAC1 VSS VCTL IBC1 ION1 IOFF1 READY ND1 DEC2 DEC1 GUARD1 RAMPB1 GTH1 latrec_cmp
+xcmp1 VAC1 VSS VCTL IBC1 ION1 IOFF1 CALRDY ND1 DEC2 DEC1 GUARD1 RAMPB1 GTH1 latrec_cmp
 xdrv1 DEC1 GUARD1 SEL4X VCTL VSS G1A G3A latrec_drv
 xpulse1 RAMPB1 GUARD1 G1A G3A VCTL VSS PON1 POFF1 GTH1 latrec_pulse
 xcal1 VAC1 VSS VCTL IBL1 SEL4X CALRDY PON1 POFF1 ION1 IOFF1 latrec_cal
 
 * SIDE 2
-xcmp2 VAC2 VSS VCTL IBC2 ION2 IOFF2 READY ND2 DEC1 DEC2 GUARD2 RAMPB2 GTH2 latrec_cmp
+xcmp2 VAC2 VSS VCTL IBC2 ION2 IOFF2 CALRDY ND2 DEC1 DEC2 GUARD2 RAMPB2 GTH2 latrec_cmp
 xdrv2 DEC2 GUARD2 SEL4X VCTL VSS G1B G3B latrec_drv
 xpulse2 RAMPB2 GUARD2 G1B G3B VCTL VSS PON2 POFF2 GTH2 latrec_pulse
 xcal2 VAC2 VSS VCTL IBL2 SEL4X CALRDY PON2 POFF2 ION2 IOFF2 latrec_cal

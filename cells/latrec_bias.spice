@@ -4,7 +4,7 @@
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6  $ 10 uA, wide to keep IBIAS low for the source compliance
 XMN1 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ 5 uA, saturated down to 0.3 V
 XMN2 SENSER IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.6 ps=12.6  $ 1.5 uA
-XMN3 HYSTR IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6  $ 0.5 uA, about 70 mV of hysteresis
+XMN3 HYSTR IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3  $ 0.3 uA, about 75 mV of hysteresis
 XMN4 SENSEC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6.8 l=4 ad=1.97 as=1.97 pd=14.2 ps=14.2  $ 1.7 uA
 XMN5 HYSTC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.2 l=4 ad=0.35 as=0.35 pd=3 ps=3  $ 0.3 uA, about 50 mV of hysteresis
 XMN6 NOBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.6 ps=8.6  $ 1 uA, beats the leaker and the coupling of XC1
@@ -27,7 +27,7 @@ XMN7 SENSER NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 XMN8 SENSEC NOBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ clamp, stronger than MPC
 
 * READY DETECTOR
-XMPR SENSER VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ 2 uA at 1.56 V, ss -40 C
+XMPR SENSER VSS VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5.0 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ rises at 1.76 V, ss -40 C, after CALRDY
 XMN9 SENSER READYB HYSTR VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ hysteresis switch
 XMN10 READYB SENSER VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ minimum inverter
 XMP10 READYB SENSER VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6  $ minimum inverter

@@ -11,15 +11,15 @@ XMDIS GS SN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 ad=7.5 as=7.5 pd=31 
 XMR GS READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9  $ holds GS at VSS once ready
 
 * REVERSAL SENSE
-* A common-gate NMOS compares the own VAC with VSS. SN rises once VAC is about 20 mV
-* above VSS, which is where the start switch's current has reversed.
+* A common-gate NMOS compares the own VAC with VSS. SN rises as VAC climbs to within
+* 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss -40 C), just before the current reverses.
 XCG SN VB VAC VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21  $ 5:1 copy of XMB at VAC = VSS
 XMB VB VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
-XRL VOUT SN VSS sky130_fd_pr__res_high_po_0p35 l=13  $ 29 kohm, half of XCG's current at VAC = VSS
+XRL VOUT SN VSS sky130_fd_pr__res_high_po_0p35 l=13  $ 29 kohm, more than XCG's current at VAC = VSS
 
 * SENSE BIAS
 * Cut at the release, so the sense draws nothing in operation.
 XPB NB READY VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
-XRB NB VB VSS sky130_fd_pr__res_high_po_0p35 l=130  $ 290 kohm, about 2 uA at 1.5 V
+XRB NB VB VSS sky130_fd_pr__res_high_po_0p35 l=65  $ 145 kohm, about 3 uA at 1.5 V
 XMBR VB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3
 .ends latrec_start
