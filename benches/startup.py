@@ -1,46 +1,74 @@
 #!/usr/bin/env python3
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import (AMPLITUDE_TOLERANCE, MeasureError, amplitude, crossings, mean,
-                     pulse_counts, report, read_raw, window_edges)
+from measure import (AMPLITUDE_TOLERANCE, VOUT_DRIFT_TOLERANCE, MeasureError, amplitude,
+                     crossings, extreme_between, mean, pulse_counts, report, read_raw,
+                     vout_drift, window_edges)
 
 FREQ = 13.56e6
 CYCLES = 20
 TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
-LEVELLED_US = 9.6         # end of the levelled run in benches/startup.sp
-VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
+LIMIT_US = 20.0           # the specification's start-up time
+RCOIL = 8.52              # coil resistance in benches/include/tank.sp, ohm
+RELEASE_VCTL = 1.0        # V, least VCTL at which a READY rise counts as the release
+QUIET_US = 1.0            # the backward-charge summary starts here
+DIP_BAND = 0.01           # VOUT after the dip against its level
+DIP_RECOVERY_US = 10.0
 
+# Run lengths in benches/include/startup.sp
 # The run from 0 V lasts 24 us. A start that meets the 20 us limit then has 4 us more
-# before its final VOUT is judged against the levelled run.
+# before its final VOUT is judged against the reference.
+LEVELLED_US = 4.2
 START_US = 24.0
+PLATEAU_US = 40.0
+DIP_US = 17.8
 EMF_TOLERANCE = 1e-4      # share of the amplitude
+
+VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
+LEVELLED_VECTORS = (*VECTORS, "ictl", "rl", "tjoin")
+START_VECTORS = (*VECTORS, "ready", "calrdy", "gsa", "gsb", "isa", "isb")
+PLATEAU_VECTORS = (*VECTORS, "ihold")
+DIP_VECTORS = (*LEVELLED_VECTORS, "ready", "calrdy", "tdip", "tcut", "depth")
+SIDES = (("a", "vac1"), ("b", "vac2"))
+TABLE_COLUMNS = ("cycle", "start_us",
+                 "gate_peak_a_v", "vac_min_a_v", "backward_a_pc",
+                 "gate_peak_b_v", "vac_min_b_v", "backward_b_pc")
 
 
 # RUN FILES
 
-def read_run(folder, name, tstop_us):
+def read_run(folder, name, tstop_us, names=VECTORS):
     raw = Path(folder) / f"{name}.raw"
     vectors = read_raw(raw)
-    check_vectors(vectors, tstop_us * 1e-6, raw)
+    check_vectors(vectors, tstop_us * 1e-6, raw, names)
     return vectors
 
 
-def check_vectors(vectors, tstop, source):
-    missing = [name for name in VECTORS if name not in vectors]
+def check_vectors(vectors, tstop, source, names=VECTORS):
+    missing = [name for name in names if name not in vectors]
     if missing:
         raise MeasureError(f"{source}: missing vector(s): {', '.join(missing)}")
     time = vectors["time"]
     if len(time) < 2 or np.any(np.diff(time) < 0):
         raise MeasureError(f"{source}: time is too short or not monotonic")
-    if not all(np.all(np.isfinite(vectors[name])) for name in VECTORS):
+    if not all(np.all(np.isfinite(vectors[name])) for name in names):
         raise MeasureError(f"{source}: NaN or infinite values")
     if time[-1] < tstop * (1 - 1e-6):
         raise MeasureError(f"{source}: ends at {time[-1] * 1e6:.4g} us, before {tstop * 1e6:.4g} us")
+
+
+def flag(vectors, name):
+    """Value of a deck parameter written as a constant vector."""
+    values = vectors[name]
+    if not np.all(values == values[0]):
+        raise MeasureError(f"{name} is not constant over the run")
+    return float(values[0])
 
 
 # MEASUREMENTS
@@ -125,10 +153,11 @@ def settled_problems(counts, ratio, band=SETTLED_BAND):
 
 
 def levelled_figures(vectors, vdd, cycles=CYCLES):
+    t = vectors["time"]
     window = last_window(vectors, cycles)
     counts = pulse_counts(vectors, window)
     figures = {
-        "levelled_vout_v": float(mean(vectors["time"], vectors["vout"], window[0], window[-1])),
+        "levelled_vout_v": float(mean(t, vectors["vout"], window[0], window[-1])),
         "levelled_amp_v": amplitude(vectors, window),
         "levelled_emf_v": emf_amplitude(vectors, window[0], window[-1]),
         "levelled_pulses_min": int(counts.min()),
@@ -137,6 +166,18 @@ def levelled_figures(vectors, vdd, cycles=CYCLES):
     if not figures["levelled_vout_v"] > 0:
         raise MeasureError(f"the levelled VOUT is {figures['levelled_vout_v']:.4g} V")
     figures["levelled_amp_err_pct"] = 100 * (figures["levelled_amp_v"] - vdd) / vdd
+    figures["levelled_drift_pct"] = vout_drift(vectors, window)
+
+    # Power balance
+    # No steady state takes more than the coil can deliver into a matched load, E^2 / 8 R.
+    rl = flag(vectors, "rl")
+    if not rl > 0:
+        raise MeasureError(f"the load is {rl:.4g} ohm")
+    load = mean(t, vectors["vout"] ** 2 / rl + vectors["vctl"] * vectors["ictl"],
+                window[0], window[-1])
+    figures["levelled_load_mw"] = 1e3 * float(load)
+    figures["levelled_available_mw"] = 1e3 * figures["levelled_emf_v"] ** 2 / (8 * RCOIL)
+
     problems = []
     pulses = one_pulse_problem(counts, "the levelled run")
     if pulses:
@@ -144,6 +185,16 @@ def levelled_figures(vectors, vdd, cycles=CYCLES):
     if not abs(figures["levelled_amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
         problems.append(f"the levelled run's amplitude is {figures['levelled_amp_err_pct']:+.3g}% "
                         f"off its target, {AMPLITUDE_TOLERANCE:g}% allowed")
+    if not abs(figures["levelled_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
+        problems.append(f"the levelled VOUT drifts {figures['levelled_drift_pct']:+.3g}% over "
+                        f"its window, {VOUT_DRIFT_TOLERANCE:g}% allowed")
+    join = flag(vectors, "tjoin")
+    if not join <= window[0]:
+        problems.append(f"part of the output capacitor joins VOUT only at {1e6 * join:.4g} us, "
+                        f"after the levelled window starts at {1e6 * window[0]:.4g} us")
+    if not figures["levelled_load_mw"] <= figures["levelled_available_mw"]:
+        problems.append(f"the levelled run delivers {figures['levelled_load_mw']:.4g} mW, more "
+                        f"than the {figures['levelled_available_mw']:.4g} mW that its EMF can give")
     return figures, problems
 
 
@@ -156,6 +207,7 @@ def startup_figures(vectors, levelled_vout, levelled_problems=(), cycles=CYCLES)
         "pulses_per_cycle_min": int(counts.min()),
         "pulses_per_cycle_max": int(counts.max()),
         "final_vout_ratio": ratio,
+        "final_amp_v": amplitude(vectors, window),
     }
     notes = []
 
@@ -174,35 +226,261 @@ def startup_figures(vectors, levelled_vout, levelled_problems=(), cycles=CYCLES)
                      f"at {1e6 * reach:.4g} us")
     else:
         figures["t90_us"] = 1e6 * reach
+        figures["t90_margin_us"] = LIMIT_US - figures["t90_us"]
     notes = [f"no t90_us: {problem}" for problem in problems] + notes
+    return figures, notes
+
+
+# SUPPLY READY
+
+def logic_edges(vectors, name, rising):
+    """Crossings of a control-level signal through half of VCTL."""
+    return crossings(vectors["time"], vectors[name] - vectors["vctl"] / 2, rising)
+
+
+def release_time(vectors):
+    """First rise of READY with VCTL above RELEASE_VCTL, or None."""
+    # At the first hundreds of millivolts of VCTL the detectors' outputs sit near half of it,
+    # so a crossing there is no release.
+    rises = logic_edges(vectors, "ready", rising=True)
+    rises = rises[np.interp(rises, vectors["time"], vectors["vctl"]) >= RELEASE_VCTL]
+    return float(rises[0]) if len(rises) else None
+
+
+def falls_after(vectors, name, start):
+    falls = logic_edges(vectors, name, rising=False)
+    return int(np.count_nonzero(falls > start))
+
+
+def release_figures(vectors):
+    release = release_time(vectors)
+    if release is None:
+        return {}, [f"no release_falls: READY never rises with VCTL above {RELEASE_VCTL:g} V"]
+    ready = falls_after(vectors, "ready", release)
+    calrdy = falls_after(vectors, "calrdy", release)
+    figures = {
+        "release_us": 1e6 * release,
+        "release_falls": ready + calrdy,
+        "ready_falls": ready,
+        "calrdy_falls": calrdy,
+    }
+    return figures, []
+
+
+# START SWITCHES
+
+def cycle_starts(vectors):
+    """Rising zero crossings of the EMF, and the run's start where a whole cycle precedes them."""
+    # The deck's EMF rises through zero at 0 s, and ngspice stores its first point a few ps later.
+    t = vectors["time"]
+    edges = crossings(t, vectors["emf"], rising=True)
+    period = 1 / FREQ
+    if len(edges) and edges[0] - period >= t[0] - 1e-3 * period:
+        edges = np.concatenate(([max(edges[0] - period, t[0])], edges))
+    if len(edges) < 2:
+        raise MeasureError(f"emf has {len(edges)} rising zero crossing(s), no whole cycle")
+    return edges
+
+
+def backward_charge(t, current, terminal, edges):
+    """Charge of an NMOS from terminal to VSS while terminal is above VSS, per interval."""
+    # The model gives the channel current as a magnitude. The terminal's zero crossings are
+    # added as points, so the charge splits exactly where the current changes direction.
+    current = np.abs(current)
+    change = (terminal[:-1] > 0) != (terminal[1:] > 0)
+    index = np.nonzero(change)[0]
+    y0, y1 = terminal[index], terminal[index + 1]
+    zeros = t[index] + (t[index + 1] - t[index]) * (-y0) / (y1 - y0)
+    time = np.insert(t, index + 1, zeros)
+    current = np.insert(current, index + 1, np.interp(zeros, t, current))
+    terminal = np.insert(terminal, index + 1, 0.0)
+
+    backward = (terminal[:-1] + terminal[1:]) > 0
+    steps = np.diff(time) * (current[:-1] + current[1:]) / 2 * backward
+    cumulative = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.diff(np.interp(edges, time, cumulative))
+
+
+def start_switch_cycles(vectors):
+    """Each cycle's gate peak, terminal minimum and backward charge of both start switches."""
+    t = vectors["time"]
+    edges = cycle_starts(vectors)
+    table = {
+        "cycle": np.arange(len(edges) - 1),
+        "start_us": 1e6 * edges[:-1],
+    }
+    for side, terminal in SIDES:
+        table[f"gate_peak_{side}_v"] = np.array([
+            extreme_between(t, vectors[f"gs{side}"], start, stop, np.max)
+            for start, stop in zip(edges[:-1], edges[1:])])
+        table[f"vac_min_{side}_v"] = np.array([
+            extreme_between(t, vectors[terminal], start, stop, np.min)
+            for start, stop in zip(edges[:-1], edges[1:])])
+        table[f"backward_{side}_pc"] = 1e12 * backward_charge(
+            t, vectors[f"is{side}"], vectors[terminal], edges)
+    return table
+
+
+def start_switch_summary(table, quiet_us=QUIET_US):
+    late = table["start_us"] >= quiet_us
+    if not np.any(late):
+        raise MeasureError(f"no whole cycle starts after {quiet_us:g} us")
+    backward = np.maximum(table["backward_a_pc"], table["backward_b_pc"])
+    worst = np.nonzero(late)[0][np.argmax(backward[late])]
+    return {
+        "start_backward_max_pc": float(backward[worst]),
+        "start_backward_max_us": float(table["start_us"][worst]),
+        "start_gate_peak_last_v": float(max(table["gate_peak_a_v"][-1],
+                                            table["gate_peak_b_v"][-1])),
+        "start_vac_min_last_v": float(min(table["vac_min_a_v"][-1],
+                                          table["vac_min_b_v"][-1])),
+    }
+
+
+def write_cycle_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TABLE_COLUMNS)
+        for row in zip(*(table[name] for name in TABLE_COLUMNS)):
+            writer.writerow([int(row[0]), *(f"{value:.6g}" for value in row[1:])])
+
+
+# PLATEAU WITH THE DRIVERS HELD OFF
+
+def plateau_figures(vectors, cycles=CYCLES):
+    t = vectors["time"]
+    window = last_window(vectors, cycles)
+    counts = pulse_counts(vectors, window)
+    figures = {
+        "plateau_drift_pct": vout_drift(vectors, window),
+        "plateau_amp_v": amplitude(vectors, window),
+        "plateau_pulses_max": int(counts.max()),
+        "plateau_hold_ua": 1e6 * float(mean(t, vectors["ihold"], window[0], window[-1])),
+        "plateau_hold_peak_ua": 1e6 * float(np.max(np.abs(vectors["ihold"]))),
+    }
+    vout = float(mean(t, vectors["vout"], window[0], window[-1]))
+    notes = []
+    if counts.max() > 0:
+        notes.append(f"no plateau_vout_v: the drivers still pulse with READY held "
+                     f"({counts.max()} pulses a side in one cycle of the window)")
+    elif not abs(figures["plateau_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
+        notes.append(f"no plateau_vout_v: VOUT drifts {figures['plateau_drift_pct']:+.3g}% over "
+                     f"the window, {VOUT_DRIFT_TOLERANCE:g}% allowed, and ends at {vout:.4g} V")
+    else:
+        figures["plateau_vout_v"] = vout
+    return figures, notes
+
+
+# AMPLITUDE DIP
+
+def dip_figures(vectors, vdd, cycles=CYCLES):
+    """Reference checks before the dip, and VOUT's return after the EMF is restored."""
+    t = vectors["time"]
+    start = flag(vectors, "tdip")
+    restore = start + flag(vectors, "tcut")
+    depth = flag(vectors, "depth")
+    if not t[0] < start < restore < t[-1]:
+        raise MeasureError(f"the dip from {1e6 * start:.4g} to {1e6 * restore:.4g} us "
+                           f"is not inside the run")
+    if not t[-1] >= restore + 1e-6 * DIP_RECOVERY_US + cycles / FREQ:
+        raise MeasureError(f"the run ends {1e6 * (t[-1] - restore):.4g} us after the restore, "
+                           f"{DIP_RECOVERY_US:g} us and {cycles} cycles needed")
+
+    before = t <= start
+    reference = {name: values[before] for name, values in vectors.items()}
+    figures, problems = levelled_figures(reference, vdd, cycles)
+    level = figures["levelled_vout_v"]
+
+    # EMF during and after the cut
+    # The fixture's 1 ns transitions are left out of the fits.
+    settle = 20e-9
+    cut = emf_amplitude(vectors, start + settle, restore - settle)
+    after = emf_amplitude(vectors, restore + settle, t[-1])
+    emf = figures["levelled_emf_v"]
+    if not abs(cut / emf - (1 - depth)) <= 1e-3 or not abs(after / emf - 1) <= 1e-3:
+        raise MeasureError(f"the EMF is {cut:.4g} V in the dip and {after:.4g} V after it, "
+                           f"{(1 - depth) * emf:.4g} and {emf:.4g} V were set")
+
+    edges = crossings(t, vectors["emf"], rising=True)
+    edges = edges[edges >= restore]
+    per_cycle = mean(t, vectors["vout"], edges[:-1], edges[1:]) / level
+    outside = np.nonzero(~(np.abs(per_cycle - 1) <= DIP_BAND))[0]
+    recovery = 1e6 * (edges[outside[-1] + 1] - restore) if len(outside) else 0.0
+
+    ready = falls_after(vectors, "ready", start)
+    calrdy = falls_after(vectors, "calrdy", start)
+    figures.update({
+        "dip_vout_min_v": float(np.min(vectors["vout"][t >= start])),
+        "dip_recovery_us": recovery,
+        "dip_falls": ready + calrdy,
+        "dip_ready_falls": ready,
+        "dip_calrdy_falls": calrdy,
+    })
+    notes = [f"no dip_back: the reference before the dip is not steady: {problem}"
+             for problem in problems]
+    if not problems:
+        figures["dip_back"] = int(recovery <= DIP_RECOVERY_US)
     return figures, notes
 
 
 # COMMAND LINE
 
+def run_startup(args):
+    levelled = read_run(args.folder, "levelled", args.levelled_us, LEVELLED_VECTORS)
+    figures, levelled_problems = levelled_figures(levelled, args.vdd)
+    start = read_run(args.folder, "start", args.start_us, START_VECTORS)
+    check_emf(start, figures["levelled_emf_v"])
+    more, notes = startup_figures(start, figures["levelled_vout_v"], levelled_problems)
+    figures.update(more)
+
+    release, release_notes = release_figures(start)
+    figures.update(release)
+    notes.extend(release_notes)
+
+    table = start_switch_cycles(start)
+    write_cycle_table(Path(args.folder) / "start_switch_cycles.csv", table)
+    figures.update(start_switch_summary(table))
+    return figures, notes
+
+
+def run_plateau(args):
+    levelled = read_run(args.folder, "levelled", args.levelled_us, LEVELLED_VECTORS)
+    figures, problems = levelled_figures(levelled, args.vdd)
+    plateau = read_run(args.folder, "plateau", args.plateau_us, PLATEAU_VECTORS)
+    check_emf(plateau, figures["levelled_emf_v"])
+    more, notes = plateau_figures(plateau)
+    figures.update(more)
+    notes = [f"the reference is not steady: {problem}" for problem in problems] + notes
+    return figures, notes
+
+
+def run_dip(args):
+    vectors = read_run(args.folder, "dip", args.dip_us, DIP_VECTORS)
+    return dip_figures(vectors, args.vdd)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Start-up from 0 V against a levelled run, at 1 kohm and 1X, "
-                    "from the raw files that benches/startup.sp writes.")
-    parser.add_argument("folder", help="run folder holding levelled.raw and start.raw")
-    parser.add_argument("--vdd", type=float, required=True, help="amplitude that the levelled run holds, V")
+        description="Start-up from 0 V against a steady reference at 1 kohm and 1X, the "
+                    "plateau with the drivers held off, or an amplitude dip, from the raw "
+                    "files that benches/include/startup.sp writes.")
+    parser.add_argument("folder", help="run folder holding the deck's raw files")
+    parser.add_argument("--vdd", type=float, required=True, help="amplitude that the reference holds, V")
+    parser.add_argument("--mode", choices=("startup", "plateau", "dip"), default="startup")
     parser.add_argument("--levelled-us", type=float, default=LEVELLED_US)
     parser.add_argument("--start-us", type=float, default=START_US)
+    parser.add_argument("--plateau-us", type=float, default=PLATEAU_US)
+    parser.add_argument("--dip-us", type=float, default=DIP_US)
     args = parser.parse_args(argv)
 
+    modes = {"startup": run_startup, "plateau": run_plateau, "dip": run_dip}
     try:
-        levelled = read_run(args.folder, "levelled", args.levelled_us)
-        figures, levelled_problems = levelled_figures(levelled, args.vdd)
-        start = read_run(args.folder, "start", args.start_us)
-        check_emf(start, figures["levelled_emf_v"])
-        start_figures, notes = startup_figures(start, figures["levelled_vout_v"],
-                                               levelled_problems)
+        figures, notes = modes[args.mode](args)
     except MeasureError as error:
-        print(f"startup: error: {error}", file=sys.stderr)
+        print(f"{args.mode}: error: {error}", file=sys.stderr)
         return 1
 
-    figures.update(start_figures)
-    report("startup", figures, notes)
+    report(args.mode, figures, notes)
     return 0
 
 

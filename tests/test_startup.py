@@ -1,3 +1,6 @@
+import csv
+import re
+
 import numpy as np
 import pytest
 
@@ -15,6 +18,10 @@ T90 = TAU * np.log(10)
 EMF = 0.6                 # held EMF amplitude
 SWING = 1.0               # each terminal, so |vac1 - vac2| peaks at 2 V
 ONSET = np.arcsin(0.3) / (2 * np.pi * FREQ)   # gate crossing after the cycle's start
+RL = 1000.0
+ICTL = 0.4e-3             # control current of the synthetic reference, A
+READY_CYCLE = 10          # READY and CALRDY rise at the start of these cycles
+CALRDY_CYCLE = 12
 
 
 # SYNTHETIC RUNS
@@ -55,6 +62,16 @@ def run(cycles, vout, active_a, active_b, emf=EMF):
         "vctl": vout.copy(),
         "g1a": gate(t, vout, -1, value(active_a, t)),
         "g1b": gate(t, vout, 1, value(active_b, t)),
+        "ictl": np.full_like(t, ICTL),
+        "rl": np.full_like(t, RL),
+        "tjoin": np.zeros_like(t),
+        "ready": vout * (cycle_of(t) >= READY_CYCLE),
+        "calrdy": vout * (cycle_of(t) >= CALRDY_CYCLE),
+        # Start switches close on their own terminal's low half cycle until READY rises
+        "gsa": vout * np.clip(-s, 0, 1) * (cycle_of(t) < READY_CYCLE),
+        "gsb": vout * np.clip(s, 0, 1) * (cycle_of(t) < READY_CYCLE),
+        "isa": np.zeros_like(t),
+        "isb": np.zeros_like(t),
     }
 
 
@@ -271,6 +288,377 @@ def test_levelled_vout_not_positive():
         startup.levelled_figures(levelled_run(vout=0.0), 2 * SWING)
 
 
+# REFERENCE STEADY STATE
+# The window of levelled_run(30) runs from cycle 11 to 31, and the drift compares the mean
+# of its first two cycles with that of its last two, 18 cycles later.
+
+WINDOW_MIDDLE = 21 * PERIOD
+DRIFT_SPAN = 18 * PERIOD
+
+
+def sloped(slope, centre=FINAL):
+    return lambda t: centre + slope * (t - WINDOW_MIDDLE)
+
+
+@pytest.mark.parametrize("slope", [-0.1e6, 0.1e6])
+def test_reference_moving_100mv_per_us_gives_no_t90(slope):
+    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)), 2 * SWING)
+    assert figures["levelled_vout_v"] == pytest.approx(FINAL, abs=1e-6)
+    assert figures["levelled_drift_pct"] == pytest.approx(100 * slope * DRIFT_SPAN / FINAL,
+                                                          rel=1e-3)
+    assert len(problems) == 1 and "drifts" in problems[0]
+    figures, notes = startup.startup_figures(start_run(), FINAL, problems)
+    assert "t90_us" not in figures
+    assert any("no t90_us" in note and "drifts" in note for note in notes)
+
+
+@pytest.mark.parametrize("drift, blocked", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
+def test_reference_drift_limit(drift, blocked):
+    slope = drift / 100 * FINAL / DRIFT_SPAN
+    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)), 2 * SWING)
+    assert figures["levelled_drift_pct"] == pytest.approx(drift, rel=1e-3)
+    assert bool(problems) == blocked
+
+
+@pytest.mark.parametrize("join, blocked", [(10.9, False), (11.1, True)])
+def test_reference_needs_whole_capacitor(join, blocked):
+    vectors = levelled_run()
+    vectors["tjoin"] = np.full_like(vectors["time"], join * PERIOD)
+    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
+    assert bool(problems) == blocked
+    if blocked:
+        assert "joins VOUT" in problems[0]
+
+
+def test_reference_power_balance():
+    figures, problems = startup.levelled_figures(levelled_run(), 2 * SWING)
+    assert problems == []
+    assert figures["levelled_load_mw"] == pytest.approx(1e3 * (FINAL ** 2 / RL + FINAL * ICTL),
+                                                        rel=1e-6)
+    assert figures["levelled_available_mw"] == pytest.approx(1e3 * EMF ** 2 / (8 * 8.52),
+                                                             rel=1e-9)
+
+
+def test_reference_taking_more_than_the_coil_gives():
+    vectors = levelled_run()
+    vectors["rl"] = np.full_like(vectors["time"], 100.0)
+    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
+    assert figures["levelled_load_mw"] == pytest.approx(1e3 * (FINAL ** 2 / 100 + FINAL * ICTL),
+                                                        rel=1e-6)
+    assert len(problems) == 1 and "more than" in problems[0]
+
+
+@pytest.mark.parametrize("name", ["rl", "tjoin"])
+def test_reference_flag_must_be_constant(name):
+    vectors = levelled_run()
+    vectors[name] = vectors[name] + vectors["time"]
+    with pytest.raises(startup.MeasureError, match="not constant"):
+        startup.levelled_figures(vectors, 2 * SWING)
+
+
+# RUN FROM 0 V
+
+def test_t90_margin():
+    figures, notes = startup.startup_figures(start_run(), FINAL)
+    assert figures["t90_margin_us"] == pytest.approx(20 - 1e6 * T90, abs=1e-4)
+
+
+def test_final_amplitude():
+    figures, _ = startup.startup_figures(start_run(), FINAL)
+    assert figures["final_amp_v"] == pytest.approx(2 * SWING, rel=1e-4)
+
+    vectors = start_run()
+    late = cycle_of(vectors["time"]) >= 60
+    vectors["vac2"] = np.where(late, -0.6 * SWING * carrier(vectors["time"]), vectors["vac2"])
+    figures, _ = startup.startup_figures(vectors, FINAL)
+    assert figures["final_amp_v"] == pytest.approx(1.6 * SWING, rel=1e-4)
+
+
+# RELEASE
+
+def high_in(intervals):
+    """High between pairs of cycle numbers, at the synthetic run's VOUT."""
+    def level(t):
+        cycle = t / PERIOD
+        on = np.zeros_like(t, dtype=bool)
+        for start, stop in intervals:
+            on |= (cycle >= start) & (cycle < stop)
+        return rising(t) * on
+    return level
+
+
+def with_logic(vectors, ready, calrdy):
+    vectors = dict(vectors)
+    vectors["ready"] = ready(vectors["time"])
+    vectors["calrdy"] = calrdy(vectors["time"])
+    return vectors
+
+
+def test_release_falls_counted_after_first_rise():
+    # READY's early crossing sits below 1 V of VCTL; CALRDY's first fall precedes the release
+    vectors = with_logic(start_run(),
+                         high_in([(2, 3), (20, 30), (35, 50)]),
+                         high_in([(1, 2), (25, 40), (45, 90)]))
+    assert rising(3 * PERIOD) < startup.RELEASE_VCTL < rising(20 * PERIOD)
+    figures, notes = startup.release_figures(vectors)
+    assert notes == []
+    assert figures["release_us"] == pytest.approx(1e6 * 20 * PERIOD, abs=1e6 * STEP)
+    assert figures["ready_falls"] == 2
+    assert figures["calrdy_falls"] == 1
+    assert figures["release_falls"] == 3
+
+
+def test_release_without_falls():
+    figures, notes = startup.release_figures(start_run())
+    assert figures["release_us"] == pytest.approx(1e6 * READY_CYCLE * PERIOD, abs=1e6 * STEP)
+    assert figures["release_falls"] == figures["ready_falls"] == figures["calrdy_falls"] == 0
+
+
+def test_no_release_gives_no_count():
+    vectors = with_logic(start_run(), high_in([(2, 3)]), high_in([(25, 40)]))
+    figures, notes = startup.release_figures(vectors)
+    assert figures == {}
+    assert any("READY never rises" in note for note in notes)
+
+
+# START SWITCHES
+
+def test_cycle_starts_include_run_start():
+    edges = startup.cycle_starts(start_run(cycles=5))
+    assert edges == pytest.approx(PERIOD * np.arange(7), abs=1e-12)
+
+
+def test_cycle_starts_from_first_stored_point():
+    # ngspice stores its first point a few ps after the EMF's zero at 0 s
+    vectors = start_run(cycles=5)
+    vectors["time"][0] = 5e-12
+    edges = startup.cycle_starts(vectors)
+    assert edges[0] == 5e-12
+    assert edges[1:] == pytest.approx(PERIOD * np.arange(1, 7), abs=1e-12)
+
+
+def test_cycle_starts_skip_a_partial_first_cycle():
+    vectors = start_run(cycles=5)
+    vectors["emf"] = EMF * np.sin(2 * np.pi * FREQ * vectors["time"] - 1.0)
+    edges = startup.cycle_starts(vectors)
+    assert edges[0] == pytest.approx(1.0 / (2 * np.pi * FREQ), abs=1e-12)
+
+
+TRIANGLE = [-1, 1, 1, 1, 1, -1]      # terminal at sixths of a cycle, above 0 for 2/3 of it
+
+
+def triangle_run(current_at_sample):
+    t = np.arange(0, 6 * 4 + 1) * PERIOD / 6
+    terminal = np.array(TRIANGLE * 4 + [-1], dtype=float)
+    return t, np.asarray(current_at_sample(terminal), dtype=float), terminal
+
+
+def test_backward_charge_splits_at_zero_crossings():
+    t, current, terminal = triangle_run(lambda v: np.full_like(v, 2e-3))
+    charge = startup.backward_charge(t, current, terminal, PERIOD * np.arange(5))
+    assert charge == pytest.approx(np.full(4, 2e-3 * 2 * PERIOD / 3), rel=1e-9)
+
+
+def test_backward_charge_takes_the_terminal_sign():
+    # Current only where the terminal is below VSS, so most of it is forward
+    t, current, terminal = triangle_run(lambda v: np.where(v < 0, -3e-3, 0.0))
+    charge = startup.backward_charge(t, current, terminal, PERIOD * np.arange(5))
+    assert charge == pytest.approx(np.full(4, 3e-3 * PERIOD / 24), rel=1e-9)
+
+
+def switch_run():
+    vectors = start_run(cycles=30)
+    t = vectors["time"]
+    vectors["vac2"] = -0.8 * SWING * carrier(t)
+    vectors["gsa"] = (1 + 0.01 * cycle_of(t)) * np.clip(-carrier(t), 0, 1)
+    vectors["gsb"] = (2 - 0.01 * cycle_of(t)) * np.clip(carrier(t), 0, 1)
+    vectors["isa"] = np.full_like(t, 1e-3)
+    vectors["isb"] = np.full_like(t, -3e-3)
+    return vectors
+
+
+def test_start_switch_cycles():
+    table = startup.start_switch_cycles(switch_run())
+    assert len(table["cycle"]) == 31
+    start = PERIOD * np.arange(31)
+    assert table["start_us"] == pytest.approx(1e6 * start, abs=1e-6)
+    assert table["gate_peak_a_v"] == pytest.approx(1 + 0.01 * np.arange(31), rel=1e-9)
+    assert table["gate_peak_b_v"] == pytest.approx(2 - 0.01 * np.arange(31), rel=1e-9)
+    assert table["vac_min_a_v"] == pytest.approx(np.full(31, -SWING), rel=1e-6)
+    assert table["vac_min_b_v"] == pytest.approx(np.full(31, -0.8 * SWING), rel=1e-6)
+    assert table["backward_a_pc"] == pytest.approx(np.full(31, 1e12 * 1e-3 * PERIOD / 2), rel=1e-4)
+    assert table["backward_b_pc"] == pytest.approx(np.full(31, 1e12 * 3e-3 * PERIOD / 2), rel=1e-4)
+
+
+def summary_table(swap):
+    table = {
+        "cycle": np.arange(4),
+        "start_us": np.array([0.5, 1.0, 1.5, 2.0]),
+        "gate_peak_a_v": np.array([1.5, 1.4, 0.2, 0.3]),
+        "gate_peak_b_v": np.array([1.6, 1.3, 0.4, 0.1]),
+        "vac_min_a_v": np.array([-0.8, -0.7, -0.3, -0.2]),
+        "vac_min_b_v": np.array([-0.9, -0.6, -0.1, -0.4]),
+        "backward_a_pc": np.array([9.0, 1.0, 3.0, 2.0]),
+        "backward_b_pc": np.array([8.0, 2.0, 1.0, 5.0]),
+    }
+    if swap:
+        for name in ("gate_peak", "vac_min", "backward"):
+            unit = "pc" if name == "backward" else "v"
+            a, b = f"{name}_a_{unit}", f"{name}_b_{unit}"
+            table[a], table[b] = table[b], table[a]
+    return table
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_start_switch_summary_picks_worst_side(swap):
+    # The largest backward charge of all, 9 pC, falls in the first microsecond
+    figures = startup.start_switch_summary(summary_table(swap))
+    assert figures == pytest.approx({
+        "start_backward_max_pc": 5.0,
+        "start_backward_max_us": 2.0,
+        "start_gate_peak_last_v": 0.3,
+        "start_vac_min_last_v": -0.4,
+    })
+
+
+def test_start_switch_summary_needs_late_cycles():
+    table = summary_table(False)
+    table["start_us"] = table["start_us"] / 10
+    with pytest.raises(startup.MeasureError, match="no whole cycle"):
+        startup.start_switch_summary(table)
+
+
+def test_cycle_table_file(tmp_path):
+    table = startup.start_switch_cycles(switch_run())
+    path = tmp_path / "cycles.csv"
+    startup.write_cycle_table(path, table)
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert tuple(rows[0]) == startup.TABLE_COLUMNS
+    assert len(rows) == 31
+    assert int(rows[5]["cycle"]) == 5
+    for name in startup.TABLE_COLUMNS[1:]:
+        assert float(rows[5][name]) == pytest.approx(table[name][5], rel=1e-5)
+
+
+# PLATEAU
+
+PLATEAU = 1.65
+
+
+def plateau_run(vout=PLATEAU, active=False):
+    vectors = run(30, vout, active, active)
+    t = vectors["time"]
+    vectors["ihold"] = 40e-6 + 20e-6 * carrier(t)
+    return vectors
+
+
+def test_plateau_figures():
+    figures, notes = startup.plateau_figures(plateau_run())
+    assert notes == []
+    assert figures["plateau_vout_v"] == pytest.approx(PLATEAU, rel=1e-9)
+    assert figures["plateau_hold_ua"] == pytest.approx(40, rel=1e-4)
+    assert figures["plateau_hold_peak_ua"] == pytest.approx(60, rel=1e-4)
+    assert figures["plateau_pulses_max"] == 0
+    assert figures["plateau_amp_v"] == pytest.approx(2 * SWING, rel=1e-4)
+
+
+@pytest.mark.parametrize("slope", [0.02e6, -0.02e6])
+def test_plateau_still_moving(slope):
+    figures, notes = startup.plateau_figures(plateau_run(vout=sloped(slope, PLATEAU)))
+    assert "plateau_vout_v" not in figures
+    assert figures["plateau_drift_pct"] == pytest.approx(100 * slope * DRIFT_SPAN / PLATEAU,
+                                                         rel=1e-3)
+    assert any("drifts" in note for note in notes)
+
+
+def test_plateau_with_pulses():
+    figures, notes = startup.plateau_figures(plateau_run(active=True))
+    assert "plateau_vout_v" not in figures
+    assert figures["plateau_pulses_max"] == 1
+    assert any("still pulse" in note for note in notes)
+
+
+# DIP
+# The dip starts half way through cycle 30, so the reference window is cycles 10 to 30.
+
+DIP_START = 30.5 * PERIOD
+DIP_LENGTH = 2e-6
+DIP_LEVEL = 1.9
+DIP_DROP = 0.2
+DIP_STEP = PERIOD / 100
+
+
+def dip_run(tau=2e-6, cut=0.15, depth=0.15, stop=None, reference_slope=0.0):
+    restore = DIP_START + DIP_LENGTH
+    stop = restore + 11.6e-6 if stop is None else stop
+    t = np.arange(0, stop + DIP_STEP / 2, DIP_STEP)
+    s = carrier(t)
+    inside = (t >= DIP_START) & (t < restore)
+    vout = np.where(t < DIP_START, DIP_LEVEL + reference_slope * (t - DIP_START / 2),
+                    np.where(inside, DIP_LEVEL - DIP_DROP * (t - DIP_START) / DIP_LENGTH,
+                             DIP_LEVEL - DIP_DROP * np.exp(-(t - restore) / tau)))
+    falls = lambda intervals: ~np.any([(t >= restore + a) & (t < restore + b)
+                                       for a, b in intervals], axis=0)
+    return {
+        "time": t,
+        "emf": EMF * (1 - cut * inside) * s,
+        "vac1": SWING * s,
+        "vac2": -SWING * s,
+        "vout": vout,
+        "vctl": vout.copy(),
+        "g1a": gate(t, vout, -1, 1),
+        "g1b": gate(t, vout, 1, 1),
+        "ictl": np.full_like(t, ICTL),
+        "rl": np.full_like(t, RL),
+        "tjoin": np.zeros_like(t),
+        "ready": vout * falls([(-0.5e-6, 0.3e-6)]),
+        "calrdy": vout * falls([(-1e-6, -0.8e-6), (0.1e-6, 0.5e-6)]),
+        "tdip": np.full_like(t, DIP_START),
+        "tcut": np.full_like(t, DIP_LENGTH),
+        "depth": np.full_like(t, depth),
+    }
+
+
+def test_dip_recovers():
+    figures, notes = startup.dip_figures(dip_run(), 2 * SWING)
+    assert notes == []
+    assert figures["levelled_vout_v"] == pytest.approx(DIP_LEVEL, rel=1e-9)
+    assert figures["levelled_drift_pct"] == pytest.approx(0, abs=1e-9)
+    # Per-cycle mean VOUT enters the 1% band tau ln(0.2 / 0.019) after the restore
+    entry = 1e6 * 2e-6 * np.log(DIP_DROP / (0.01 * DIP_LEVEL))
+    assert entry - 1e6 * PERIOD < figures["dip_recovery_us"] < entry + 2e6 * PERIOD
+    assert figures["dip_back"] == 1
+    assert figures["dip_vout_min_v"] == pytest.approx(DIP_LEVEL - DIP_DROP, abs=1e-3)
+    assert figures["dip_ready_falls"] == 1
+    assert figures["dip_calrdy_falls"] == 2
+    assert figures["dip_falls"] == 3
+
+
+def test_dip_slow_recovery_is_not_back():
+    figures, notes = startup.dip_figures(dip_run(tau=5e-6), 2 * SWING)
+    assert figures["dip_recovery_us"] > 10
+    assert figures["dip_back"] == 0
+
+
+def test_dip_needs_steady_reference():
+    figures, notes = startup.dip_figures(dip_run(reference_slope=0.1e6), 2 * SWING)
+    assert "dip_back" not in figures
+    assert any("no dip_back" in note and "drifts" in note for note in notes)
+
+
+@pytest.mark.parametrize("cut, depth", [(0.3, 0.15), (0.15, 0.3), (0.0, 0.15)])
+def test_dip_emf_must_match_its_setting(cut, depth):
+    with pytest.raises(startup.MeasureError, match="were set"):
+        startup.dip_figures(dip_run(cut=cut, depth=depth), 2 * SWING)
+
+
+def test_dip_run_too_short():
+    stop = DIP_START + DIP_LENGTH + 9e-6
+    with pytest.raises(startup.MeasureError, match="after the restore"):
+        startup.dip_figures(dip_run(stop=stop), 2 * SWING)
+
+
 # BAD INPUT
 
 def test_too_few_cycles():
@@ -306,7 +694,7 @@ def test_check_vectors():
 # WHOLE POST SCRIPT ON WRITTEN RUN FILES
 
 def write_ascii_raw(path, vectors):
-    names = ["time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b"]
+    names = ["time", *(name for name in vectors if name != "time")]
     columns = [vectors[name] for name in names]
     lines = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis",
              "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}",
@@ -343,11 +731,41 @@ def test_bench_prints_figures(folder, capsys):
     assert "no t90_us" not in captured.err
 
 
+def deck_param(deck, name):
+    match = re.search(rf"^\.param {name} = (.*)$", deck, re.MULTILINE)
+    assert match, f"no .param {name}"
+    return match.group(1)
+
+
 def test_deck_lengths_match_the_script():
-    deck = (ROOT / "benches" / "startup.sp").read_text()
-    assert f".tran 0.5n {startup.LEVELLED_US:g}u uic" in deck
-    assert f"tran 0.5n {startup.START_US:g}u uic" in deck
+    deck = (ROOT / "benches" / "include" / "startup.sp").read_text()
+    assert deck_param(deck, "tref") == f"{startup.LEVELLED_US:g}u"
+    assert deck_param(deck, "tcut") == "2u"
+    assert deck_param(deck, "tstop") == "{runmode == 2 ? tref + tcut + 11.6u : tref}"
+    assert startup.DIP_US == pytest.approx(startup.LEVELLED_US + 2 + 11.6)
+    assert deck_param(deck, "tsecond") == (f"{{runmode == 1 ? {startup.PLATEAU_US:g}u : "
+                                           f"{startup.START_US:g}u}}")
+    assert ".tran 0.5n {tstop} uic" in deck
+    assert "  tran 0.5n $&tsecond uic" in deck
     assert startup.START_US > 20
+    # The dip run must hold the recovery time and a window after it
+    assert startup.DIP_US - startup.LEVELLED_US - 2 >= (startup.DIP_RECOVERY_US
+                                                       + 1e6 * startup.CYCLES / FREQ)
+
+
+def test_decks_name_their_mode():
+    for name, mode in (("startup", 0), ("plateau", 1), ("dip", 2)):
+        deck = (ROOT / "benches" / f"{name}.sp").read_text()
+        assert f".param runmode = {mode}\n" in deck
+        assert ".include $ROOT/benches/include/startup.sp" in deck
+
+
+def test_fixture_constants_match_the_deck():
+    tank = (ROOT / "benches" / "include" / "tank.sp").read_text()
+    assert f"Rcoil e2 t1 {startup.RCOIL:g}" in tank
+    deck = (ROOT / "benches" / "include" / "startup.sp").read_text()
+    assert deck_param(deck, "rl") == "1k"
+    assert deck_param(deck, "depth") == "0.15"
 
 
 @pytest.mark.parametrize("name, damage, message", [
@@ -377,3 +795,99 @@ def test_bench_fails_on_other_emf(folder, capsys):
 def test_bench_fails_on_short_run(folder, capsys):
     assert startup.main([str(folder), *lengths(start_cycles=100)]) == 1
     assert "before" in capsys.readouterr().err
+
+
+def test_bench_writes_cycle_table(folder, capsys):
+    assert startup.main([str(folder), *lengths()]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["t90_margin_us"] == pytest.approx(20 - 1e6 * T90, abs=1e-4)
+    assert figures["final_amp_v"] == pytest.approx(2 * SWING, rel=1e-4)
+    assert figures["release_us"] == pytest.approx(1e6 * READY_CYCLE * PERIOD, abs=1e6 * STEP)
+    assert figures["release_falls"] == figures["ready_falls"] == figures["calrdy_falls"] == 0
+    assert figures["start_gate_peak_last_v"] == 0
+    assert figures["start_vac_min_last_v"] == pytest.approx(-SWING, rel=1e-6)
+
+    with open(folder / "start_switch_cycles.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == 81
+    assert float(rows[40]["start_us"]) == pytest.approx(1e6 * 40 * PERIOD, rel=1e-5)
+    assert float(rows[40]["vac_min_b_v"]) == pytest.approx(-SWING, rel=1e-5)
+
+
+def test_bench_falling_reference_prints_no_t90(folder, capsys):
+    # 100 mV/us through the window from cycle 8 to 28, centred on FINAL
+    falling = lambda t: FINAL - 0.1e6 * (t - 18 * PERIOD)
+    write_ascii_raw(folder / "levelled.raw", levelled_run(cycles=27, vout=falling))
+    assert startup.main([str(folder), *lengths()]) == 0
+    captured = capsys.readouterr()
+    figures = parse_figures(captured.out)
+    assert "t90_us" not in figures and "t90_margin_us" not in figures
+    assert figures["levelled_drift_pct"] == pytest.approx(-100 * 0.1e6 * DRIFT_SPAN / FINAL,
+                                                          rel=1e-3)
+    assert "no t90_us: the levelled VOUT drifts" in captured.err
+
+
+# PLATEAU AND DIP MODES
+
+@pytest.fixture
+def plateau_folder(tmp_path):
+    write_ascii_raw(tmp_path / "levelled.raw", levelled_run(cycles=27))
+    write_ascii_raw(tmp_path / "plateau.raw", plateau_run())
+    return tmp_path
+
+
+PLATEAU_ARGS = ["--mode", "plateau", "--vdd", str(2 * SWING),
+                "--levelled-us", f"{1e6 * 27 * PERIOD:.6g}", "--plateau-us", f"{1e6 * 30 * PERIOD:.6g}"]
+
+
+def test_bench_plateau_mode(plateau_folder, capsys):
+    assert startup.main([str(plateau_folder), *PLATEAU_ARGS]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["plateau_vout_v"] == pytest.approx(PLATEAU, rel=1e-6)
+    assert figures["plateau_hold_ua"] == pytest.approx(40, rel=1e-4)
+    assert figures["levelled_vout_v"] == pytest.approx(FINAL, rel=1e-6)
+
+
+def test_bench_plateau_needs_the_reference_emf(plateau_folder, capsys):
+    vectors = plateau_run()
+    vectors["emf"] = vectors["emf"] * 0.5 / EMF
+    write_ascii_raw(plateau_folder / "plateau.raw", vectors)
+    assert startup.main([str(plateau_folder), *PLATEAU_ARGS]) == 1
+    assert "0.6 V was set" in capsys.readouterr().err
+
+
+@pytest.fixture
+def dip_folder(tmp_path):
+    write_ascii_raw(tmp_path / "dip.raw", dip_run())
+    return tmp_path
+
+
+DIP_ARGS = ["--mode", "dip", "--vdd", str(2 * SWING),
+            "--dip-us", f"{1e6 * (DIP_START + DIP_LENGTH + 11.6e-6):.6g}"]
+
+
+def test_bench_dip_mode(dip_folder, capsys):
+    assert startup.main([str(dip_folder), *DIP_ARGS]) == 0
+    figures = parse_figures(capsys.readouterr().out)
+    assert figures["dip_back"] == 1
+    assert figures["dip_falls"] == 3
+    assert figures["levelled_vout_v"] == pytest.approx(DIP_LEVEL, rel=1e-6)
+
+
+@pytest.mark.parametrize("mode, name", [("plateau", "plateau.raw"), ("plateau", "levelled.raw"),
+                                        ("dip", "dip.raw")])
+@pytest.mark.parametrize("damage, message", [("missing", "cannot read raw file"),
+                                             ("garbled", "truncated")])
+def test_modes_fail_on_bad_run_file(plateau_folder, dip_folder, capsys, mode, name, damage,
+                                    message):
+    base = plateau_folder if mode == "plateau" else dip_folder
+    arguments = PLATEAU_ARGS if mode == "plateau" else DIP_ARGS
+    path = base / name
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:3000])
+    assert startup.main([str(base), *arguments]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
