@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 crossings model plots results datasheet clean
+.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 plateau dip startup-corners crossings model plots results datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -66,6 +66,14 @@ toggle: setup layout
 # Outside CI: slow corner at 2.0 V with every calibration filter held at 0 V, 200 ohm 4X and 1 kohm 1X
 hold0: setup layout
 	signoff sim $(EXTRA) hold0 --corner slow_cold --samples 0
+
+# Outside CI: from the start-up bench's reference at slow_cold, the start path alone with READY
+# held at VSS, and a 15% cut of the EMF for 2 us; then the start-up bench at tt and fast_hot
+plateau dip: setup layout
+	signoff sim $(EXTRA) $@ --corner slow_cold --samples 0
+
+startup-corners: setup layout
+	signoff sim $(EXTRA) startup --corner tt,fast_hot -j 2 --samples 0
 
 crossings: setup layout
 	mkdir -p build/crossings
