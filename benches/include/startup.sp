@@ -9,10 +9,12 @@
 * VOUT, the EMF and the filters start near the calibrated state. At slow_cold, fixed-EMF runs
 * from VOUT 1.88 V with the filters at 0.14 and 0.01 V ended after 11.6 us at an amplitude of
 * 1.983 V and VOUT 1.890 V with 0.58 V of EMF, and at 2.048 and 1.950 V with 0.60 V, the on
-* filters at 0.14 to 0.15 V and the off filters at 0.006 to 0.008 V. The estimates run from
-* there to the levels of the vcr bench at tt and 3.0 V.
-.param vstart = {0.94 * vdd + 0.03}
-.param emf0 = {0.585 + 0.245 * (vdd - 2)}
+* filters at 0.14 to 0.15 V and the off filters at 0.006 to 0.008 V. VOUT and the filters run
+* from there to the levels of the vcr bench at tt and 3.0 V. At 3.0 and 3.3 V, VOUT and the EMF
+* pass through the levels that this reference reached at tt and fast_hot. From VOUT 3.13 V and
+* an EMF of 0.969 V at fast_hot, VOUT still rose 15 mV/us at the end and drifted +0.70%.
+.param vstart = {0.94 * vdd + 0.03 + 0.174 * (vdd - 2) * (vdd - 3)}
+.param emf0 = {0.585 + 0.1467 * (vdd - 2) + 0.1268 * (vdd - 2) * (vdd - 2)}
 .param fon0 = {0.145 + 0.055 * (vdd - 2)}
 .param foff0 = {0.007 + 0.073 * (vdd - 2)}
 .param hold0 = {vdd}
@@ -31,7 +33,8 @@
 .param tref = 4.2u
 
 * DIP, HOLD AND SECOND RUN
-* The start path alone still rose 6.5 mV/us at 24 us, so the plateau run is longer.
+* Outside the dip mode tdip is 1 s, beyond every run. The start path alone still rose 6.5 mV/us
+* at 24 us at slow_cold, so the plateau run is longer.
 .param tcut = 2u
 .param depth = 0.15
 .param tdip = {runmode == 2 ? tref : 1}
