@@ -91,7 +91,7 @@ Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90, because at slow_cold, 2.0 V, 1 kohm and 1X the rectifier started from 0 V stays passive at 1.10 V, below READY's threshold, while the levelled run at the same EMF switches at 1.89 V. Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90 at slow_cold, 2.0 V, 1 kohm and 1X. Its reference now holds, and from 0 V the start switches lift VOUT to READY's threshold at 10.5 us, but the preset switching then loses VOUT, READY falls 3 times in 24 us and VOUT ends at 82.6% of the reference (`signoff sim signoff/latrec.toml startup --corner slow_cold` after the start switch's redesign, doc/attempts/startup.md, attempt 7). Row release_falls, which counts those falls, is pending with it. At tt and fast_hot the same bench reaches t90 in 12.3 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -102,7 +102,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`).
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`). `make plateau` and `make dip` start from the start-up bench's reference at slow_cold and run the start path alone with READY held at VSS, or cut the EMF by 15% for 2 us, and `make startup-corners` runs the start-up bench at tt and fast_hot.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -180,7 +180,8 @@ Measured by the ready bench on the schematic: slow_cold in the whole run of 2026
 Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm.
 
 - The pce deck's levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V. The vcr deck starts at the levels that 1X reaches at 1 kohm (VOUT at 0.94 of the amplitude, the EMF at 0.154 + 167 ohm/RL of it less 0.132 V), with the on filters at 0.2 V and the off filters at 0.08 V, near where they settle.
-- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce), 10 us at 1 kohm (vcr) and 8 us at 1 kohm in the startup bench, then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
+- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce) and 10 us at 1 kohm (vcr), then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
+- The start-up bench's reference starts near the calibrated state at 1 kohm and 1X, with VOUT, the EMF and the filters at estimates and the filters held for the first 0.3 us while the bias settles. Its amplitude loop runs from 1 to 2.5 us with the whole 10 nF at VOUT, and its window ends at 4.2 us. The run from 0 V then holds the EMF that the loop left. `benches/startup.py` prints no t90 unless the reference's window shows one pulse a side a cycle, the amplitude within 1%, VOUT drifting less than 0.5% and the whole 10 nF at VOUT, and it writes each start switch's gate peak, terminal minimum and backward charge, cycle by cycle, to `start_switch_cycles.csv` in the run folder.
 - `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
 - At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone, and level from 1 to 4 us in a 5.7 us run, which moved their reverse charge by at most 0.01 point (all 8 samples at tt and 3.0 V, extracted loop, `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --samples 8` against the clean-clone run of commit 2852b5f, 2026-12-23).
 

@@ -25,3 +25,15 @@ At VCTL near 1.6 V, ss and -40 C the turn-on hardly depends on ION: DEC lands 3.
 | Attempt | Change | Result |
 |---|---|---|
 | 6 | the 1X presets of attempt 7 on row vcr, merged: the on converter's tail doubled and half of the off diode opened in 1X, so ION is 10 uA and IOFF 20 uA at the preset (`signoff sim signoff/latrec.toml startup --corner slow_cold` in the work tree, 2026-12-23) | The levelled run at 1 kohm, 1X and 2.0 V now stays active, with one pulse a side a cycle, and ends at VOUT 1.89 V with the amplitude 1.4% high (levelled EMF 0.433 V). From 0 V at that EMF the rectifier never leaves passive: no gate pulse in the last cycles, and VOUT ends at 58% of the levelled value, 1.10 V, below READY's rising threshold. So at that EMF the rectifier has two states, and the passive one is where it starts. The next attempt is in the start-up path (latrec_start and READY), which must carry the passive VOUT above READY at 2.0 V and 1 kohm. |
+
+## With a steady reference
+
+The bench now levels its reference from near the calibrated state: VOUT, the EMF and the filters start at estimates from fixed-EMF runs, the filters are held for the first 0.3 us while the bias settles, the amplitude loop runs from 1 to 2.5 us with the whole 10 nF at VOUT, and the window ends at 4.2 us. No t90 is printed unless the window holds one pulse a side a cycle, the amplitude within 1% and VOUT drifting less than 0.5%, and the bench also counts the READY and CALRDY falls after the release.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 7 | latrec_start redesigned: the pass PMOS is referred to its own terminal, a common-gate sense empties the gate once the own VAC is about 20 mV above VSS, and READY holds the gate at VSS; the bench with its steady reference (`signoff sim signoff/latrec.toml startup --corner slow_cold`, 2026-12-23) | The reference holds: VOUT 1.894 V drifting +0.36% over its window, amplitude 0.46% low, one pulse a side a cycle, EMF 0.588 V (5.07 mW available against 4.34 mW taken). From 0 V at that EMF the start switches close from about 1 V of VOUT and lift VOUT to READY's rising threshold at 10.5 us, conducting at most 2.3 pC backwards a cycle. The preset switching then loses VOUT, from 1.57 V to READY's falling threshold of 1.49 V in about 2.3 us with the terminals 0.70 to 0.73 V below VSS before each turn-on. READY falls 3 times in 24 us, CALRDY never rises, and VOUT ends at 82.6% of the reference with 0 to 1 pulses a side a cycle, so no t90 is printed and row release_falls reads 3. With READY held at VSS (`make plateau`) the start path alone settles at 1.879 V, above CALRDY's rising threshold of 1.698 V. |
+
+The start path now does better than the preset switching between READY's and CALRDY's thresholds, which is the handover that the design review names (DR23). With READY held at VSS the start path alone passes CALRDY's rising threshold and 90% of the reference (1.705 V) at about 14 us. Releasing the drivers with CALRDY, or keeping the start switches closed until the loops settle, is therefore the next attempt. That change is in latrec_bias or latrec_drv and has not been tried.
+
+At the other corners the same bench starts cleanly (`make startup-corners`, 2026-12-23). At tt and 3.0 V the reference holds with the amplitude 0.23% high and VOUT drifting +0.20% (EMF 0.867 V), READY releases the drivers at 4.2 us with VCTL at 1.49 V, nothing falls afterwards, and t90 is 12.3 us. At fast_hot and 3.3 V the reference reads 0.72% high with a drift of -0.09% (EMF 0.970 V), the release comes at 3.2 us with VCTL at 1.39 V, and t90 is 12.3 us. There the start switches conduct 16 to 31 pC backwards a cycle in the first three cycles after they close, with VOUT at 0.67 to 0.72 V, and under 4 pC from the fifth cycle on.
