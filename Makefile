@@ -67,8 +67,8 @@ toggle: setup layout
 hold0: setup layout
 	signoff sim $(EXTRA) hold0 --corner slow_cold --samples 0
 
-# Outside CI: from the start-up bench's reference at slow_cold, the start path alone with READY
-# held at VSS, and a 15% cut of the EMF for 2 us; then the start-up bench at tt and fast_hot
+# Outside CI: from the start-up bench's reference at slow_cold, the start path alone with CALRDY
+# and READY held at VSS, and a 15% cut of the EMF for 2 us; then the start-up bench at tt and fast_hot
 plateau dip: setup layout
 	signoff sim $(EXTRA) $@ --corner slow_cold --samples 0
 

@@ -1,4 +1,4 @@
-* LATREC plateau bench: the start path alone from 0 V at the reference EMF, READY held at VSS
+* LATREC plateau bench: the start path alone from 0 V at the reference EMF, READY and CALRDY held at VSS
 
 .param runmode = 1
 

@@ -16,7 +16,7 @@ TARGET = 0.9              # share of the levelled VOUT
 SETTLED_BAND = 0.02       # final VOUT against the levelled VOUT
 LIMIT_US = 20.0           # the specification's start-up time
 RCOIL = 8.52              # coil resistance in benches/include/tank.sp, ohm
-RELEASE_VCTL = 1.0        # V, least VCTL at which a READY rise counts as the release
+RELEASE_VCTL = 1.0        # V, least VCTL at which a CALRDY rise counts as the release
 QUIET_US = 1.0            # the backward-charge summary starts here
 DIP_BAND = 0.01           # VOUT after the dip against its level
 DIP_RECOVERY_US = 10.0
@@ -239,10 +239,10 @@ def logic_edges(vectors, name, rising):
 
 
 def release_time(vectors):
-    """First rise of READY with VCTL above RELEASE_VCTL, or None."""
+    """First rise of CALRDY, which releases the drivers, with VCTL above RELEASE_VCTL, or None."""
     # At the first hundreds of millivolts of VCTL the detectors' outputs sit near half of it,
     # so a crossing there is no release.
-    rises = logic_edges(vectors, "ready", rising=True)
+    rises = logic_edges(vectors, "calrdy", rising=True)
     rises = rises[np.interp(rises, vectors["time"], vectors["vctl"]) >= RELEASE_VCTL]
     return float(rises[0]) if len(rises) else None
 
@@ -255,7 +255,7 @@ def falls_after(vectors, name, start):
 def release_figures(vectors):
     release = release_time(vectors)
     if release is None:
-        return {}, [f"no release_falls: READY never rises with VCTL above {RELEASE_VCTL:g} V"]
+        return {}, [f"no release_falls: CALRDY never rises with VCTL above {RELEASE_VCTL:g} V"]
     ready = falls_after(vectors, "ready", release)
     calrdy = falls_after(vectors, "calrdy", release)
     figures = {
@@ -361,7 +361,7 @@ def plateau_figures(vectors, cycles=CYCLES):
     vout = float(mean(t, vectors["vout"], window[0], window[-1]))
     notes = []
     if counts.max() > 0:
-        notes.append(f"no plateau_vout_v: the drivers still pulse with READY held "
+        notes.append(f"no plateau_vout_v: the drivers still pulse with CALRDY held "
                      f"({counts.max()} pulses a side in one cycle of the window)")
     elif not abs(figures["plateau_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
         notes.append(f"no plateau_vout_v: VOUT drifts {figures['plateau_drift_pct']:+.3g}% over "

@@ -263,3 +263,68 @@ the plan. The revised plan was reviewed once more by reading and hand calculatio
        corner's own temperature with VCTL 1.6 V at slow_cold, on the extracted loop
        (signoff/latrec_cal.toml and the droop bench of signoff/latrec.toml). The first cut's
        single NMOS samplers read 446 mV of droop there; the T-switches hold the pair.
+
+Review after the corners closed
+-------------------------------
+
+The corners and the drawn loop had landed with every locked row met except startup. The
+start-up bench's waveforms at slow_cold were read, and the start-up path was reviewed once more
+by reading and hand calculation, with fixed-EMF runs on the landed cells to check the estimates.
+The start-up rows below come from ``signoff sim signoff/latrec.toml startup --corner
+slow_cold`` on the final cells (2026-12-24, schematic), the other runs from the make targets
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR22
+     - slow_cold, 2.0 V, 1 kohm, 1X: the start-up bench's reference froze at an EMF of 0.433 V,
+       which delivers at most 2.75 mW while 1.89 V into 1 kohm takes 3.57 mW, and its VOUT was
+       still falling 100 mV/us. The bench checked the amplitude but not VOUT's drift.
+     - serious
+     - The reference is a steady state of the calibrated rectifier, started near its levels
+       with the whole 10 nF at VOUT; no t90 unless its window shows one pulse a side a cycle,
+       the amplitude within 1% and VOUT drifting less than 0.5%.
+     - ``test_reference_moving_100mv_per_us_gives_no_t90`` and the other reference tests in
+       ``tests/test_startup.py`` pass. Start-up bench: reference VOUT 1.892 V, amplitude 0.78%
+       low, drift +0.27%, EMF 0.585 V, one pulse a side a cycle; the run from 0 V ends at a
+       terminal amplitude of 1.97 V.
+   * - DR23
+     - Between READY's (1.57 V) and CALRDY's (1.70 V) thresholds the decision stage turns on
+       late whatever ION is, and the preset switching may lose VOUT.
+     - serious
+     - CALRDY releases the drivers and the loops together; READY, moved above CALRDY on both
+       edges, only cuts the start switches. Releasing the drivers at 1.57 V or at 1.69 V with
+       the presets, or the loops before the drivers, each failed (doc/attempts/startup.md,
+       attempts 7 to 11).
+     - Start-up bench: release at 13.38 us with VCTL 1.694 V at the first gate pulse, row
+       release_falls 0, row startup 13.75 us (6.25 us inside the limit). ``make
+       startup-corners``: t90 12.50 us at tt and 12.42 us at fast_hot, no fall.
+   * - DR24
+     - The start path stopped at 1.44 to 1.49 V at the reference EMF, below READY: the start
+       switch closed only from about 1.15 V of VOUT and conducted backwards about 18 ns a half
+       cycle.
+     - serious
+     - The start switch's gate follows the opposite terminal through a PMOS gated by a
+       common-gate sense of the own VAC, which empties the gate as VAC climbs to within 17 to
+       75 mV of VSS; READY cuts the sense and holds the gate at VSS.
+     - ``make plateau`` (CALRDY and READY held at VSS): the start path settles at 1.821 V,
+       123 mV above CALRDY's rising threshold (row start_plateau). Start-up bench: at most
+       5.8 pC backwards a cycle, gate at 2 mV and VAC at -49 mV in the last cycle. At fast_hot
+       the start switches return up to 30.5 pC a cycle in their first cycles, with VOUT near
+       0.7 V, before the sense has its bias.
+   * - DR25
+     - A CALRDY fall in operation (an amplitude dip) returns the filters to their presets, and a
+       preset state that cannot climb would cycle on the thresholds.
+     - serious
+     - As DR23 and DR24: READY falls first and brings the start switches back, and below
+       CALRDY the start path restores VOUT.
+     - ``make dip`` (EMF cut by 15% for 2 us from the reference): VOUT falls to 1.794 V, no
+       READY or CALRDY fall, back within 1% of its level 6.63 us after the restore (row
+       dip_back).

@@ -20,8 +20,8 @@ SWING = 1.0               # each terminal, so |vac1 - vac2| peaks at 2 V
 ONSET = np.arcsin(0.3) / (2 * np.pi * FREQ)   # gate crossing after the cycle's start
 RL = 1000.0
 ICTL = 0.4e-3             # control current of the synthetic reference, A
-READY_CYCLE = 10          # READY and CALRDY rise at the start of these cycles
-CALRDY_CYCLE = 12
+CALRDY_CYCLE = 10         # CALRDY and READY rise at the start of these cycles
+READY_CYCLE = 12
 
 
 # SYNTHETIC RUNS
@@ -395,30 +395,30 @@ def with_logic(vectors, ready, calrdy):
 
 
 def test_release_falls_counted_after_first_rise():
-    # READY's early crossing sits below 1 V of VCTL; CALRDY's first fall precedes the release
+    # CALRDY's early crossing sits below 1 V of VCTL; READY's first fall precedes the release
     vectors = with_logic(start_run(),
-                         high_in([(2, 3), (20, 30), (35, 50)]),
-                         high_in([(1, 2), (25, 40), (45, 90)]))
+                         high_in([(1, 2), (25, 40), (45, 90)]),
+                         high_in([(2, 3), (20, 30), (35, 50)]))
     assert rising(3 * PERIOD) < startup.RELEASE_VCTL < rising(20 * PERIOD)
     figures, notes = startup.release_figures(vectors)
     assert notes == []
     assert figures["release_us"] == pytest.approx(1e6 * 20 * PERIOD, abs=1e6 * STEP)
-    assert figures["ready_falls"] == 2
-    assert figures["calrdy_falls"] == 1
+    assert figures["calrdy_falls"] == 2
+    assert figures["ready_falls"] == 1
     assert figures["release_falls"] == 3
 
 
 def test_release_without_falls():
     figures, notes = startup.release_figures(start_run())
-    assert figures["release_us"] == pytest.approx(1e6 * READY_CYCLE * PERIOD, abs=1e6 * STEP)
+    assert figures["release_us"] == pytest.approx(1e6 * CALRDY_CYCLE * PERIOD, abs=1e6 * STEP)
     assert figures["release_falls"] == figures["ready_falls"] == figures["calrdy_falls"] == 0
 
 
 def test_no_release_gives_no_count():
-    vectors = with_logic(start_run(), high_in([(2, 3)]), high_in([(25, 40)]))
+    vectors = with_logic(start_run(), high_in([(25, 40)]), high_in([(2, 3)]))
     figures, notes = startup.release_figures(vectors)
     assert figures == {}
-    assert any("READY never rises" in note for note in notes)
+    assert any("CALRDY never rises" in note for note in notes)
 
 
 # START SWITCHES
@@ -802,7 +802,7 @@ def test_bench_writes_cycle_table(folder, capsys):
     figures = parse_figures(capsys.readouterr().out)
     assert figures["t90_margin_us"] == pytest.approx(20 - 1e6 * T90, abs=1e-4)
     assert figures["final_amp_v"] == pytest.approx(2 * SWING, rel=1e-4)
-    assert figures["release_us"] == pytest.approx(1e6 * READY_CYCLE * PERIOD, abs=1e6 * STEP)
+    assert figures["release_us"] == pytest.approx(1e6 * CALRDY_CYCLE * PERIOD, abs=1e6 * STEP)
     assert figures["release_falls"] == figures["ready_falls"] == figures["calrdy_falls"] == 0
     assert figures["start_gate_peak_last_v"] == 0
     assert figures["start_vac_min_last_v"] == pytest.approx(-SWING, rel=1e-6)

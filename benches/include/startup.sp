@@ -71,9 +71,13 @@ Bsave 0 esave i = (time < tdip) * 1m * (v(ea) + v(pterm) - v(esave))
 Csave esave 0 1p
 Bcut 0 ea i = (time >= tdip) * (v(esave) * (1 - depth * (time < tdip + tcut)) - v(pterm) - v(ea))
 
-* READY HOLD
+* DETECTOR HOLD
+* The plateau run holds CALRDY, which releases the drivers, and READY, which cuts the start
+* switch, at VSS, so only the start path works.
 Vhready xdut.ready hready 0
 Rhready hready 0 {rhold}
+Vhcalrdy xdut.calrdy hcalrdy 0
+Rhcalrdy hcalrdy 0 {rhold}
 
 * START
 * The tank starts near the phase of its steady state, with VAC1 - VAC2 at its negative peak
@@ -86,7 +90,7 @@ Rhready hready 0 {rhold}
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
 .save v(e1) v(t2) v(vac1) v(vac2) v(vout) v(vctl) i(vctl) v(xdut.g1a) v(xdut.g1b) v(ea) v(pterm)
-+ v(xdut.ready) v(xdut.calrdy) v(xdut.xstart1.gs) v(xdut.xstart2.gs) i(vhready)
++ v(xdut.ready) v(xdut.calrdy) v(xdut.xstart1.gs) v(xdut.xstart2.gs) i(vhready) i(vhcalrdy)
 + @m.xdut.xstart1.xms.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstart2.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 + v(flagmode) v(flagrl) v(flagjoin) v(flagtdip) v(flagtcut) v(flagdepth) v(flagsecond)
 
@@ -139,7 +143,7 @@ if mode ne 2
   let g1a = v(xdut.g1a)
   let g1b = v(xdut.g1b)
   if mode eq 1
-    let ihold = i(vhready)
+    let ihold = i(vhready) + i(vhcalrdy)
     write plateau.raw emf vac1 vac2 vout vctl g1a g1b ihold
   else
     let ready = v(xdut.ready)

@@ -1,6 +1,6 @@
 # LATREC
 
-LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a small start switch a side. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
+LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a start switch a side that opens when its own current is about to reverse. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
 
 Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. A behavioural model (`model/latrec_model.py`) predicts PCE and VCR against load and amplitude from block-deck parameters, and `doc/datasheet.md` gives every row with its corner and source.
 
@@ -36,12 +36,12 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 |---|---|
 | latrec_psw | cross-coupled PMOS pair, 4 mm / 0.5 um each |
 | latrec_nsw | one side's NMOS, 0.9 mm (1X) and 2.7 mm (added in 4X) |
-| latrec_start | start switch a side, closed from the opposite terminal while READY is low |
+| latrec_start | start switch a side, gated from the opposite terminal while its own VAC is below VSS, cut by READY |
 | latrec_cmp | common-gate comparator, ION ramp, arming and blanking latches, turn-on guard |
 | latrec_drv | two-stage driver for G1 and G3, SEL4X gating, guard entry |
 | latrec_pulse | PON while the ramp runs below the guard level until G1 forms the channel, POFF after the later gate fall, GTH |
 | latrec_cal | T-switch samplers, hold pairs, proportional on and off integrators, ION and IOFF converters with their preset at 0 V; drawn |
-| latrec_bias | 10 uA reference, comparator and loop bias, READY and CALRDY detectors |
+| latrec_bias | 10 uA reference, comparator and loop bias, CALRDY (drivers and loops) and READY (start switches) detectors |
 
 ## Results
 
@@ -91,7 +91,7 @@ Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. One locked row is open: row startup has no t90 at slow_cold, 2.0 V, 1 kohm and 1X. Its reference now holds, and from 0 V the start switches lift VOUT to READY's threshold at 10.5 us, but the preset switching then loses VOUT, READY falls 3 times in 24 us and VOUT ends at 82.6% of the reference (`signoff sim signoff/latrec.toml startup --corner slow_cold` after the start switch's redesign, doc/attempts/startup.md, attempt 7). Row release_falls, which counts those falls, is pending with it. At tt and fast_hot the same bench reaches t90 in 12.3 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. Row startup is met at slow_cold since the start switch's redesign and the new release order: t90 13.75 us with a reference that holds, and no READY or CALRDY fall after the release (`signoff sim signoff/latrec.toml startup --corner slow_cold` on the final cells, doc/attempts/startup.md, attempt 12). At tt and fast_hot the same bench reaches t90 in 12.5 and 12.4 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -102,7 +102,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`). `make plateau` and `make dip` start from the start-up bench's reference at slow_cold and run the start path alone with READY held at VSS, or cut the EMF by 15% for 2 us, and `make startup-corners` runs the start-up bench at tt and fast_hot.
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`). `make plateau` and `make dip` start from the start-up bench's reference at slow_cold and run the start path alone with CALRDY and READY held at VSS, or cut the EMF by 15% for 2 us, and `make startup-corners` runs the start-up bench at tt and fast_hot.
 
 The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -140,7 +140,7 @@ Where a figure in these notes names no run, it comes from `signoff sim` runs of 
 ### Switching sequence
 
 - Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. The ramp waits until the opposite side has turned on and off again, so it never runs in the gap between the own turn-off and the other side's turn-on. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, and DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop).
-- Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. READY enters through GUARD too.
+- Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. CALRDY enters through GUARD too.
 - Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more.
 - Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.72 ns at slow_cold with VCTL 1.6 V (path bench, whole run in the work tree, schematic).
 - Width. At the preset IOFF is eight times larger in 1X than in 4X and ION half as large, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
@@ -162,18 +162,20 @@ The sampler takes VAC at VSS level, with no level shift. None is needed, because
 | integrator PMOS input pair, inputs near VSS | source-gate about 1.2 V plus headroom for the tail | 1.6 V, drains folded at 0.1 V |
 | one pulse acquires a 100 mV step | at least 90% | 98.6% at -40 C and 90.8% at 85 C (row acquire and the droop bench's 85 C point, extracted loop, whole run in the work tree) |
 
-### Supply ready
+### Start-up and supply ready
 
-READY releases the drivers and CALRDY the loops' filters. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
+The rectifier starts through the body diodes and a start switch a side (latrec_start), a 300 um NMOS from the terminal to VSS. Its gate follows the opposite terminal, up and down, through a PMOS whose gate is a common-gate sense of the own VAC, biased from VOUT. The sense closes the switch while the own VAC is below VSS and empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss, -40 C), just before the current reverses, so the switch and the opposite PMOS no longer carry current backwards through the tank. It acts from about 1 V of VOUT. With the drivers held off at the start-up bench's reference EMF, the start path alone settles well above the drivers' release (`make plateau`).
 
-Measured by the ready bench on the schematic: slow_cold in the whole run of 2026-12-22, tt and fast_hot by `signoff sim signoff/latrec.toml ready --corner CORNER` on the same cells.
+CALRDY releases the drivers and the loops' filters together. The comparator's off decision is too slow below about 1.7 V at ss and -40 C, and the presets alone hold VOUT at 1.67 V there at 1 kohm, so the loops must run from the moment the drivers do (doc/attempts/startup.md, attempts 8 to 12). READY lies above CALRDY on both edges and cuts the start switches, and their sense bias, once the active rectifier has lifted VOUT past it. After a dip READY falls first, so the start switches are back before the drivers stop. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
+
+Measured by the ready bench on the schematic (`signoff sim signoff/latrec.toml ready --corner CORNER` on the final cells, 2026-12-24):
 
 | Threshold | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| READY rising | 1.569 V | 1.473 V | 1.376 V |
-| READY falling | 1.487 V | 1.384 V | 1.283 V |
-| CALRDY rising | 1.698 V | 1.625 V | 1.543 V |
+| CALRDY rising, drivers and loops released | 1.698 V | 1.625 V | 1.543 V |
 | CALRDY falling | 1.637 V | 1.556 V | 1.469 V |
+| READY rising, start switches cut | 1.763 V | 1.709 V | 1.644 V |
+| READY falling | 1.688 V | 1.625 V | 1.552 V |
 
 ### Bench conditions
 

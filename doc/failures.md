@@ -203,3 +203,18 @@ Tried and not kept, on 2 us runs of the pce deck at tt, three and six side by si
 ## On loops overshooting with the passives low
 
 At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `benches/extra.toml`), the pce bench's settling run at 3.0 V shows both on loops overshooting by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot; the off loops overshoot by 6.8 and 23.4% (`signoff sim benches/extra.toml pce --corner ss_passives_low`, commit 0cf627a, extracted loop, 2026-12-23). Cause: the integrators take their step a cycle as a charge on the filter capacitor, so a low capacitor gives a larger step and a loop gain above the 0.05 to 0.2 of the plant that the design aims at; the same bench at ff_passives_high, with the capacitors high, overshoots by 3.9% while its steps fall under their floor. This was read off the two crossings and was not checked on the integrator's block bench. Fix: none yet. The step a cycle has to hold within both ends over the passives' spread, which the sign-off corners do not span (they pair ss with resistors and capacitors high and ff with them low); listed in `signoff/pending`.
+
+## Start-up reference that did not hold
+
+The start-up bench's levelled run froze its EMF at 0.433 V with only 2 nF of the output capacitor at VOUT during the loop, and VOUT was still falling about 100 mV/us at its end (1.98 V at 8 us, 1.83 V at 9.5 us). That EMF can deliver at most E^2/(8 x 8.52 ohm) = 2.75 mW, while 1.89 V into 1 kohm takes 3.57 mW, so the bench's final VOUT and EMF were a transient, and its run from 0 V was made at a terminal amplitude of 1.77 V. The bench checked the amplitude but not VOUT's drift.
+The reference now starts near the calibrated state with the whole 10 nF at VOUT, and `benches/startup.py` prints no t90 unless its window shows one pulse a side a cycle, the amplitude within 1% and VOUT drifting less than 0.5%. It settles at an EMF of 0.585 V (`signoff sim signoff/latrec.toml startup --corner slow_cold`, 2026-12-23, doc/attempts/startup.md, attempt 12).
+
+## Start switch conducting backwards
+
+At the EMF that holds the calibrated state (near 0.58 V at slow_cold, 1 kohm), the first start switch left VOUT at 1.44 to 1.49 V, below READY. Its gate came from the opposite terminal through a PMOS with its gate at VSS, which could not pull the gate below the PMOS threshold as the opposite terminal fell, and its discharge NMOS acted only once the own VAC passed the NMOS threshold. The start switch then held its terminal at VSS after the current had reversed, the opposite PMOS stayed on with its gate there, and the pair carried 2.5 to 5.4 mA backwards from VOUT through the tank for about 15 ns a half cycle. With the power stage and start switches alone on the tank, READY low and 100 uA drawn for control, the rectifier took 4.03 mW at 0.60 V of EMF, the load 2.05 mW, the PMOS pair 0.83 mW and the start switches 1.02 mW, and VOUT settled at 1.43 V (scratch deck at slow_cold, 2026-12-23).
+The start switch's gate now follows the opposite terminal through a PMOS whose gate is a common-gate sense of the own VAC, and the sense empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V), just before the current reverses. The same scratch deck then settled at 1.96 V at 0.58 V of EMF with under 0.1 nC backwards a microsecond, and the whole circuit with CALRDY and READY held at VSS settles at 1.821 V, 123 mV above CALRDY's rising threshold (`make plateau` on the final cells, 2026-12-24).
+
+## Preset switching losing VOUT below 1.7 V
+
+With the new start switch, VOUT reached READY's first threshold of 1.569 V at the slow corner, but the preset switching that READY released lost VOUT again within about 2 us, and READY cycled. At VCTL 1.55 V the comparator's off decision is so slow that the switch turned off 9 ns after its current reversed. Releasing the drivers below CALRDY with the filters at their presets held VOUT at 1.67 V instead, below CALRDY, and releasing the loops before the drivers let the off filter drift 0.19 V/us with no POFF to correct it.
+CALRDY now releases the drivers and the loops together, and READY, moved to 1.76 V, only cuts the start switches once the active rectifier has lifted VOUT past it (doc/attempts/startup.md, attempts 8 to 12).
