@@ -18,7 +18,7 @@ XMB VB VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
 XRL VOUT SN VSS sky130_fd_pr__res_high_po_0p35 l=13  $ 29 kohm, more than XCG's current at VAC = VSS
 
 * SENSE BIAS
-* Cut at the release, so the sense draws nothing in operation.
+* Cut by READY, so the sense draws nothing in operation.
 XPB NB READY VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=21
 XRB NB VB VSS sky130_fd_pr__res_high_po_0p35 l=65  $ 145 kohm, about 3 uA at 1.5 V
 XMBR VB READY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.5 as=0.5 pd=3 ps=3

@@ -270,9 +270,8 @@ Review after the corners closed
 The corners and the drawn loop had landed with every locked row met except startup. The
 start-up bench's waveforms at slow_cold were read, and the start-up path was reviewed once more
 by reading and hand calculation, with fixed-EMF runs on the landed cells to check the estimates.
-The start-up rows below come from ``signoff sim signoff/latrec.toml startup --corner
-slow_cold`` on the final cells (2026-12-24, schematic), the other runs from the make targets
-named.
+The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108ad
+(2026-12-24, extracted loop), the other runs from the make targets named, on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -292,9 +291,9 @@ named.
        with the whole 10 nF at VOUT; no t90 unless its window shows one pulse a side a cycle,
        the amplitude within 1% and VOUT drifting less than 0.5%.
      - ``test_reference_moving_100mv_per_us_gives_no_t90`` and the other reference tests in
-       ``tests/test_startup.py`` pass. Start-up bench: reference VOUT 1.892 V, amplitude 0.78%
-       low, drift +0.27%, EMF 0.585 V, one pulse a side a cycle; the run from 0 V ends at a
-       terminal amplitude of 1.97 V.
+       ``tests/test_startup.py`` pass. Start-up bench: reference VOUT 1.888 V, amplitude 0.85%
+       low, drift +0.13%, EMF 0.581 V, one pulse a side a cycle; the run from 0 V ends at a
+       terminal amplitude of 1.95 V.
    * - DR23
      - Between READY's (1.57 V) and CALRDY's (1.70 V) thresholds the decision stage turns on
        late whatever ION is, and the preset switching may lose VOUT.
@@ -303,8 +302,8 @@ named.
        edges, only cuts the start switches. Releasing the drivers at 1.57 V or at 1.69 V with
        the presets, or the loops before the drivers, each failed (doc/attempts/startup.md,
        attempts 7 to 11).
-     - Start-up bench: release at 13.38 us with VCTL 1.694 V at the first gate pulse, row
-       release_falls 0, row startup 13.75 us (6.25 us inside the limit). ``make
+     - Start-up bench: release at 13.79 us with VCTL 1.694 V at the first gate pulse, row
+       release_falls 0, row startup 14.08 us (5.92 us inside the limit). ``make
        startup-corners``: t90 12.50 us at tt and 12.42 us at fast_hot, no fall.
    * - DR24
      - The start path stopped at 1.44 to 1.49 V at the reference EMF, below READY: the start
@@ -316,7 +315,7 @@ named.
        75 mV of VSS; READY cuts the sense and holds the gate at VSS.
      - ``make plateau`` (CALRDY and READY held at VSS): the start path settles at 1.821 V,
        123 mV above CALRDY's rising threshold (row start_plateau). Start-up bench: at most
-       5.8 pC backwards a cycle, gate at 2 mV and VAC at -49 mV in the last cycle. At fast_hot
+       5.8 pC backwards a cycle, gate at 2 mV and VAC at -74 mV in the last cycle. At fast_hot
        the start switches return up to 30.5 pC a cycle in their first cycles, with VOUT near
        0.7 V, before the sense has its bias.
    * - DR25

@@ -24,9 +24,9 @@
 * REFERENCE TIMING
 * The amplitude loop runs from tlevel to tfreeze with the whole 10 nF at VOUT (tjoin is at 0 s),
 * and the window is the last 20 cycles before tref. At slow_cold the window held one pulse a
-* side a cycle, the amplitude 0.46% low and VOUT drifting +0.36%, at an EMF of 0.588 V. With
-* VOUT starting 25 mV higher the loop ended at 0.572 V and VOUT drifted -0.32%, and a freeze
-* at 2.0 us with the end at 3.7 us then gave -0.45% (reference-only runs, 2026-12-23).
+* side a cycle, the amplitude 0.85% low and VOUT drifting +0.13%, at an EMF of 0.581 V. A loop
+* running to 3.5 us with the window ending at 5.2 us met the amplitude within 0.25% but left VOUT
+* drifting +1.3%, because the EMF rose while the 10 nF was still charging (2026-12-24).
 .param thold = 0.3u
 .param tlevel = 1u
 .param tfreeze = 2.5u

@@ -47,25 +47,26 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2026-12-23 (27.0 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2026-12-24 (17.9 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| pce | at least 80 % | 89.417 | 90.299 | 88.549 | met | extracted loop |
-| pce_stretch | at least 88 % | 89.417 | - | - | met (stretch) | extracted loop |
-| vcr | at least 88 % | 94.09 | 95.182 | 94.186 | met | extracted loop |
-| function_tt | at least 80 % | 95.738 | - | - | met | extracted loop |
-| function | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
-| settle | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
-| cal_overshoot | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
-| reverse | at most 2 % | 1.3494 | - | - | met | extracted loop |
+| pce | at least 80 % | 89.431 | 90.245 | 88.514 | met | extracted loop |
+| pce_stretch | at least 88 % | 89.431 | - | - | met (stretch) | extracted loop |
+| vcr | at least 88 % | 94.886 | 95.139 | 93.685 | met | extracted loop |
+| function_tt | at least 80 % | 95.769 | - | - | met | extracted loop |
+| function | at least 80 % | 95.769 | 93.141 | 94.908 | met | extracted loop |
+| settle | at most 10 us | 0.51622 | 0.66372 | 0.66372 | met | extracted loop |
+| cal_overshoot | at most 20 % | 6.8914 | 4.6607 | 10.938 | met | extracted loop |
+| reverse | at most 2 % | 1.2866 | - | - | met | extracted loop |
 | droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | at most 20 us | - | not measured | - | not met | extracted loop |
-| ictl | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
-| model | at most 2 points | 0.6464 | - | - | met | model against transistors, extracted loop |
-| ready_fall | at least 1.45 V | - | 1.4874 | - | met | schematic |
-| calrdy_fall | at least 1.6 V | - | 1.6369 | - | met | schematic |
-| calrdy_rise | at most 1.75 V | - | 1.6979 | - | met | schematic |
+| startup | at most 20 us | - | 14.083 | - | met | extracted loop |
+| ictl | at most 0.8 mA | 0.70479 | - | - | met | extracted loop |
+| model | at most 2 points | 0.65994 | - | - | met | model against transistors, extracted loop |
+| ready_fall | at least 1.45 V | - | 1.688 | - | met | schematic |
+| calrdy_fall | at least 1.6 V | - | 1.6368 | - | met | schematic |
+| calrdy_rise | at most 1.75 V | - | 1.6983 | - | met | schematic |
+| release_falls | at most 0 | - | 0 | - | met | extracted loop |
 | acquire | at least 90 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | pulses_max | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | pulses_min | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
@@ -91,7 +92,7 @@ Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.65 points at tt. Row startup is met at slow_cold since the start switch's redesign and the new release order: t90 13.75 us with a reference that holds, and no READY or CALRDY fall after the release (`signoff sim signoff/latrec.toml startup --corner slow_cold` on the final cells, doc/attempts/startup.md, attempt 12). At tt and fast_hot the same bench reaches t90 in 12.5 and 12.4 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.66 points at tt. Row startup is met at slow_cold since the start switch's redesign and the new release order: t90 14.08 us with a reference that holds, and no READY or CALRDY fall after the release (the clean-clone run of the table above, doc/attempts/startup.md, attempt 12). At tt and fast_hot the same bench reaches t90 in 12.5 and 12.4 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Set-up and commands
 
@@ -112,9 +113,11 @@ Measured on this machine (8 cores), with one ngspice thread a run. The machine's
 
 | Run | Time | Against |
 |---|---|---|
-| clean-clone `CI=true bash .ci/run` of commit 0cf627a with an empty HOME, 24 signoff slots, 2026-12-23 | 27.0 minutes: spec 26.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met with 3 minutes to spare |
-| one pce point at tt in that run, levelled run of 7.7 us and settling run of 7 us, sharing the cores with up to 23 other runs | 25.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
-| a mismatch sample of pce (5.7 us), a vcr point (11.7 us), the startup bench (9.6 and 24 us), the same run | 17.7 to 18.1, 23.0 to 24.0 and 25.8 minutes | - |
+| clean-clone `CI=true bash .ci/run` of commit d8108ad with an empty HOME, 24 signoff slots, 2026-12-24 | 17.9 minutes: spec 17.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met |
+| the startup bench (reference of 4.2 us and run from 0 V of 24 us) and the pce point at tt and 3.0 V in that run | 17.3 and 16.4 minutes | - |
+| clean-clone `CI=true bash .ci/run` of commit 0cf627a with an empty HOME, 24 signoff slots, 2026-12-23 | 27.0 minutes: spec 26.3 minutes, faults 26 s; latrec_cal and pytest beside it | met with 3 minutes to spare |
+| one pce point at tt in the run of commit 0cf627a, levelled run of 7.7 us and settling run of 7 us, sharing the cores with up to 23 other runs | 25.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
+| a mismatch sample of pce (5.7 us), a vcr point (11.7 us), the startup bench (9.6 and 24 us), the run of commit 0cf627a | 17.7 to 18.1, 23.0 to 24.0 and 25.8 minutes | - |
 | clean-clone run of commit 75f4375 (8 slots, samples at 5.7 us), in the slow hour | 36.5 minutes | not met |
 | clean-clone runs of commits 0714134, 6597ed5 and 2852b5f (8 slots, samples at 7.7 us) | 28.4, 29.0 and 31.4 minutes | - |
 | clean-clone run of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling) | 25.0 minutes | - |
@@ -123,7 +126,7 @@ signoff starts each bench's points in the order of the rows that read them, lock
 
 ## Plots
 
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit 0cf627a (`python3 doc/plots.py --folder build/signoff/latrec/spec/pce/tt_vdd_3.0 --corner tt` in that clone), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` on commit 0cf627a and the figures of that clean-clone run. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
+The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit d8108ad (`python3 doc/plots.py --folder` on that clone's `build/signoff/latrec/spec/pce/tt_vdd_3.0`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` on the same cells and the figures of that clean-clone run. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
 
 ![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
 

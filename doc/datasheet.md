@@ -58,25 +58,26 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit 0cf627a with an empty HOME on 2026-12-23 (27.0 minutes, SIGNOFF OPEN for latrec and SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2026-12-24 (17.9 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.417 | 90.299 | 88.549 | met | extracted loop |
-| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.417 | - | - | met (stretch) | extracted loop |
-| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.09 | 95.182 | 94.186 | met | extracted loop |
-| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.738 | - | - | met | extracted loop |
-| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.738 | 93.131 | 94.87 | met | extracted loop |
-| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.51622 | 0.58997 | 0.66372 | met | extracted loop |
-| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 7.4942 | 6.6799 | 16.375 | met | extracted loop |
-| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.3494 | - | - | met | extracted loop |
+| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.431 | 90.245 | 88.514 | met | extracted loop |
+| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.431 | - | - | met (stretch) | extracted loop |
+| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.886 | 95.139 | 93.685 | met | extracted loop |
+| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.769 | - | - | met | extracted loop |
+| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.769 | 93.141 | 94.908 | met | extracted loop |
+| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.51622 | 0.66372 | 0.66372 | met | extracted loop |
+| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 6.8914 | 4.6607 | 10.938 | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.2866 | - | - | met | extracted loop |
 | droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | not measured | - | not met | extracted loop |
-| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.69932 | - | - | met | extracted loop |
-| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.6464 | - | - | met | model against transistors, extracted loop |
-| ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.4874 | - | met | schematic |
-| calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6369 | - | met | schematic |
-| calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6979 | - | met | schematic |
+| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.083 | - | met | extracted loop |
+| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.70479 | - | - | met | extracted loop |
+| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.65994 | - | - | met | model against transistors, extracted loop |
+| ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.688 | - | met | schematic |
+| calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6368 | - | met | schematic |
+| calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6983 | - | met | schematic |
+| release_falls | READY and CALRDY falls after the first release, start-up from 0 V at 2.0 V amplitude, 1 kohm, 1X | at most 0 | - | 0 | - | met | extracted loop |
 | acquire | share of a 100 mV step that one sampling pulse acquires, VCTL 1.6 V at the slow corner | at least 90 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | pulses_max | most rising gate edges a side in one cycle of the window, 200 ohm, 4X | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | pulses_min | fewest rising gate edges a side in one cycle of the window, 200 ohm, 4X | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
@@ -120,7 +121,7 @@ The model curves are drawn from the grids below, with the transistor points of r
 
 <!-- model: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-The grids below are from `make model` on commit 0cf627a of 2026-12-23, whose cells are the final cells, unchanged since commit 0714134.
+The grids below are from `make model` on commit d8108ad's cells of 2026-12-24, those of the clean-clone run above.
 
 PCE / VCR in % from the model at tt, with its parameters from the params bench's block decks at tt (`make model`):
 
@@ -130,10 +131,10 @@ PCE / VCR in % from the model at tt, with its parameters from the params bench's
 | 100 ohm | 4X | 87.5 / 90.0 | 89.7 / 92.6 | 90.8 / 93.9 | 91.2 / 94.4 |
 | 200 ohm | 1X | 85.8 / 88.7 | 88.1 / 91.5 | 89.2 / 92.9 | 89.4 / 93.4 |
 | 200 ohm | 4X | 86.5 / 92.8 | 88.1 / 94.7 | 88.8 / 95.7 | 88.9 / 96.1 |
-| 500 ohm | 4X | 78.6 / 94.8 | 79.9 / 96.1 | 80.3 / 96.8 | 80.3 / 97.1 |
+| 500 ohm | 4X | - | 79.9 / 96.1 | 80.3 / 96.8 | 80.3 / 97.1 |
 | 1000 ohm | 1X | 74.5 / 94.9 | 75.8 / 96.0 | 75.8 / 96.6 | 75.4 / 96.8 |
 | 1000 ohm | 4X | 67.0 / 95.7 | 68.3 / 96.7 | 68.6 / 97.3 | 68.4 / 97.5 |
-| 2000 ohm | 1X | 61.5 / 96.0 | 62.7 / 96.9 | 62.4 / 97.3 | 61.8 / 97.5 |
+| 2000 ohm | 1X | 61.5 / 96.1 | 62.7 / 96.9 | 62.4 / 97.3 | 61.8 / 97.5 |
 
 PCE / VCR in % from the model at slow_cold, with its parameters from the params bench's block decks at slow_cold (`make model`):
 
@@ -152,7 +153,7 @@ PCE / VCR in % from the model at fast_hot, with its parameters from the params b
 
 | Load | Width | 2 V | 2.5 V | 3 V | 3.3 V |
 |---|---|---|---|---|---|
-| 50 ohm | 4X | 83.9 / 83.8 | 87.1 / 87.5 | 88.8 / 89.4 | 89.4 / 90.2 |
+| 50 ohm | 4X | 83.9 / 83.9 | 87.1 / 87.5 | 88.8 / 89.4 | 89.4 / 90.2 |
 | 100 ohm | 4X | 87.2 / 89.7 | 89.3 / 92.1 | 90.2 / 93.4 | 90.6 / 93.9 |
 | 200 ohm | 1X | 85.0 / 87.9 | 87.2 / 90.6 | 88.2 / 92.0 | 88.4 / 92.6 |
 | 200 ohm | 4X | 86.3 / 92.7 | 87.7 / 94.4 | 88.3 / 95.3 | 88.4 / 95.7 |
@@ -163,13 +164,13 @@ PCE / VCR in % from the model at fast_hot, with its parameters from the params b
 
 A dash marks a point where the model found no steady state that repeats every carrier period.
 
-The model bench puts the model 0.65 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
+The model bench puts the model 0.66 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
-The grids come from `make model` on commit 0cf627a, whose cells and layout are those of the clean-clone run above. A grid point takes about 3 s of CPU.
+The grids come from `make model` on the cells and layout of the clean-clone run above (12.6 minutes for the three corners, 2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- the edges that the loops settle to at light load. At 1 kohm, 1X the model's VCR (96.6% at tt, 3.0 V) stands 2.5 points above the transistors' 94.1% (row vcr in the run above), with the loops off their rails there; what makes that difference has not been traced;
+- the edges that the loops settle to at light load. At 1 kohm, 1X the model's VCR (96.6% at tt, 3.0 V) stands 1.7 points above the transistors' 94.9% (row vcr in the run above), with the loops off their rails there; what makes that difference has not been traced;
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;

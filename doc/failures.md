@@ -207,7 +207,7 @@ At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `be
 ## Start-up reference that did not hold
 
 The start-up bench's levelled run froze its EMF at 0.433 V with only 2 nF of the output capacitor at VOUT during the loop, and VOUT was still falling about 100 mV/us at its end (1.98 V at 8 us, 1.83 V at 9.5 us). That EMF can deliver at most E^2/(8 x 8.52 ohm) = 2.75 mW, while 1.89 V into 1 kohm takes 3.57 mW, so the bench's final VOUT and EMF were a transient, and its run from 0 V was made at a terminal amplitude of 1.77 V. The bench checked the amplitude but not VOUT's drift.
-The reference now starts near the calibrated state with the whole 10 nF at VOUT, and `benches/startup.py` prints no t90 unless its window shows one pulse a side a cycle, the amplitude within 1% and VOUT drifting less than 0.5%. It settles at an EMF of 0.585 V (`signoff sim signoff/latrec.toml startup --corner slow_cold`, 2026-12-23, doc/attempts/startup.md, attempt 12).
+The reference now starts near the calibrated state with the whole 10 nF at VOUT, and `benches/startup.py` prints no t90 unless its window shows one pulse a side a cycle, the amplitude within 1% and VOUT drifting less than 0.5%. It settles at an EMF of 0.581 V (the clean-clone `.ci/run` of commit d8108ad, 2026-12-24, doc/attempts/startup.md, attempt 12).
 
 ## Start switch conducting backwards
 

@@ -43,7 +43,7 @@ Attempt 7 ran the start-up bench itself. Attempts 8 to 11 ran a scratch copy of 
 | 9 | the drivers and the loops released together by CALRDY (1.698 V), which also cuts the start switches | No fall. CALRDY rises at 13.9 us, the switching runs with one pulse a side a cycle from the first microsecond, the on filter leaves its preset at once, and VOUT climbs from 1.71 to 1.86 V by 23 us. |
 | 10 | READY lengthened to rise at 1.726 V, above CALRDY, so the loops are released about 0.8 us before the drivers | No fall, VOUT 1.861 V at 23 us, but the off filter drifts up 0.19 V/us while the drivers wait, since no POFF corrects it, and with READY held at VSS it runs to 1.84 V. A dip that leaves VOUT between the two thresholds would start the drivers with the latest turn-off. Not kept. |
 | 11 | READY at 1.69 V and CALRDY at 1.73 V, so the drivers start at their presets before the loops | The preset switching holds VOUT at 1.670 V, below CALRDY's rising threshold, turning on 2.9 ns early with the control current up from 0.2 to 0.48 mA. The loops are never released. Not kept. |
-| 12 | as 9, with READY kept as the start switches' cut at 1.763 V rising and 1.688 V falling, above CALRDY, so the start switches still help while the loops settle and return before the drivers stop (`signoff sim signoff/latrec.toml startup --corner slow_cold`) | Row startup met: t90 13.75 us, 6.25 us inside the limit. The reference holds with VOUT 1.892 V, the amplitude 0.78% low, a drift of +0.27% and an EMF of 0.585 V. CALRDY releases at 13.38 us with VCTL 1.694 V at the first gate pulse, READY cuts the start switches at 15.5 us, nothing falls (row release_falls 0), and the run ends at 99.1% of the reference with one pulse a side a cycle. The start switches return at most 5.8 pC a cycle, at 13.35 us, near the release. |
+| 12 | as 9, with READY kept as the start switches' cut at 1.763 V rising and 1.688 V falling, above CALRDY, so the start switches still help while the loops settle and return before the drivers stop (the clean-clone `.ci/run` of commit d8108ad, 2026-12-24, extracted loop) | Row startup met: t90 14.08 us, 5.92 us inside the limit. The reference holds with VOUT 1.888 V, the amplitude 0.85% low, a drift of +0.13% and an EMF of 0.581 V. CALRDY releases at 13.79 us with VCTL 1.694 V at the first gate pulse, READY then cuts the start switches, nothing falls (row release_falls 0), and the run ends at 98.5% of the reference with one pulse a side a cycle. The start switches return at most 5.8 pC a cycle, at the release. A `signoff sim` of the bench before the plateau's CALRDY hold and the last estimates were added to the shared deck gave t90 13.75 us with the amplitude 0.78% low and an EMF of 0.585 V, so the reference's loop moves by about 0.7% of EMF with the deck's numerics. |
 
 The start path does better than the preset switching below about 1.7 V at ss and -40 C, and the calibrated switching does better above it. The comparator's off decision is too slow there for the presets alone, and the on preset is early enough to hold VOUT at 1.67 V, so the loops have to run from the moment the drivers do. CALRDY therefore releases both, and READY, which used to release the drivers, now only cuts the start switches once the active rectifier has lifted VOUT 65 mV above that release.
 
