@@ -425,11 +425,18 @@ def dip_figures(vectors, vdd, cycles=CYCLES):
 
 # COMMAND LINE
 
-def run_startup(args):
+def reference_and_run(args, name, tstop_us, names):
+    """The reference's figures and problems, and the second run, checked for its EMF."""
     levelled = read_run(args.folder, "levelled", args.levelled_us, LEVELLED_VECTORS)
-    figures, levelled_problems = levelled_figures(levelled, args.vdd)
-    start = read_run(args.folder, "start", args.start_us, START_VECTORS)
-    check_emf(start, figures["levelled_emf_v"])
+    figures, problems = levelled_figures(levelled, args.vdd)
+    second = read_run(args.folder, name, tstop_us, names)
+    check_emf(second, figures["levelled_emf_v"])
+    return figures, problems, second
+
+
+def run_startup(args):
+    figures, levelled_problems, start = reference_and_run(
+        args, "start", args.start_us, START_VECTORS)
     more, notes = startup_figures(start, figures["levelled_vout_v"], levelled_problems)
     figures.update(more)
 
@@ -444,10 +451,8 @@ def run_startup(args):
 
 
 def run_plateau(args):
-    levelled = read_run(args.folder, "levelled", args.levelled_us, LEVELLED_VECTORS)
-    figures, problems = levelled_figures(levelled, args.vdd)
-    plateau = read_run(args.folder, "plateau", args.plateau_us, PLATEAU_VECTORS)
-    check_emf(plateau, figures["levelled_emf_v"])
+    figures, problems, plateau = reference_and_run(
+        args, "plateau", args.plateau_us, PLATEAU_VECTORS)
     more, notes = plateau_figures(plateau)
     figures.update(more)
     notes = [f"the reference is not steady: {problem}" for problem in problems] + notes
