@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 plateau dip startup-corners crossings model plots results datasheet clean
+.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 plateau dip startup-corners crossings sweep model plots results datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -86,6 +86,28 @@ crossings: setup layout
 	done
 	grep -H "^row \|^signoff sim exit" build/crossings/*.log
 
+# Outside CI: levelled points of the whole circuit, extracted loop, across load, width and amplitude
+# at tt, and the heaviest and lightest loads at the slow and fast corners. doc/sweep.py collects
+# them into build/sweep/sweep.json, and the shell's times give the sweep's CPU time.
+SWEEP_AMPLITUDES = 2.0,2.5,3.0,3.3
+SWEEP = signoff sim $(EXTRA) sweep --samples 0
+sweep: setup layout
+	rm -rf build/sweep
+	mkdir -p build/sweep
+	bash -c 'TIMEFORMAT="sweep: %R s wall, %U s user, %S s system"; time { \
+		$(SWEEP) --corner tt --at rl=100,200,500 --at sel=1 --at vdd=$(SWEEP_AMPLITUDES) -j 3 \
+			--out build/sweep/tt_4x > build/sweep/tt_4x.log 2>&1 & \
+		$(SWEEP) --corner tt --at rl=500,1000,2000 --at sel=0 --at vdd=$(SWEEP_AMPLITUDES) -j 3 \
+			--out build/sweep/tt_1x > build/sweep/tt_1x.log 2>&1 & \
+		{ $(SWEEP) --corner slow_cold --at rl=100 --at sel=1 --at vdd=2.0 --out build/sweep/slow_4x; \
+		  $(SWEEP) --corner slow_cold --at rl=2000 --at sel=0 --at vdd=2.0 --out build/sweep/slow_1x; \
+		} > build/sweep/slow.log 2>&1 & \
+		{ $(SWEEP) --corner fast_hot --at rl=100 --at sel=1 --at vdd=3.3 --out build/sweep/fast_4x; \
+		  $(SWEEP) --corner fast_hot --at rl=2000 --at sel=0 --at vdd=3.3 --out build/sweep/fast_1x; \
+		} > build/sweep/fast.log 2>&1 & \
+		wait; }' 2>&1 | tee build/sweep/cpu.txt
+	$(PYTHON) doc/sweep.py | tee build/sweep/table.md
+
 # Model PCE and VCR over load and amplitude at each corner, from the params bench's block decks
 MODEL_CORNERS = tt slow_cold fast_hot
 model: setup layout
@@ -107,9 +129,10 @@ plots: setup
 results:
 	$(PYTHON) doc/results.py --run "$(RUN)"
 
-# datasheet tables from the last `make check` and `make model`; RUN names the sign-off run, MODEL_RUN the model's
+# datasheet tables from the last `make check`, `make model` and `make sweep`; RUN, MODEL_RUN and
+# SWEEP_RUN name those runs, SWEEP_CPU the sweep's CPU time
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)" --model-run "$(MODEL_RUN)"
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --model-run "$(MODEL_RUN)" --sweep-run "$(SWEEP_RUN)" --sweep-cpu "$(SWEEP_CPU)"
 
 clean:
 	rm -rf build

@@ -1,17 +1,9 @@
 * LATREC hold0 bench: every calibration filter held at 0 V, levelled at the corner's amplitude
 * Shows where the uncalibrated rectifier leaves VOUT, which must clear CALRDY's rising
-* threshold for the loops to start. Rows set rl to 200 ohm (4X) or 1 kohm (1X).
+* threshold for the loops to start. Rows give rl, 200 ohm (4X) or 1 kohm (1X).
 
-.param rl = 200
 .param sel = {rl < 500 ? 1 : 0}
 .param cin = 20p
-.param emf0 = {vdd * (0.154 + 160 / rl) - 0.132}
-.param vstart = {vdd * (0.9 + 10 / rl)}
-.param fon0 = 0
-.param foff0 = 0
-.param tlevel = 2u
-.param tfreeze = {rl < 500 ? 6u : 8u}
-.param tstop = {tfreeze + 1.7u}
 .param settle = 0
 
 * FILTERS HELD
@@ -23,4 +15,8 @@ Vhfoffa xdut.xcal1.foff 0 0
 Vhfoffb xdut.xcal2.foff 0 0
 
 .include $ROOT/benches/include/run.sp
+
+* The held filters start where they are held.
+.param fon0 = 0
+.param foff0 = 0
 .end

@@ -109,6 +109,16 @@ def plain_name(name):
     return name
 
 
+def run_value(vectors, name):
+    """Value of a deck parameter written as a constant vector."""
+    if name not in vectors:
+        raise MeasureError(f"missing vector: {name}")
+    values = vectors[name]
+    if len(values) == 0 or not np.all(values == values[0]) or not np.isfinite(values[0]):
+        raise MeasureError(f"{name} is not a finite constant over the run")
+    return float(values[0])
+
+
 def require(vectors, names=REQUIRED):
     missing = [name for name in names if name not in vectors]
     if missing:
@@ -243,6 +253,20 @@ def conversion(vectors, window, vdd):
     }
 
 
+def levelling(vectors, window, vdd):
+    """Amplitude, VOUT and drift over the window, and what keeps the run from counting as steady."""
+    figures = conversion(vectors, window, vdd)
+    figures["vout_drift_pct"] = vout_drift(vectors, window)
+    problems = []
+    if not abs(figures["amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
+        problems.append(f"amplitude {figures['amp_err_pct']:+.3g}% off its target, "
+                        f"{AMPLITUDE_TOLERANCE:g}% allowed")
+    if not abs(figures["vout_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
+        problems.append(f"VOUT drifts {figures['vout_drift_pct']:+.3g}% over the window, "
+                        f"{VOUT_DRIFT_TOLERANCE:g}% allowed")
+    return figures, problems
+
+
 def reverse_charge(vectors, window):
     t = vectors["time"]
     figures = {}
@@ -350,17 +374,9 @@ def measure(vectors, rl, vdd, freq=13.56e6, cycles=20, qg=None, frail=1.0):
     window = window_edges(edges, cycles)
     messages = []
 
-    levelled = conversion(vectors, window, vdd)
-    levelled["vout_drift_pct"] = vout_drift(vectors, window)
+    levelled, level_problems = levelling(vectors, window, vdd)
     if qg is not None:
         levelled["qg_pc"] = 1e12 * qg
-    level_problems = []
-    if not abs(levelled["amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
-        level_problems.append(f"amplitude {levelled['amp_err_pct']:+.3g}% off its target, "
-                              f"{AMPLITUDE_TOLERANCE:g}% allowed")
-    if not abs(levelled["vout_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
-        level_problems.append(f"VOUT drifts {levelled['vout_drift_pct']:+.3g}% over the window, "
-                              f"{VOUT_DRIFT_TOLERANCE:g}% allowed")
     if level_problems:
         messages.extend(f"no steady-state figures: {problem}" for problem in level_problems)
         return {key: value for key, value in levelled.items()
@@ -478,9 +494,7 @@ def report(label, figures, messages=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Whole-rectifier figures from an ngspice raw file.")
-    parser.add_argument("raw", help="ngspice raw file (binary or ASCII)")
-    parser.add_argument("--rl", type=float, required=True, help="load resistance, ohm")
-    parser.add_argument("--vdd", type=float, required=True, help="target amplitude, V")
+    parser.add_argument("raw", help="ngspice raw file (binary or ASCII) holding rl and vdd as constant vectors")
     parser.add_argument("--freq", type=float, default=13.56e6, help="carrier, Hz")
     parser.add_argument("--cycles", type=int, default=20, help="window length in EMF cycles")
     charge = parser.add_mutually_exclusive_group()
@@ -493,14 +507,18 @@ def main(argv=None):
     try:
         qg = args.qg if args.qg_file is None else read_number(args.qg_file)
         vectors = read_raw(args.raw)
-        figures, messages = measure(vectors, args.rl, args.vdd, args.freq,
+        rl = run_value(vectors, "rl")
+        figures, messages = measure(vectors, rl, run_value(vectors, "vdd"), args.freq,
                                     args.cycles, qg, args.frail)
         if args.settle is not None:
             settle_raw = read_settle_note(args.settle)
             if settle_raw is None:
                 messages.append("no settle_us or overshoot_pct: the deck made no settling run here")
             else:
-                more, notes = settling(read_raw(settle_raw), args.rl, args.cycles, args.frail)
+                settle_vectors = read_raw(settle_raw)
+                if run_value(settle_vectors, "rl") != rl:
+                    raise MeasureError("the settling run's rl differs from the levelled run's")
+                more, notes = settling(settle_vectors, rl, args.cycles, args.frail)
                 figures.update(more)
                 messages.extend(notes)
     except MeasureError as error:

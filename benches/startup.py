@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import (AMPLITUDE_TOLERANCE, VOUT_DRIFT_TOLERANCE, MeasureError, amplitude,
-                     crossings, extreme_between, mean, pulse_counts, report, read_raw,
-                     vout_drift, window_edges)
+from measure import (VOUT_DRIFT_TOLERANCE, MeasureError, amplitude, crossings,
+                     extreme_between, levelling, mean, pulse_counts, read_raw, report, require,
+                     run_value, vout_drift, window_edges)
 
 FREQ = 13.56e6
 CYCLES = 20
@@ -21,17 +21,12 @@ QUIET_US = 1.0            # the backward-charge summary starts here
 DIP_BAND = 0.01           # VOUT after the dip against its level
 DIP_RECOVERY_US = 10.0
 
-# Run lengths in benches/include/startup.sp
-# The run from 0 V lasts 24 us. A start that meets the 20 us limit then has 4 us more
-# before its final VOUT is judged against the reference.
-LEVELLED_US = 4.2
-START_US = 24.0
-PLATEAU_US = 40.0
-DIP_US = 17.8
 EMF_TOLERANCE = 1e-4      # share of the amplitude
 
-VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b")
-LEVELLED_VECTORS = (*VECTORS, "ictl", "rl", "tjoin")
+# Each raw file holds its run's length as tstop. The run from 0 V lasts 24 us, so a start that
+# meets the 20 us limit has 4 us more before its final VOUT is judged against the reference.
+VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b", "tstop")
+LEVELLED_VECTORS = (*VECTORS, "ictl", "vdd", "rl", "tjoin")
 START_VECTORS = (*VECTORS, "ready", "calrdy", "gsa", "gsb", "isa", "isb")
 PLATEAU_VECTORS = (*VECTORS, "ihold")
 DIP_VECTORS = (*LEVELLED_VECTORS, "ready", "calrdy", "tdip", "tcut", "depth")
@@ -43,32 +38,18 @@ TABLE_COLUMNS = ("cycle", "start_us",
 
 # RUN FILES
 
-def read_run(folder, name, tstop_us, names=VECTORS):
+def read_run(folder, name, names=VECTORS):
     raw = Path(folder) / f"{name}.raw"
     vectors = read_raw(raw)
-    check_vectors(vectors, tstop_us * 1e-6, raw, names)
+    try:
+        require(vectors, names)
+        tstop = run_value(vectors, "tstop")
+    except MeasureError as error:
+        raise MeasureError(f"{raw}: {error}") from None
+    if vectors["time"][-1] < tstop * (1 - 1e-6):
+        raise MeasureError(f"{raw}: ends at {vectors['time'][-1] * 1e6:.4g} us, "
+                           f"before {tstop * 1e6:.4g} us")
     return vectors
-
-
-def check_vectors(vectors, tstop, source, names=VECTORS):
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise MeasureError(f"{source}: missing vector(s): {', '.join(missing)}")
-    time = vectors["time"]
-    if len(time) < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError(f"{source}: time is too short or not monotonic")
-    if not all(np.all(np.isfinite(vectors[name])) for name in names):
-        raise MeasureError(f"{source}: NaN or infinite values")
-    if time[-1] < tstop * (1 - 1e-6):
-        raise MeasureError(f"{source}: ends at {time[-1] * 1e6:.4g} us, before {tstop * 1e6:.4g} us")
-
-
-def flag(vectors, name):
-    """Value of a deck parameter written as a constant vector."""
-    values = vectors[name]
-    if not np.all(values == values[0]):
-        raise MeasureError(f"{name} is not constant over the run")
-    return float(values[0])
 
 
 # MEASUREMENTS
@@ -152,25 +133,25 @@ def settled_problems(counts, ratio, band=SETTLED_BAND):
     return problems
 
 
-def levelled_figures(vectors, vdd, cycles=CYCLES):
+def levelled_figures(vectors, cycles=CYCLES):
     t = vectors["time"]
     window = last_window(vectors, cycles)
     counts = pulse_counts(vectors, window)
+    steady, problems = levelling(vectors, window, run_value(vectors, "vdd"))
+    problems = [f"the levelled run's {problem}" for problem in problems]
     figures = {
-        "levelled_vout_v": float(mean(t, vectors["vout"], window[0], window[-1])),
-        "levelled_amp_v": amplitude(vectors, window),
+        "levelled_vout_v": steady["vout_v"],
+        "levelled_amp_v": steady["amp_v"],
+        "levelled_amp_err_pct": steady["amp_err_pct"],
+        "levelled_drift_pct": steady["vout_drift_pct"],
         "levelled_emf_v": emf_amplitude(vectors, window[0], window[-1]),
         "levelled_pulses_min": int(counts.min()),
         "levelled_pulses_max": int(counts.max()),
     }
-    if not figures["levelled_vout_v"] > 0:
-        raise MeasureError(f"the levelled VOUT is {figures['levelled_vout_v']:.4g} V")
-    figures["levelled_amp_err_pct"] = 100 * (figures["levelled_amp_v"] - vdd) / vdd
-    figures["levelled_drift_pct"] = vout_drift(vectors, window)
 
     # Power balance
     # No steady state takes more than the coil can deliver into a matched load, E^2 / 8 R.
-    rl = flag(vectors, "rl")
+    rl = run_value(vectors, "rl")
     if not rl > 0:
         raise MeasureError(f"the load is {rl:.4g} ohm")
     load = mean(t, vectors["vout"] ** 2 / rl + vectors["vctl"] * vectors["ictl"],
@@ -178,17 +159,10 @@ def levelled_figures(vectors, vdd, cycles=CYCLES):
     figures["levelled_load_mw"] = 1e3 * float(load)
     figures["levelled_available_mw"] = 1e3 * figures["levelled_emf_v"] ** 2 / (8 * RCOIL)
 
-    problems = []
     pulses = one_pulse_problem(counts, "the levelled run")
     if pulses:
         problems.append(pulses)
-    if not abs(figures["levelled_amp_err_pct"]) <= AMPLITUDE_TOLERANCE:
-        problems.append(f"the levelled run's amplitude is {figures['levelled_amp_err_pct']:+.3g}% "
-                        f"off its target, {AMPLITUDE_TOLERANCE:g}% allowed")
-    if not abs(figures["levelled_drift_pct"]) <= VOUT_DRIFT_TOLERANCE:
-        problems.append(f"the levelled VOUT drifts {figures['levelled_drift_pct']:+.3g}% over "
-                        f"its window, {VOUT_DRIFT_TOLERANCE:g}% allowed")
-    join = flag(vectors, "tjoin")
+    join = run_value(vectors, "tjoin")
     if not join <= window[0]:
         problems.append(f"part of the output capacitor joins VOUT only at {1e6 * join:.4g} us, "
                         f"after the levelled window starts at {1e6 * window[0]:.4g} us")
@@ -373,12 +347,12 @@ def plateau_figures(vectors, cycles=CYCLES):
 
 # AMPLITUDE DIP
 
-def dip_figures(vectors, vdd, cycles=CYCLES):
+def dip_figures(vectors, cycles=CYCLES):
     """Reference checks before the dip, and VOUT's return after the EMF is restored."""
     t = vectors["time"]
-    start = flag(vectors, "tdip")
-    restore = start + flag(vectors, "tcut")
-    depth = flag(vectors, "depth")
+    start = run_value(vectors, "tdip")
+    restore = start + run_value(vectors, "tcut")
+    depth = run_value(vectors, "depth")
     if not t[0] < start < restore < t[-1]:
         raise MeasureError(f"the dip from {1e6 * start:.4g} to {1e6 * restore:.4g} us "
                            f"is not inside the run")
@@ -388,7 +362,7 @@ def dip_figures(vectors, vdd, cycles=CYCLES):
 
     before = t <= start
     reference = {name: values[before] for name, values in vectors.items()}
-    figures, problems = levelled_figures(reference, vdd, cycles)
+    figures, problems = levelled_figures(reference, cycles)
     level = figures["levelled_vout_v"]
 
     # EMF during and after the cut
@@ -425,18 +399,17 @@ def dip_figures(vectors, vdd, cycles=CYCLES):
 
 # COMMAND LINE
 
-def reference_and_run(args, name, tstop_us, names):
+def reference_and_run(folder, name, names):
     """The reference's figures and problems, and the second run, checked for its EMF."""
-    levelled = read_run(args.folder, "levelled", args.levelled_us, LEVELLED_VECTORS)
-    figures, problems = levelled_figures(levelled, args.vdd)
-    second = read_run(args.folder, name, tstop_us, names)
+    levelled = read_run(folder, "levelled", LEVELLED_VECTORS)
+    figures, problems = levelled_figures(levelled)
+    second = read_run(folder, name, names)
     check_emf(second, figures["levelled_emf_v"])
     return figures, problems, second
 
 
 def run_startup(args):
-    figures, levelled_problems, start = reference_and_run(
-        args, "start", args.start_us, START_VECTORS)
+    figures, levelled_problems, start = reference_and_run(args.folder, "start", START_VECTORS)
     more, notes = startup_figures(start, figures["levelled_vout_v"], levelled_problems)
     figures.update(more)
 
@@ -451,8 +424,7 @@ def run_startup(args):
 
 
 def run_plateau(args):
-    figures, problems, plateau = reference_and_run(
-        args, "plateau", args.plateau_us, PLATEAU_VECTORS)
+    figures, problems, plateau = reference_and_run(args.folder, "plateau", PLATEAU_VECTORS)
     more, notes = plateau_figures(plateau)
     figures.update(more)
     notes = [f"the reference is not steady: {problem}" for problem in problems] + notes
@@ -460,8 +432,7 @@ def run_plateau(args):
 
 
 def run_dip(args):
-    vectors = read_run(args.folder, "dip", args.dip_us, DIP_VECTORS)
-    return dip_figures(vectors, args.vdd)
+    return dip_figures(read_run(args.folder, "dip", DIP_VECTORS))
 
 
 def main(argv=None):
@@ -470,12 +441,7 @@ def main(argv=None):
                     "plateau with the drivers held off, or an amplitude dip, from the raw "
                     "files that benches/include/startup.sp writes.")
     parser.add_argument("folder", help="run folder holding the deck's raw files")
-    parser.add_argument("--vdd", type=float, required=True, help="amplitude that the reference holds, V")
     parser.add_argument("--mode", choices=("startup", "plateau", "dip"), default="startup")
-    parser.add_argument("--levelled-us", type=float, default=LEVELLED_US)
-    parser.add_argument("--start-us", type=float, default=START_US)
-    parser.add_argument("--plateau-us", type=float, default=PLATEAU_US)
-    parser.add_argument("--dip-us", type=float, default=DIP_US)
     args = parser.parse_args(argv)
 
     modes = {"startup": run_startup, "plateau": run_plateau, "dip": run_dip}

@@ -7,10 +7,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "doc"))
 from results import CORNERS, limit, read_values, row_cells, rows, source  # noqa: E402
+from sweep import table as sweep_table  # noqa: E402
 
 DATASHEET = ROOT / "doc/datasheet.md"
 VALUES = ROOT / "build/signoff/latrec/spec/values.csv"
 GRIDS = ROOT / "build/model"
+SWEEP = ROOT / "build/sweep/sweep.json"
 STAMP = "<!-- made by doc/datasheet.py; do not edit by hand -->"
 
 class DatasheetError(Exception):
@@ -87,6 +89,23 @@ def model_block(values, model_run):
     return "\n".join(parts)
 
 
+def sweep_block(sweep_run, cpu):
+    try:
+        points = json.loads(SWEEP.read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"cannot read the sweep {SWEEP}: {error}; run `make sweep` first")
+    text, notes = sweep_table(points)
+    levelled = sum("pce_pct" in point["figures"] for point in points)
+    parts = [f"Points from {sweep_run} ({cpu}). {levelled} of {len(points)} points levelled; "
+             "a dash means that the point printed no such figure. The model's figures are "
+             "those of `make model` at the same corner, and the gap is the model's figure less "
+             "the transistors'.", "", text]
+    if notes:
+        parts += ["", "Points without steady-state figures, with what their measurement printed:",
+                  "", *notes]
+    return "\n".join(parts)
+
+
 def fill(text, name, block):
     begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
     if begin not in text or end not in text:
@@ -102,12 +121,15 @@ def main(argv=None):
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", required=True, help="words naming the run that made the figures")
     parser.add_argument("--model-run", required=True, help="words naming the `make model` run of the grids")
+    parser.add_argument("--sweep-run", required=True, help="words naming the `make sweep` run")
+    parser.add_argument("--sweep-cpu", required=True, help="words giving the sweep's CPU time")
     args = parser.parse_args(argv)
     try:
         values = read_values(args.values)
         text = DATASHEET.read_text()
         text = fill(text, "rows", rows_table(values, args.run))
         text = fill(text, "model", model_block(values, args.model_run))
+        text = fill(text, "sweep", sweep_block(args.sweep_run, args.sweep_cpu))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -63,7 +63,7 @@ def switching(vectors, path, corner):
     figure.savefig(path, dpi=90)
 
 
-def model_curves(grids, values, path):
+def model_curves(grids, values, sweep, path):
     colours = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.6))
     for corner, grid in grids.items():
@@ -86,6 +86,19 @@ def model_curves(grids, values, path):
         for corner, figures in values.get(row, {}).items():
             axis.plot([load] * len(figures), figures, "o", ms=5, mfc="none",
                       color=colours.get(corner, "black"), label=f"transistors {corner}, 3 V")
+    # Sweep points at the amplitudes that the curves show, filled where they levelled
+    markers = {2.0: "v", 3.0: "s", 3.3: "^"}
+    for point in sweep:
+        marker = markers.get(point["amplitude_v"])
+        if marker is None or "pce_pct" not in point["figures"]:
+            continue
+        if (point["width"] == "4x") != (point["rl_ohm"] <= 500):
+            continue
+        colour = colours.get(point["corner"], "black")
+        left.plot(point["rl_ohm"], point["figures"]["pce_pct"], marker, ms=4, color=colour)
+        right.plot(point["rl_ohm"], point["figures"]["vcr_pct"], marker, ms=4, color=colour)
+    for amplitude, marker in markers.items():
+        left.plot([], [], marker, ms=4, color="gray", label=f"sweep, {amplitude:g} V")
     left.set_ylabel("PCE (%)")
     right.set_ylabel("VCR (%)")
     for axis in (left, right):
@@ -95,7 +108,7 @@ def model_curves(grids, values, path):
     left.legend(fontsize=6)
     left.set_title("PCE, 4X to 500 ohm and 1X above", fontsize=9)
     right.set_title("VCR", fontsize=9)
-    figure.text(0.99, 0.005, "made by doc/plots.py from the model grids and the sign-off figures",
+    figure.text(0.99, 0.005, "made by doc/plots.py from the model grids, the sign-off figures and make sweep",
                 ha="right", fontsize=6, color="gray")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
@@ -119,7 +132,8 @@ def main(argv=None):
                         help="run folder holding run.raw (levelled) and settle.raw (settling)")
     parser.add_argument("--corner", default="tt", help="corner named in the titles and file names")
     parser.add_argument("--model", action="store_true",
-                        help="draw only the model curves, from build/model/grid_CORNER.json and values.csv")
+                        help="draw only the model curves, from build/model/grid_CORNER.json, values.csv "
+                             "and build/sweep/sweep.json")
     parser.add_argument("--values", default=str(ROOT / "build/signoff/latrec/spec/values.csv"),
                         help="signoff's values.csv, for the transistor points of the model curves")
     args = parser.parse_args(argv)
@@ -128,11 +142,12 @@ def main(argv=None):
             grids = {corner: json.loads((ROOT / f"build/model/grid_{corner}.json").read_text())
                      for corner in ("tt", "slow_cold", "fast_hot")}
             values = read_figures(args.values)
+            sweep = json.loads((ROOT / "build/sweep/sweep.json").read_text())
         except (OSError, ValueError, KeyError) as error:
-            print(f"plots: {error}; run 'make model' and 'make check' first", file=sys.stderr)
+            print(f"plots: {error}; run 'make model', 'make check' and 'make sweep' first", file=sys.stderr)
             return 1
         OUT.mkdir(parents=True, exist_ok=True)
-        model_curves(grids, values, OUT / "model_curves.png")
+        model_curves(grids, values, sweep, OUT / "model_curves.png")
         return 0
     try:
         levelled = read_raw(Path(args.folder) / "run.raw")

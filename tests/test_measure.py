@@ -81,6 +81,11 @@ def bench(edges=EDGES):
     }
 
 
+def with_terms(vectors, rl=RL, vdd=3.0):
+    """The deck writes the load and the amplitude as constant vectors beside the waveforms."""
+    return {**vectors, "rl": np.full_like(vectors["time"], rl), "vdd": np.full_like(vectors["time"], vdd)}
+
+
 def window_of(vectors, cycles=20):
     return measure.window_edges(measure.cycle_edges(vectors), cycles)
 
@@ -140,9 +145,11 @@ let foffa = 0.4 + 0*time
 let fonb = 0.35 + 0*time
 let foffb = 0.45 + 0*time
 let qgate = 0*time
-write bench.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb qgate
+let rl = 480 + 0*time
+let vdd = 3 + 0*time
+write bench.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb qgate rl vdd
 set filetype=ascii
-write bench_ascii.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb qgate
+write bench_ascii.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa idpb fona foffa fonb foffb qgate rl vdd
 .endc
 .end
 """
@@ -220,7 +227,7 @@ def test_raw_garbled(ngspice_raw, tmp_path):
 
 def test_cli_on_ngspice_file(ngspice_raw):
     (ngspice_raw / "settle.txt").write_text("bench_ascii.raw\n")
-    result = run_cli(ngspice_raw / "bench.raw", "--rl", RL, "--vdd", 3.0, "--qg", 50e-12,
+    result = run_cli(ngspice_raw / "bench.raw", "--qg", 50e-12,
                      "--settle", ngspice_raw / "settle.txt")
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
@@ -253,8 +260,8 @@ def test_cli_missing_vector(tmp_path):
     vectors = bench(edges=25)
     del vectors["fonb"]
     path = tmp_path / "short.raw"
-    write_ascii_raw(path, vectors)
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0)
+    write_ascii_raw(path, with_terms(vectors))
+    result = run_cli(path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "fonb" in result.stderr
@@ -570,10 +577,10 @@ def test_pulses_referred_to_half_vout():
 
 def test_cli_output_lines(tmp_path):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
+    write_ascii_raw(path, with_terms(bench(edges=30)))
     note = tmp_path / "settle.txt"
     note.write_text("bench.raw\n")
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg", 50e-12, "--cycles", 10,
+    result = run_cli(path, "--qg", 50e-12, "--cycles", 10,
                      "--settle", note)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
@@ -581,24 +588,24 @@ def test_cli_output_lines(tmp_path):
     assert "ictl_ma" in figures and "overshoot_pct" in figures and "settle_us" in figures
 
     note.write_text("none\n")
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    result = run_cli(path, "--cycles", 10, "--settle", note)
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
     assert "settle_us" not in figures and "overshoot_pct" not in figures
     assert "no settling run" in result.stderr
 
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0)
+    result = run_cli(path)
     assert "ictl_ma" not in parse_figures(result.stdout)
     assert "--qg" in result.stderr
 
 
 def test_cli_gate_charge_from_file(tmp_path):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
+    write_ascii_raw(path, with_terms(bench(edges=30)))
     charge = tmp_path / "qg.txt"
     charge.write_text("5.0e-11\n")
-    by_file = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", charge, "--cycles", 10)
-    by_value = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg", 50e-12, "--cycles", 10)
+    by_file = run_cli(path, "--qg-file", charge, "--cycles", 10)
+    by_value = run_cli(path, "--qg", 50e-12, "--cycles", 10)
     assert by_file.returncode == 0, by_file.stderr
     assert parse_figures(by_file.stdout)["ictl_ma"] == pytest.approx(
         parse_figures(by_value.stdout)["ictl_ma"], abs=1e-9)
@@ -607,10 +614,10 @@ def test_cli_gate_charge_from_file(tmp_path):
 @pytest.mark.parametrize("text", ["", "5e-11 6e-11", "charge", "nan"])
 def test_cli_gate_charge_file_garbled(tmp_path, text):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
+    write_ascii_raw(path, with_terms(bench(edges=30)))
     charge = tmp_path / "qg.txt"
     charge.write_text(text)
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", charge, "--cycles", 10)
+    result = run_cli(path, "--qg-file", charge, "--cycles", 10)
     assert result.returncode != 0
     assert "qg.txt" in result.stderr
     assert "pce_pct" not in result.stdout
@@ -618,8 +625,8 @@ def test_cli_gate_charge_file_garbled(tmp_path, text):
 
 def test_cli_gate_charge_file_missing(tmp_path):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--qg-file", tmp_path / "none.txt")
+    write_ascii_raw(path, with_terms(bench(edges=30)))
+    result = run_cli(path, "--qg-file", tmp_path / "none.txt")
     assert result.returncode != 0
     assert "none.txt" in result.stderr
 
@@ -627,21 +634,64 @@ def test_cli_gate_charge_file_missing(tmp_path):
 @pytest.mark.parametrize("text", ["", "settle.raw other.raw", "settle.txt", None])
 def test_cli_settle_note_garbled_or_missing(tmp_path, text):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
+    write_ascii_raw(path, with_terms(bench(edges=30)))
     note = tmp_path / "settle.txt"
     if text is not None:
         note.write_text(text)
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    result = run_cli(path, "--cycles", 10, "--settle", note)
     assert result.returncode != 0
     assert "settle.txt" in result.stderr
     assert "pce_pct" not in result.stdout
 
 
-def test_cli_settle_raw_missing(tmp_path):
+def test_cli_reads_load_and_amplitude_from_the_run(tmp_path):
     path = tmp_path / "bench.raw"
-    write_ascii_raw(path, bench(edges=30))
+    write_ascii_raw(path, with_terms(bench(edges=30), rl=RL / 2, vdd=3.3))
+    result = run_cli(path, "--cycles", 10)
+    figures = parse_figures(result.stdout)
+    # Half the load doubles the output power, and 3.3 V puts 3 V of amplitude 9.1% low.
+    assert figures["amp_err_pct"] == pytest.approx(-9.09, abs=0.01)
+    assert "pce_pct" not in figures
+
+    write_ascii_raw(path, with_terms(bench(edges=30), rl=RL / 2))
+    figures = parse_figures(run_cli(path, "--cycles", 10).stdout)
+    assert figures["pce_pct"] == pytest.approx(160, abs=0.02)
+
+
+@pytest.mark.parametrize("name", ["rl", "vdd"])
+def test_cli_load_or_amplitude_missing_or_varying(tmp_path, name):
+    path = tmp_path / "bench.raw"
+    vectors = with_terms(bench(edges=30))
+    del vectors[name]
+    write_ascii_raw(path, vectors)
+    result = run_cli(path, "--cycles", 10)
+    assert result.returncode != 0
+    assert name in result.stderr and result.stdout == ""
+
+    vectors = with_terms(bench(edges=30))
+    vectors[name] = vectors[name] * (1 + 0.01 * (vectors["time"] > 1e-6))
+    write_ascii_raw(path, vectors)
+    result = run_cli(path, "--cycles", 10)
+    assert result.returncode != 0
+    assert f"{name} is not a finite constant" in result.stderr
+
+
+def test_cli_settle_run_on_another_load(tmp_path):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, with_terms(bench(edges=30)))
+    write_ascii_raw(tmp_path / "settle.raw", with_terms(bench(edges=30), rl=2 * RL))
     note = tmp_path / "settle.txt"
     note.write_text("settle.raw\n")
-    result = run_cli(path, "--rl", RL, "--vdd", 3.0, "--cycles", 10, "--settle", note)
+    result = run_cli(path, "--cycles", 10, "--settle", note)
+    assert result.returncode != 0
+    assert "rl differs" in result.stderr
+
+
+def test_cli_settle_raw_missing(tmp_path):
+    path = tmp_path / "bench.raw"
+    write_ascii_raw(path, with_terms(bench(edges=30)))
+    note = tmp_path / "settle.txt"
+    note.write_text("settle.raw\n")
+    result = run_cli(path, "--cycles", 10, "--settle", note)
     assert result.returncode != 0
     assert "settle.raw" in result.stderr

@@ -63,8 +63,10 @@ def run(cycles, vout, active_a, active_b, emf=EMF):
         "g1a": gate(t, vout, -1, value(active_a, t)),
         "g1b": gate(t, vout, 1, value(active_b, t)),
         "ictl": np.full_like(t, ICTL),
+        "vdd": np.full_like(t, 2 * SWING),
         "rl": np.full_like(t, RL),
         "tjoin": np.zeros_like(t),
+        "tstop": np.full_like(t, t[-1]),
         "ready": vout * (cycle_of(t) >= READY_CYCLE),
         "calrdy": vout * (cycle_of(t) >= CALRDY_CYCLE),
         # Start switches close on their own terminal's low half cycle until READY rises
@@ -73,6 +75,11 @@ def run(cycles, vout, active_a, active_b, emf=EMF):
         "isa": np.zeros_like(t),
         "isb": np.zeros_like(t),
     }
+
+
+def aiming_at(vectors, vdd):
+    """The run as written by a deck whose target amplitude is vdd."""
+    return {**vectors, "vdd": np.full_like(vectors["time"], vdd)}
 
 
 def rising(t):
@@ -225,7 +232,7 @@ def test_first_pulse_without_quiet_cycle():
 def test_levelled_figures():
     vectors = levelled_run()
     vectors["vout"] = FINAL + 0.02 * carrier(2 * vectors["time"])
-    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
+    figures, problems = startup.levelled_figures(vectors)
     assert problems == []
     assert figures["levelled_vout_v"] == pytest.approx(FINAL, abs=1e-5)
     assert figures["levelled_amp_v"] == pytest.approx(2 * SWING, abs=1e-4)
@@ -236,7 +243,7 @@ def test_levelled_figures():
 @pytest.mark.parametrize("target, blocked", [(2 * SWING * 1.009, False), (2 * SWING * 0.991, False),
                                              (2 * SWING * 1.02, True), (2 * SWING * 0.98, True)])
 def test_levelled_amplitude_off_blocks_t90(target, blocked):
-    figures, problems = startup.levelled_figures(levelled_run(), target)
+    figures, problems = startup.levelled_figures(aiming_at(levelled_run(), target))
     assert figures["levelled_amp_err_pct"] == pytest.approx(100 * (2 * SWING - target) / target,
                                                             abs=0.01)
     assert bool(problems) == blocked
@@ -248,14 +255,14 @@ def test_levelled_amplitude_off_blocks_t90(target, blocked):
 
 def test_levelled_gap_before_window_is_ignored():
     skip = lambda t: ~in_cycles(t, [3])
-    figures, problems = startup.levelled_figures(levelled_run(active_a=skip), 2 * SWING)
+    figures, problems = startup.levelled_figures(levelled_run(active_a=skip))
     assert problems == []
 
 
 @pytest.mark.parametrize("side", ["a", "b"])
 def test_levelled_without_pulses_blocks_t90(side):
     skip = lambda t: ~in_cycles(t, [25])
-    figures, problems = startup.levelled_figures(levelled_run(**{f"active_{side}": skip}), 2 * SWING)
+    figures, problems = startup.levelled_figures(levelled_run(**{f"active_{side}": skip}))
     assert figures["levelled_pulses_min"] == 0
     assert figures["levelled_pulses_max"] == 1
     assert len(problems) == 1 and "levelled run" in problems[0]
@@ -269,7 +276,7 @@ def test_levelled_emf_must_be_held():
     late = lambda t: np.where(cycle_of(t) < 25, 0.8, EMF)
     vectors = run(30, FINAL, True, True, emf=late)
     with pytest.raises(startup.MeasureError, match="not a fixed sinusoid"):
-        startup.levelled_figures(vectors, 2 * SWING)
+        startup.levelled_figures(vectors)
 
 
 @pytest.mark.parametrize("expected", [EMF, EMF * (1 + 5e-5)])
@@ -284,8 +291,8 @@ def test_start_emf_differs(expected):
 
 
 def test_levelled_vout_not_positive():
-    with pytest.raises(startup.MeasureError, match="levelled VOUT"):
-        startup.levelled_figures(levelled_run(vout=0.0), 2 * SWING)
+    with pytest.raises(startup.MeasureError, match="mean VOUT over the window is 0 V"):
+        startup.levelled_figures(levelled_run(vout=0.0))
 
 
 # REFERENCE STEADY STATE
@@ -302,7 +309,7 @@ def sloped(slope, centre=FINAL):
 
 @pytest.mark.parametrize("slope", [-0.1e6, 0.1e6])
 def test_reference_moving_100mv_per_us_gives_no_t90(slope):
-    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)), 2 * SWING)
+    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)))
     assert figures["levelled_vout_v"] == pytest.approx(FINAL, abs=1e-6)
     assert figures["levelled_drift_pct"] == pytest.approx(100 * slope * DRIFT_SPAN / FINAL,
                                                           rel=1e-3)
@@ -315,7 +322,7 @@ def test_reference_moving_100mv_per_us_gives_no_t90(slope):
 @pytest.mark.parametrize("drift, blocked", [(0.4, False), (-0.4, False), (0.6, True), (-0.6, True)])
 def test_reference_drift_limit(drift, blocked):
     slope = drift / 100 * FINAL / DRIFT_SPAN
-    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)), 2 * SWING)
+    figures, problems = startup.levelled_figures(levelled_run(vout=sloped(slope)))
     assert figures["levelled_drift_pct"] == pytest.approx(drift, rel=1e-3)
     assert bool(problems) == blocked
 
@@ -324,14 +331,14 @@ def test_reference_drift_limit(drift, blocked):
 def test_reference_needs_whole_capacitor(join, blocked):
     vectors = levelled_run()
     vectors["tjoin"] = np.full_like(vectors["time"], join * PERIOD)
-    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
+    figures, problems = startup.levelled_figures(vectors)
     assert bool(problems) == blocked
     if blocked:
         assert "joins VOUT" in problems[0]
 
 
 def test_reference_power_balance():
-    figures, problems = startup.levelled_figures(levelled_run(), 2 * SWING)
+    figures, problems = startup.levelled_figures(levelled_run())
     assert problems == []
     assert figures["levelled_load_mw"] == pytest.approx(1e3 * (FINAL ** 2 / RL + FINAL * ICTL),
                                                         rel=1e-6)
@@ -342,18 +349,18 @@ def test_reference_power_balance():
 def test_reference_taking_more_than_the_coil_gives():
     vectors = levelled_run()
     vectors["rl"] = np.full_like(vectors["time"], 100.0)
-    figures, problems = startup.levelled_figures(vectors, 2 * SWING)
+    figures, problems = startup.levelled_figures(vectors)
     assert figures["levelled_load_mw"] == pytest.approx(1e3 * (FINAL ** 2 / 100 + FINAL * ICTL),
                                                         rel=1e-6)
     assert len(problems) == 1 and "more than" in problems[0]
 
 
-@pytest.mark.parametrize("name", ["rl", "tjoin"])
+@pytest.mark.parametrize("name", ["rl", "tjoin", "vdd"])
 def test_reference_flag_must_be_constant(name):
     vectors = levelled_run()
     vectors[name] = vectors[name] + vectors["time"]
-    with pytest.raises(startup.MeasureError, match="not constant"):
-        startup.levelled_figures(vectors, 2 * SWING)
+    with pytest.raises(startup.MeasureError, match="not a finite constant"):
+        startup.levelled_figures(vectors)
 
 
 # RUN FROM 0 V
@@ -610,8 +617,10 @@ def dip_run(tau=2e-6, cut=0.15, depth=0.15, stop=None, reference_slope=0.0):
         "g1a": gate(t, vout, -1, 1),
         "g1b": gate(t, vout, 1, 1),
         "ictl": np.full_like(t, ICTL),
+        "vdd": np.full_like(t, 2 * SWING),
         "rl": np.full_like(t, RL),
         "tjoin": np.zeros_like(t),
+        "tstop": np.full_like(t, t[-1]),
         "ready": vout * falls([(-0.5e-6, 0.3e-6)]),
         "calrdy": vout * falls([(-1e-6, -0.8e-6), (0.1e-6, 0.5e-6)]),
         "tdip": np.full_like(t, DIP_START),
@@ -621,7 +630,7 @@ def dip_run(tau=2e-6, cut=0.15, depth=0.15, stop=None, reference_slope=0.0):
 
 
 def test_dip_recovers():
-    figures, notes = startup.dip_figures(dip_run(), 2 * SWING)
+    figures, notes = startup.dip_figures(dip_run())
     assert notes == []
     assert figures["levelled_vout_v"] == pytest.approx(DIP_LEVEL, rel=1e-9)
     assert figures["levelled_drift_pct"] == pytest.approx(0, abs=1e-9)
@@ -636,13 +645,13 @@ def test_dip_recovers():
 
 
 def test_dip_slow_recovery_is_not_back():
-    figures, notes = startup.dip_figures(dip_run(tau=5e-6), 2 * SWING)
+    figures, notes = startup.dip_figures(dip_run(tau=5e-6))
     assert figures["dip_recovery_us"] > 10
     assert figures["dip_back"] == 0
 
 
 def test_dip_needs_steady_reference():
-    figures, notes = startup.dip_figures(dip_run(reference_slope=0.1e6), 2 * SWING)
+    figures, notes = startup.dip_figures(dip_run(reference_slope=0.1e6))
     assert "dip_back" not in figures
     assert any("no dip_back" in note and "drifts" in note for note in notes)
 
@@ -650,13 +659,13 @@ def test_dip_needs_steady_reference():
 @pytest.mark.parametrize("cut, depth", [(0.3, 0.15), (0.15, 0.3), (0.0, 0.15)])
 def test_dip_emf_must_match_its_setting(cut, depth):
     with pytest.raises(startup.MeasureError, match="were set"):
-        startup.dip_figures(dip_run(cut=cut, depth=depth), 2 * SWING)
+        startup.dip_figures(dip_run(cut=cut, depth=depth))
 
 
 def test_dip_run_too_short():
     stop = DIP_START + DIP_LENGTH + 9e-6
     with pytest.raises(startup.MeasureError, match="after the restore"):
-        startup.dip_figures(dip_run(stop=stop), 2 * SWING)
+        startup.dip_figures(dip_run(stop=stop))
 
 
 # BAD INPUT
@@ -665,30 +674,35 @@ def test_too_few_cycles():
     with pytest.raises(startup.MeasureError, match="21 needed"):
         startup.startup_figures(start_run(cycles=15), FINAL)
     with pytest.raises(startup.MeasureError, match="21 needed"):
-        startup.levelled_figures(levelled_run(cycles=19), 2 * SWING)
+        startup.levelled_figures(levelled_run(cycles=19))
 
 
-def test_check_vectors():
+def test_read_run(tmp_path):
     vectors = start_run(cycles=30)
-    tstop = vectors["time"][-1]
-    startup.check_vectors(vectors, tstop, "run.raw")
+    write_ascii_raw(tmp_path / "start.raw", vectors)
+    assert len(startup.read_run(tmp_path, "start")["time"]) == len(vectors["time"])
 
+    broken = dict(vectors, tstop=1.01 * vectors["tstop"])
+    write_ascii_raw(tmp_path / "start.raw", broken)
     with pytest.raises(startup.MeasureError, match="before"):
-        startup.check_vectors(vectors, 1.01 * tstop, "run.raw")
+        startup.read_run(tmp_path, "start")
 
     broken = dict(vectors)
     del broken["g1b"]
+    write_ascii_raw(tmp_path / "start.raw", broken)
     with pytest.raises(startup.MeasureError, match="g1b"):
-        startup.check_vectors(broken, tstop, "run.raw")
+        startup.read_run(tmp_path, "start")
 
     broken = dict(vectors, vout=vectors["vout"].copy())
     broken["vout"][500] = np.nan
+    write_ascii_raw(tmp_path / "start.raw", broken)
     with pytest.raises(startup.MeasureError, match="NaN"):
-        startup.check_vectors(broken, tstop, "run.raw")
+        startup.read_run(tmp_path, "start")
 
-    broken = dict(vectors, time=vectors["time"][::-1].copy())
-    with pytest.raises(startup.MeasureError, match="monotonic"):
-        startup.check_vectors(broken, tstop, "run.raw")
+    broken = dict(vectors, tstop=vectors["tstop"] + vectors["time"])
+    write_ascii_raw(tmp_path / "start.raw", broken)
+    with pytest.raises(startup.MeasureError, match="tstop is not a finite constant"):
+        startup.read_run(tmp_path, "start")
 
 
 # WHOLE POST SCRIPT ON WRITTEN RUN FILES
@@ -714,13 +728,8 @@ def folder(tmp_path):
     return tmp_path
 
 
-def lengths(levelled_cycles=27, start_cycles=80):
-    return ["--vdd", str(2 * SWING), "--levelled-us", f"{1e6 * levelled_cycles * PERIOD:.6g}",
-            "--start-us", f"{1e6 * start_cycles * PERIOD:.6g}"]
-
-
 def test_bench_prints_figures(folder, capsys):
-    assert startup.main([str(folder), *lengths()]) == 0
+    assert startup.main([str(folder)]) == 0
     captured = capsys.readouterr()
     figures = parse_figures(captured.out)
     assert figures["t90_us"] == pytest.approx(1e6 * T90, abs=1e-4)
@@ -737,20 +746,18 @@ def deck_param(deck, name):
     return match.group(1)
 
 
-def test_deck_lengths_match_the_script():
+def test_deck_lengths_hold_what_the_script_needs():
     deck = (ROOT / "benches" / "include" / "startup.sp").read_text()
-    assert deck_param(deck, "tref") == f"{startup.LEVELLED_US:g}u"
+    assert deck_param(deck, "tref") == "{tstop}"
     assert deck_param(deck, "tcut") == "2u"
-    assert deck_param(deck, "tstop") == "{runmode == 2 ? tref + tcut + 11.6u : tref}"
-    assert startup.DIP_US == pytest.approx(startup.LEVELLED_US + 2 + 11.6)
-    assert deck_param(deck, "tsecond") == (f"{{runmode == 1 ? {startup.PLATEAU_US:g}u : "
-                                           f"{startup.START_US:g}u}}")
-    assert ".tran 0.5n {tstop} uic" in deck
+    assert deck_param(deck, "trun") == "{runmode == 2 ? tref + tcut + 11.6u : tref}"
+    assert deck_param(deck, "tsecond") == "{runmode == 1 ? 40u : 24u}"
+    assert ".tran 0.5n {trun} uic" in deck
     assert "  tran 0.5n $&tsecond uic" in deck
-    assert startup.START_US > 20
-    # The dip run must hold the recovery time and a window after it
-    assert startup.DIP_US - startup.LEVELLED_US - 2 >= (startup.DIP_RECOVERY_US
-                                                       + 1e6 * startup.CYCLES / FREQ)
+    # The run from 0 V outlasts the 20 us limit, and the dip run holds the recovery time
+    # and a window after it.
+    assert 24 > startup.LIMIT_US
+    assert 11.6 >= startup.DIP_RECOVERY_US + 1e6 * startup.CYCLES / FREQ
 
 
 def test_decks_name_their_mode():
@@ -780,7 +787,7 @@ def test_bench_fails_on_bad_run_file(folder, capsys, name, damage, message):
         path.unlink()
     else:
         path.write_bytes(path.read_bytes()[:2000])
-    assert startup.main([str(folder), *lengths()]) == 1
+    assert startup.main([str(folder)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
@@ -788,17 +795,19 @@ def test_bench_fails_on_bad_run_file(folder, capsys, name, damage, message):
 
 def test_bench_fails_on_other_emf(folder, capsys):
     write_ascii_raw(folder / "start.raw", run(80, rising, True, True, emf=0.7))
-    assert startup.main([str(folder), *lengths()]) == 1
+    assert startup.main([str(folder)]) == 1
     assert "0.6 V was set" in capsys.readouterr().err
 
 
 def test_bench_fails_on_short_run(folder, capsys):
-    assert startup.main([str(folder), *lengths(start_cycles=100)]) == 1
+    vectors = start_run(cycles=80)
+    write_ascii_raw(folder / "start.raw", dict(vectors, tstop=1.25 * vectors["tstop"]))
+    assert startup.main([str(folder)]) == 1
     assert "before" in capsys.readouterr().err
 
 
 def test_bench_writes_cycle_table(folder, capsys):
-    assert startup.main([str(folder), *lengths()]) == 0
+    assert startup.main([str(folder)]) == 0
     figures = parse_figures(capsys.readouterr().out)
     assert figures["t90_margin_us"] == pytest.approx(20 - 1e6 * T90, abs=1e-4)
     assert figures["final_amp_v"] == pytest.approx(2 * SWING, rel=1e-4)
@@ -818,13 +827,13 @@ def test_bench_falling_reference_prints_no_t90(folder, capsys):
     # 100 mV/us through the window from cycle 8 to 28, centred on FINAL
     falling = lambda t: FINAL - 0.1e6 * (t - 18 * PERIOD)
     write_ascii_raw(folder / "levelled.raw", levelled_run(cycles=27, vout=falling))
-    assert startup.main([str(folder), *lengths()]) == 0
+    assert startup.main([str(folder)]) == 0
     captured = capsys.readouterr()
     figures = parse_figures(captured.out)
     assert "t90_us" not in figures and "t90_margin_us" not in figures
     assert figures["levelled_drift_pct"] == pytest.approx(-100 * 0.1e6 * DRIFT_SPAN / FINAL,
                                                           rel=1e-3)
-    assert "no t90_us: the levelled VOUT drifts" in captured.err
+    assert "no t90_us: the levelled run's VOUT drifts" in captured.err
 
 
 # PLATEAU AND DIP MODES
@@ -836,8 +845,7 @@ def plateau_folder(tmp_path):
     return tmp_path
 
 
-PLATEAU_ARGS = ["--mode", "plateau", "--vdd", str(2 * SWING),
-                "--levelled-us", f"{1e6 * 27 * PERIOD:.6g}", "--plateau-us", f"{1e6 * 30 * PERIOD:.6g}"]
+PLATEAU_ARGS = ["--mode", "plateau"]
 
 
 def test_bench_plateau_mode(plateau_folder, capsys):
@@ -862,8 +870,7 @@ def dip_folder(tmp_path):
     return tmp_path
 
 
-DIP_ARGS = ["--mode", "dip", "--vdd", str(2 * SWING),
-            "--dip-us", f"{1e6 * (DIP_START + DIP_LENGTH + 11.6e-6):.6g}"]
+DIP_ARGS = ["--mode", "dip"]
 
 
 def test_bench_dip_mode(dip_folder, capsys):

@@ -2,7 +2,7 @@
 
 LATREC is the wireless power receiver of an implant SoC: a 13.56 MHz full-wave active rectifier on the SKY130 5 V devices (g5v0d10v5). A cross-coupled PMOS pair conducts to VOUT, and two NMOS active diodes, each switched by a common-gate comparator and a tapered driver, conduct to VSS. The NMOS turn-on and turn-off delays are calibrated every carrier cycle. A short pulse at each gate edge samples VAC against VSS onto hold capacitors, and two integrating error amplifiers a side turn the held errors into the comparator's offset currents: ION, which sets a turn-on ramp, and IOFF, which shifts the turn-off threshold. Everything runs from VOUT, and the rectifier starts passively through the body diodes and a start switch a side that opens when its own current is about to reverse. Its main figure is PCE into 200 ohm across process, amplitude and temperature.
 
-Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. A behavioural model (`model/latrec_model.py`) predicts PCE and VCR against load and amplitude from block-deck parameters, and `doc/datasheet.md` gives every row with its corner and source.
+Every block is a hand-written transistor subcircuit, simulated on the schematic with junction areas and estimated wire loads, except one side's calibration loop (latrec_cal), which is drawn in Magic by `layout/latrec_cal.tcl` and simulated from its extracted netlist on both sides. A behavioural model (`model/latrec_model.py`) predicts PCE and VCR against load and amplitude from block-deck parameters. `doc/datasheet.md` gives every row with its corner and source, the transistor points across load and amplitude, and the typical curves.
 
 ## Block diagram
 
@@ -23,15 +23,6 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
    SEL4X o--> latrec_drv, latrec_cal (both sides)
 ```
 
-| Port | Direction | Description |
-|---|---|---|
-| VAC1, VAC2 | inout | rectifier terminals, to the receiver tank |
-| VOUT | output | rectified output, 10 nF and the load outside |
-| VCTL | input | supply of every control block, tied to VOUT |
-| VSS | ground | substrate and power return |
-| IBIAS | input | 10 uA sunk into an NMOS diode, sourced from VCTL |
-| SEL4X | input | switch width, high selects 4X, CMOS level referred to VCTL |
-
 | Cell | Function |
 |---|---|
 | latrec_psw | cross-coupled PMOS pair, 4 mm / 0.5 um each |
@@ -42,6 +33,16 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 | latrec_pulse | PON while the ramp runs below the guard level until G1 forms the channel, POFF after the later gate fall, GTH |
 | latrec_cal | T-switch samplers, hold pairs, proportional on and off integrators, ION and IOFF converters with their preset at 0 V; drawn |
 | latrec_bias | 10 uA reference, comparator and loop bias, CALRDY (drivers and loops) and READY (start switches) detectors |
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VAC1, VAC2 | inout | rectifier terminals, to the receiver tank |
+| VOUT | output | rectified output, 10 nF and the load outside |
+| VCTL | input | supply of every control block, tied to VOUT |
+| VSS | ground | substrate and power return |
+| IBIAS | input | 10 uA sunk into an NMOS diode, sourced from VCTL |
+| SEL4X | input | switch width, high selects 4X, CMOS level referred to VCTL |
 
 ## Results
 
@@ -94,7 +95,7 @@ Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2
 
 The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.66 points at tt. Row startup is met at slow_cold since the start switch's redesign and the new release order: t90 14.08 us with a reference that holds, and no READY or CALRDY fall after the release (the clean-clone run of the table above, doc/attempts/startup.md, attempt 12). At tt and fast_hot the same bench reaches t90 in 12.5 and 12.4 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
-## Set-up and commands
+## Commands
 
 Both commands install the Python packages they need (`requirements.txt`) and check for the tools.
 
@@ -103,38 +104,14 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given). `make model` runs the model's block decks at each corner (bench params of `benches/extra.toml`) and prints the model's PCE and VCR over load and amplitude, `make plots` redraws the datasheet's plots from the last `make check` and `make model`, and `make datasheet RUN=...` and `make results RUN=...` fill the datasheet's and this README's tables from the last `make check`. `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI, `make toggle` runs the SEL4X toggle at tt and `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`). `make plateau` and `make dip` start from the start-up bench's reference at slow_cold and run the start path alone with CALRDY and READY held at VSS, or cut the EMF by 15% for 2 us, and `make startup-corners` runs the start-up bench at tt and fast_hot.
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `make test` takes CI_MINUTES on this machine's 8 cores.
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
-
-## Run times
-
-Measured on this machine (8 cores), with one ngspice thread a run. The machine's speed changes from hour to hour: three 2 us runs of the pce deck side by side took 69 s at 14:35, 150 s at 16:20 and 88 s at 17:15 on 2026-12-23.
-
-| Run | Time | Against |
-|---|---|---|
-| clean-clone `CI=true bash .ci/run` of commit d8108ad with an empty HOME, 24 signoff slots, 2026-12-24 | 17.9 minutes: spec 17.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met |
-| the startup bench (reference of 4.2 us and run from 0 V of 24 us) and the pce point at tt and 3.0 V in that run | 17.3 and 16.4 minutes | - |
-| clean-clone `CI=true bash .ci/run` of commit 0cf627a with an empty HOME, 24 signoff slots, 2026-12-23 | 27.0 minutes: spec 26.3 minutes, faults 26 s; latrec_cal and pytest beside it | met with 3 minutes to spare |
-| one pce point at tt in the run of commit 0cf627a, levelled run of 7.7 us and settling run of 7 us, sharing the cores with up to 23 other runs | 25.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
-| a mismatch sample of pce (5.7 us), a vcr point (11.7 us), the startup bench (9.6 and 24 us), the run of commit 0cf627a | 17.7 to 18.1, 23.0 to 24.0 and 25.8 minutes | - |
-| clean-clone run of commit 75f4375 (8 slots, samples at 5.7 us), in the slow hour | 36.5 minutes | not met |
-| clean-clone runs of commits 0714134, 6597ed5 and 2852b5f (8 slots, samples at 7.7 us) | 28.4, 29.0 and 31.4 minutes | - |
-| clean-clone run of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling) | 25.0 minutes | - |
-
-signoff starts each bench's points in the order of the rows that read them, locked rows first, and the startup bench feeds the tenth locked row. With a slot for each core it started only when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end of CI. The whole-circuit check now has 24 slots (`SIGNOFF_SLOTS` in the Makefile), so every point up to the model bench starts at once and the long runs end within 3.3 minutes of each other; the time then follows the sum of the work and the machine's speed. The whole-circuit decks use KLU (doc/failures.md, "CI over its 30 minutes"), and the mismatch samples level for 3 us instead of 4 (benches/pce.sp). The faults rerun their rows at every corner; the model fault reruns only the switch deck.
-
-## Plots
-
-The settling and switching plots are drawn by `doc/plots.py` from the pce point at tt and 3.0 V of the clean-clone run of commit d8108ad (`python3 doc/plots.py --folder` on that clone's `build/signoff/latrec/spec/pce/tt_vdd_3.0`), and the model curves by `python3 doc/plots.py --model` from the grids of `make model` on the same cells and the figures of that clean-clone run. The layout picture is drawn by `doc/layout_plot.py` (`make layout-plot`) from the GDS that `make layout` builds.
-
-![Settling from 0 V holds at the levelling EMF, tt](doc/plots/settling_tt.png)
-
-![Calibrated switching at tt](doc/plots/switching_tt.png)
-
-![Model PCE and VCR against load, with the transistor points](doc/plots/model_curves.png)
-
-![latrec_cal as drawn](doc/plots/latrec_cal_layout.png)
+`make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
+- `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;
+- `make model` runs the model's block decks at each corner and prints the model's PCE and VCR over load and amplitude;
+- `make crossings` runs the short benches at the corner crossings (`doc/crossings.md`), and `make toggle` the SEL4X toggle at tt;
+- `make hold0`, `make plateau` and `make dip` run the slow corner with the filters held at 0 V, the start path alone, and a 15% cut of the EMF, and `make startup-corners` the start-up bench at tt and fast_hot;
+- `make plots`, `make datasheet` and `make results` redraw the plots and fill the datasheet's and this file's tables from the last `make check`, `make model` and `make sweep`.
 
 ## Design notes
 
@@ -182,13 +159,15 @@ Measured by the ready bench on the schematic (`signoff sim signoff/latrec.toml r
 
 ### Bench conditions
 
-Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm.
+Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm. The same file levels every steady-state bench (pce, vcr, hold0, sweep and the start-up bench's reference), and each deck gives only its load, width and amplitude:
 
-- The pce deck's levelled run starts with VOUT and the EMF at estimates fitted to earlier levelled runs over load and amplitude (VOUT at 0.9 + 10 ohm/RL of the amplitude, the EMF at 0.154 + 160 ohm/RL of it less 0.132 V) and every hold and filter at 0 V. The vcr deck starts at the levels that 1X reaches at 1 kohm (VOUT at 0.94 of the amplitude, the EMF at 0.154 + 167 ohm/RL of it less 0.132 V), with the on filters at 0.2 V and the off filters at 0.08 V, near where they settle.
-- From 2 us, once the calibration has left its preset, an amplitude loop holds each half cycle's peak of |VAC1 - VAC2| and sets the EMF with a PI law until 6 us at 200 ohm (pce) and 10 us at 1 kohm (vcr), then holds it. The window is the last 20 cycles of the run, which ends 1.7 us after the hold. While the loop runs, only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, so the output pole stays above the loop's crossover. The rest tracks VOUT and joins it 2.5 us before the hold, so the loops settle again at the smaller ripple before the window, and every start-up and settling run sees the whole 10 nF.
-- The start-up bench's reference starts near the calibrated state at 1 kohm and 1X, with VOUT, the EMF and the filters at estimates and the filters held for the first 0.3 us while the bias settles. Its amplitude loop runs from 1 to 2.5 us with the whole 10 nF at VOUT, and its window ends at 4.2 us. The run from 0 V then holds the EMF that the loop left. `benches/startup.py` prints no t90 unless the reference's window shows one pulse a side a cycle, the amplitude within 1%, VOUT drifting less than 0.5% and the whole 10 nF at VOUT, and it writes each start switch's gate peak, terminal minimum and backward charge, cycle by cycle, to `start_switch_cycles.csv` in the run folder.
-- `benches/measure.py` measures the last 20 carrier cycles. It prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
-- At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them. Mismatch samples skip it, because they feed row reverse alone, and level from 1 to 4 us in a 5.7 us run, which moved their reverse charge by at most 0.01 point (all 8 samples at tt and 3.0 V, extracted loop, `signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --samples 8` against the clean-clone run of commit 2852b5f, 2026-12-23).
+- Start. The EMF starts at (0.19 in 4X, 0.14 in 1X, + 140 ohm/RL) of the amplitude, VOUT at (0.97 - 7 ohm/RL) of it, the 1X filters near where they settle, and every hold at 0 V.
+- Loop. Each half cycle's peak of |VAC1 - VAC2| is held, and its error, smoothed over 400 ns, drives a PI loop on the log of the EMF, so the loop gain does not change with the load. Its gains follow VOUT's pole at that load, the capacitance at VOUT across RL in parallel with about 1.7 kohm: the proportional gain is held to 2 and the integral gain puts both closed-loop poles together. The loop runs from 1 us, and the EMF moves by at most 10% a microsecond.
+- Capacitor. Until 4.5 us only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, which keeps VOUT's pole at 2 us or less. The rest tracks VOUT and then joins it, and the loop levels again with the whole 10 nF, for 2.5 us or 0.6 of the new pole, whichever is longer (7 us at 200 ohm, 8.3 us at 1 kohm, 10 us at 2 kohm).
+- Window. The EMF then holds its mean over the last 0.5 us, and the last 20 cycles of a run that ends 1.7 us later are measured. `benches/measure.py` reads the amplitude and the load from the run's own vectors, prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
+- Settling. At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them.
+- Mismatch samples, which feed row reverse alone, join the capacitor at 3 us instead of 4.5 us and make no settling run.
+- The start-up bench's reference holds the filters at their start for the first 0.3 us while the bias settles, and the run from 0 V then holds the EMF that the loop left. `benches/startup.py` prints no t90 unless the reference's window shows one pulse a side a cycle, the amplitude within 1%, VOUT drifting less than 0.5% and the whole 10 nF at VOUT, and it writes each start switch's gate peak, terminal minimum and backward charge, cycle by cycle, to `start_switch_cycles.csv` in the run folder.
 
 The model reports the switches' channel current as a magnitude, so the benches take its direction from the terminal voltages.
 

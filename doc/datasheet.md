@@ -109,6 +109,11 @@ The model curves are drawn from the grids below, with the transistor points of r
 
 ![PCE and VCR against load from the model, with the transistor points](plots/model_curves.png)
 
+## Transistor points across load
+
+<!-- sweep: begin -->
+<!-- sweep: end -->
+
 ![Settling of the four loop filters from 0 V holds](plots/settling_tt.png)
 
 ![Calibrated switching waveform](plots/switching_tt.png)

@@ -218,3 +218,23 @@ The start switch's gate now follows the opposite terminal through a PMOS whose g
 
 With the new start switch, VOUT reached READY's first threshold of 1.569 V at the slow corner, but the preset switching that READY released lost VOUT again within about 2 us, and READY cycled. At VCTL 1.55 V the comparator's off decision is so slow that the switch turned off 9 ns after its current reversed. Releasing the drivers below CALRDY with the filters at their presets held VOUT at 1.67 V instead, below CALRDY, and releasing the loops before the drivers let the off filter drift 0.19 V/us with no POFF to correct it.
 CALRDY now releases the drivers and the loops together, and READY, moved to 1.76 V, only cuts the start switches once the active rectifier has lifted VOUT past it (doc/attempts/startup.md, attempts 8 to 12).
+
+## CI time over the sessions
+
+These are the CI run times that the README listed until the sweep's commit, kept here once. They were measured on this machine (8 cores), with one ngspice thread a run.
+
+The machine's speed changes from hour to hour: three 2 us runs of the pce deck side by side took 69 s at 14:35, 150 s at 16:20 and 88 s at 17:15 on 2026-12-23.
+
+| Run | Time | Against |
+|---|---|---|
+| clean-clone `CI=true bash .ci/run` of commit 40cfeee with an empty HOME, 24 signoff slots, 2026-12-24 | 22.5 minutes: spec 21.9 minutes | met |
+| clean-clone `CI=true bash .ci/run` of commit d8108ad with an empty HOME, 24 signoff slots, 2026-12-24 | 17.9 minutes: spec 17.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met |
+| the startup bench (reference of 4.2 us and run from 0 V of 24 us) and the pce point at tt and 3.0 V in that run | 17.3 and 16.4 minutes | - |
+| clean-clone `CI=true bash .ci/run` of commit 0cf627a with an empty HOME, 24 signoff slots, 2026-12-23 | 27.0 minutes: spec 26.3 minutes, faults 26 s; latrec_cal and pytest beside it | met with 3 minutes to spare |
+| one pce point at tt in the run of commit 0cf627a, levelled run of 7.7 us and settling run of 7 us, sharing the cores with up to 23 other runs | 25.6 minutes | the plan's budget of 4 minutes for 16 us, not met |
+| a mismatch sample of pce (5.7 us), a vcr point (11.7 us), the startup bench (9.6 and 24 us), the run of commit 0cf627a | 17.7 to 18.1, 23.0 to 24.0 and 25.8 minutes | - |
+| clean-clone run of commit 75f4375 (8 slots, samples at 5.7 us), in the slow hour | 36.5 minutes | not met |
+| clean-clone runs of commits 0714134, 6597ed5 and 2852b5f (8 slots, samples at 7.7 us) | 28.4, 29.0 and 31.4 minutes | - |
+| clean-clone run of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling) | 25.0 minutes | - |
+
+signoff starts each bench's points in the order of the rows that read them, locked rows first, and the startup bench feeds the tenth locked row. With a slot for each core it started only when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end of CI. The whole-circuit check now has 24 slots (`SIGNOFF_SLOTS` in the Makefile), so every point up to the model bench starts at once and the long runs end within 3.3 minutes of each other; the time then follows the sum of the work and the machine's speed. The whole-circuit decks use KLU ("CI over its 30 minutes" above), and the mismatch samples then levelled for 3 us instead of 4. The faults rerun their rows at every corner; the model fault reruns only the switch deck.
