@@ -78,8 +78,9 @@ def cell(figures, name, digits=2):
 
 def table(points):
     lines = ["| Corner | Load | Width | Amplitude (V) | PCE (%) | VCR (%) | Reverse (%) | "
-             "Control (mA) | Amplitude error (%) | VOUT drift (%) | Model PCE / VCR (%) | Gap PCE / VCR (points) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "Control (mA) | Pulses a side a cycle | Loops | Amplitude error (%) | VOUT drift (%) | "
+             "Model PCE / VCR (%) | Gap PCE / VCR (points) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     notes = []
     for point in points:
         figures = point["figures"]
@@ -89,10 +90,15 @@ def table(points):
             if "pce_pct" in figures:
                 gap = (f"{point['model_pce_pct'] - figures['pce_pct']:+.1f} / "
                        f"{point['model_vcr_pct'] - figures['vcr_pct']:+.1f}")
+        pulses = "-"
+        if "pulses_per_cycle_min" in figures:
+            low, high = int(figures["pulses_per_cycle_min"]), int(figures["pulses_per_cycle_max"])
+            pulses = f"{low}" if low == high else f"{low} to {high}"
+        loops = {1.0: "settled", 0.0: "on a rail or moving"}.get(figures.get("loops_ok"), "-")
         lines.append(f"| {point['corner']} | {point['rl_ohm']:g} ohm | {point['width'].upper()} | "
                      f"{point['amplitude_v']:.1f} | {cell(figures, 'pce_pct')} | "
                      f"{cell(figures, 'vcr_pct')} | {cell(figures, 'reverse_pct')} | "
-                     f"{cell(figures, 'ictl_ma', 3)} | {cell(figures, 'amp_err_pct')} | "
+                     f"{cell(figures, 'ictl_ma', 3)} | {pulses} | {loops} | {cell(figures, 'amp_err_pct')} | "
                      f"{cell(figures, 'vout_drift_pct', 3)} | {model} | {gap} |")
         if "pce_pct" not in figures:
             reasons = "; ".join(point["messages"]) or "no figures"

@@ -8,7 +8,7 @@
 xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 
 * RUN FLAGS
-Vflagmm flagmm 0 {MC_MM_SWITCH}
+Vflagsample flagsample 0 {sample}
 Vflagsettle flagsettle 0 {settle}
 Vflagqg flagqg 0 {tq0}
 
@@ -20,7 +20,7 @@ Vflagqg flagqg 0 {tq0}
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
 .save v(e1) v(t2) v(vac1) v(vac2) i(vam1) i(vam2) v(vout) i(vctl) i(vq1) i(vq3)
-+ v(lnemf) v(lnmean) v(flagvdd) v(flagrl) v(flagsel) v(flagemf) v(flagmm) v(flagsettle) v(flagqg)
++ v(lnemf) v(lnmean) v(flagvdd) v(flagrl) v(flagsel) v(flagemf) v(flagsample) v(flagsettle) v(flagqg)
 + v(xdut.g1a) v(xdut.g3a) v(xdut.g1b) v(xdut.g3b)
 + v(xdut.xcal1.fon) v(xdut.xcal1.foff) v(xdut.xcal2.fon) v(xdut.xcal2.foff)
 + @m.xdut.xnsw1.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xnsw1.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -68,7 +68,6 @@ write run.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa i
 * SETTLING AT THE LEVELLING EMF
 * Rows settle and cal_overshoot are set on the pce bench at 3.0 V and judged on the nominal
 * run, so the run from 0 V holds at the EMF that levelled the calibrated rectifier is made there only.
-* Mismatch samples feed row reverse, which reads the levelled run.
 * The run lasts 7 us: measure.py takes the final values from its last 20 cycles (5.5 to 7 us),
 * and prints settle_us only where the PCE has settled before them and the loops hold still in
 * them, so a figure up to 5.5 us is measured and a longer settling prints none. PCE still creeps
@@ -78,7 +77,7 @@ write run.raw emf vac1 vac2 iac1 iac2 vout ictl g1a g3a g1b g3b idna idnb idpa i
 let last = length(time) - 1
 let emflevel = v(flagemf)[last] * exp(v(lnmean)[last])
 let voutlevel = v(vout)[last]
-let wanted = (v(flagsettle)[last] gt 0.5) and (abs(v(flagvdd)[last] - 3.0) lt 0.001) and (v(flagmm)[last] lt 0.5)
+let wanted = (v(flagsettle)[last] gt 0.5) and (abs(v(flagvdd)[last] - 3.0) lt 0.001) and (v(flagsample)[last] lt 0.5)
 if wanted
   alterparam emf0 = $&emflevel
   alterparam vstart = $&voutlevel

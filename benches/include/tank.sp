@@ -27,9 +27,11 @@
 * window ends the run. The loop waits for the calibration to leave its start, because at the slow
 * corner the body diodes then add spikes to the peaks, and a loop that follows them drags VOUT
 * towards CALRDY's falling threshold. After the join the loop needs longer at light load, where
-* VOUT's pole is slow. Mismatch samples feed only row reverse and join earlier.
+* VOUT's pole is slow. Mismatch samples feed only row reverse, so they join earlier and make no
+* settling run.
+.param sample = {MC_MM_SWITCH > 0.5 ? 1 : 0}
 .param tlevel = 1u
-.param tjoin = {MC_MM_SWITCH > 0.5 ? 3u : 4.5u}
+.param tjoin = {sample ? 3u : 4.5u}
 .param tfreeze = {tjoin + max(2.5u, 0.6 * taujoin)}
 .param tstop = {tfreeze + 1.7u}
 

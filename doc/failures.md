@@ -219,6 +219,21 @@ The start switch's gate now follows the opposite terminal through a PMOS whose g
 With the new start switch, VOUT reached READY's first threshold of 1.569 V at the slow corner, but the preset switching that READY released lost VOUT again within about 2 us, and READY cycled. At VCTL 1.55 V the comparator's off decision is so slow that the switch turned off 9 ns after its current reversed. Releasing the drivers below CALRDY with the filters at their presets held VOUT at 1.67 V instead, below CALRDY, and releasing the loops before the drivers let the off filter drift 0.19 V/us with no POFF to correct it.
 CALRDY now releases the drivers and the loops together, and READY, moved to 1.76 V, only cuts the start switches once the active rectifier has lifted VOUT past it (doc/attempts/startup.md, attempts 8 to 12).
 
+## Bench levelling fitted to one load a deck
+
+The fixture's amplitude loop set the EMF itself with a fixed integral gain, so its speed followed the load's ratio of amplitude to EMF (about 0.6 at 100 ohm and 4 at 2 kohm), and each deck carried its own fitted estimates of the EMF and of VOUT. Its proportional term was meant to be smoothed over 50 ns but charged 1 nF from a 20 uS source, a 50 us lag, so the loop had no zero at VOUT's pole. The pce deck's estimates and loop at other loads, at tt, left 100 ohm, 4X, 2.0 V at +3.8% of amplitude with VOUT drifting -0.9%, and 2 kohm, 1X at +5.4% and +5.4% of drift at 2.0 V and +3.0% and -3.0% at 3.3 V, where VOUT overshot its level and one on filter ran to 0.66 V (`signoff sim` of the pce deck of commit 40cfeee with the load and width changed, scratch runs of 2026-12-24).
+The fixture now levels every deck the same way: one start formula, a PI loop on the log of the EMF in velocity form whose gains follow VOUT's pole at the load, an error smoothed over 400 ns, a slew limit and a frozen EMF taken as the loop's mean (README, "Bench conditions"). The decks give only their load, width and amplitude, and the measurements read them from the run. The first version started the loop at 0.5 us; at slow_cold, 1 kohm, 1X the calibration's spikes then dragged the EMF down and VOUT to 1.65 V before the loop turned, and the start-up bench's reference froze 2.1% high. The loop now waits until 1 us, the 1X filters start at a level that follows the amplitude, and the 10 nF joins at 4.5 us.
+
+## Turn-on late at 100 ohm, 4X and 2.0 V
+
+At tt, 100 ohm, 4X and a terminal amplitude near 2.0 V, VOUT sits near 1.75 V, the on filters rest at their 0 V rail (the preset, the earliest turn-on), and the turn-on still comes late enough that the body diode lifts each half cycle's peak about 0.3 V above the flat top. The peak falls less than the flat top as the EMF falls: at a fixed EMF of 3.08 V the mean peak is 2.067 V with VOUT at 1.792 V, and at 3.00 V it is 2.097 V with VOUT at 1.740 V (sweep deck with the loop off, `signoff sim benches/extra.toml sweep --corner tt --at rl=100 --at sel=1 --at vdd=2.0 --at emf0=3.0,3.08 --at tfreeze=0 --at tstop=10u`, 2026-12-24). No calibrated state holds the peak at 2.0 V there, and a levelling loop that chases it lowers the EMF until CALRDY drops.
+Fix: none. The sweep lists the point with its figures, and the datasheet gives the least peak.
+
+## On loops limit-cycling at 1 kohm, 1X
+
+At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them. The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
+Fix: none. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF.
+
 ## CI time over the sessions
 
 These are the CI run times that the README listed until the sweep's commit, kept here once. They were measured on this machine (8 cores), with one ngspice thread a run.
