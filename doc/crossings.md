@@ -68,3 +68,36 @@ ready, calstep and path give the figures of the second run above within 0.01 mV 
 At 3.0 V, ss_cold_3v3 and ff_hot_2v0 are the slow_cold and fast_hot corners of the sign-off configuration at that amplitude, and give their figures.
 
 One more miss is real. At ss_passives_low and 3.0 V both on loops overshoot by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot (the off loops 6.8 and 23.4%). With the filter capacitors low and the resistors low, each loop takes a larger step a cycle; at ff_passives_high, the other end, the steps fall under their floor (above) and the overshoot is 3.9%. It is not mended yet and stands in `signoff/pending` under a key of the project's own.
+
+## Fourth run, on the final cells
+
+The on integrator was changed after the third run: its pair now has 160 um of degeneration a side and its mirror gives 5/24 of the difference, so the pair runs out of tail near 0.4 V of held error (doc/attempts/crossings.md, attempt 6). The runs below are on commit 766a676, with latrec_cal extracted in every bench:
+- calstep: `signoff sim benches/extra.toml calstep --corner tt,slow_cold,fast_hot,ff_passives_high,ss_passives_low --samples 0 -j 2`, and the same at ss_cold_3v3 and ff_hot_2v0.
+- pce at 3.0 V: `signoff sim benches/extra.toml pce --corner CORNER --at vdd=3.0 --samples 0`, one run for each corner of the table.
+- droop: `signoff sim benches/extra.toml droop --corner tt,slow_cold,fast_hot,ff_passives_high,ss_passives_low --samples 0 -j 1`.
+
+Steps a cycle in mV:
+
+| Corner | Off, early | Off, late | On, late | On, early |
+|---|---|---|---|---|
+| tt | 15.33 | 2.62 | 17.06 | 26.56 |
+| slow_cold | 16.99 | 2.26 | 18.41 | 19.82 |
+| fast_hot | 12.36 | 2.94 | 13.66 | 28.20 |
+| ss_cold_3v3 | 17.56 | 2.61 | 19.58 | 26.39 |
+| ff_hot_2v0 | 12.98 | 2.66 | 14.16 | 25.18 |
+| ss_passives_low | 22.01 | 3.48 | 21.20 | 25.85 |
+| ff_passives_high | 9.23 | 1.86 | 10.51 | 22.12 |
+
+Settling run of the pce bench at 3.0 V:
+
+| Corner | PCE | Settle | Overshoot | Largest on the loop |
+|---|---|---|---|---|
+| tt | 89.47% | 0.52 us | 8.7% | fonb |
+| slow_cold | 90.22% | 0.66 us | 6.0% | foffb |
+| fast_hot | 88.56% | 0.52 us | 11.5% | fonb |
+| ss_passives_low | 90.27% | 0.52 us | 19.9% | foffb |
+| ff_passives_high | 88.54% | 0.59 us | 4.7% | fona |
+
+Every pce row that these runs print is met, with one pulse a side a cycle and reverse charge of 1.20 to 1.35% on the nominal points. droop reads 0.46 to 0.66 mV at 85 C with acquisition 98.6 to 103.8%.
+
+Row on_step_late now holds at ff_passives_high. Row off_step_early does not: the off loop's early step there is 9.23 mV, and the gain that lifts it past 10 mV leaves row off_step_late at 3.95 mV of its 4 mV at ss_passives_low and the off loops overshooting by 21.8% there (doc/attempts/crossings.md). It stays in `signoff/pending`. The overshoot at ss_passives_low is met and has left `signoff/pending`. Its largest share is now on the off loops, which settle about 4 mV lower beside the changed on loops, under a peak of 92 mV that the start of the run sets.

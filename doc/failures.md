@@ -202,7 +202,8 @@ Tried and not kept, on 2 us runs of the pce deck at tt, three and six side by si
 
 ## On loops overshooting with the passives low
 
-At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `benches/extra.toml`), the pce bench's settling run at 3.0 V shows both on loops overshooting by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot; the off loops overshoot by 6.8 and 23.4% (`signoff sim benches/extra.toml pce --corner ss_passives_low`, commit 0cf627a, extracted loop, 2026-12-23). Cause: the integrators take their step a cycle as a charge on the filter capacitor, so a low capacitor gives a larger step and a loop gain above the 0.05 to 0.2 of the plant that the design aims at; the same bench at ff_passives_high, with the capacitors high, overshoots by 3.9% while its steps fall under their floor. This was read off the two crossings and was not checked on the integrator's block bench. Fix: none yet. The step a cycle has to hold within both ends over the passives' spread, which the sign-off corners do not span (they pair ss with resistors and capacitors high and ff with them low); listed in `signoff/pending`.
+At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `benches/extra.toml`), the pce bench's settling run at 3.0 V showed both on loops overshooting by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot (commit 0cf627a). On commit 40cfeee, with CALRDY releasing the drivers and the loops together, the same run gives 17.9% (doc/attempts/crossings.md). Cause: the figure is set mostly by the start of the run rather than by the loop's gain. The output mirrors start with their gates at 0 V and throw the on filters to about 240 mV within 10 ns, and they land near 150 mV, 12% above their final value, before the loop takes its first step. The same integrators' step a cycle goes as 1/(RC), and at ff_passives_high a late error held a diode drop below VSS droops to about 0.3 V through the hold switch's junction at 85 C, so the on loop's late step fell to 7.42 mV there.
+Fix: the on pair's degeneration is 160 um a side and its mirror 5/24, so the pair runs out of tail near 0.4 V of held error. The on loops now overshoot by 10.3 and 13.8% at ss_passives_low, and row on_step_late reads 10.51 mV at ff_passives_high (commit 766a676, doc/crossings.md, fourth run). The off loops overshoot by 19.9% there, because they settle 4 mV lower beside the on loops, and the off loop's early step at ff_passives_high (9.23 mV) is still under its floor and listed in `signoff/pending`.
 
 ## Start-up reference that did not hold
 
