@@ -98,6 +98,8 @@ Settling run of the pce bench at 3.0 V:
 | ss_passives_low | 90.27% | 0.52 us | 19.9% | foffb |
 | ff_passives_high | 88.54% | 0.59 us | 4.7% | fona |
 
-Every pce row that these runs print is met, with one pulse a side a cycle and reverse charge of 1.20 to 1.35% on the nominal points. droop reads 0.46 to 0.66 mV at 85 C with acquisition 98.6 to 103.8%.
+Every pce row that these runs print is met, with one pulse a side a cycle and reverse charge of 1.20 to 1.35% on the nominal points. droop reads 0.46 to 0.66 mV at 85 C with acquisition 98.6 to 103.8%. Row reverse over its 8 mismatch samples at tt reads 1.25 to 1.29% (`signoff sim signoff/latrec.toml pce --corner tt --at vdd=3.0 --samples 8 -j 3`), and the vcr bench at 3.0 V gives VCR 92.73, 93.00 and 93.67% with the loops off their rails at tt, slow_cold and fast_hot (`signoff sim signoff/latrec.toml vcr --corner CORNER --at vdd=3.0 --samples 0`), both on commit 766a676.
+
+The on loop's late step at ff_passives_high is the mean of eight cycles. In a copy of that calstep deck that writes the holds, HONA sits 0.31 V below HONS through every cycle and the step falls from 10.9 to 10.1 mV as FON goes from 196 to 112 mV, so the margin is thinnest at the low end of the filter's travel.
 
 Row on_step_late now holds at ff_passives_high. Row off_step_early does not: the off loop's early step there is 9.23 mV, and the gain that lifts it past 10 mV leaves row off_step_late at 3.95 mV of its 4 mV at ss_passives_low and the off loops overshooting by 21.8% there (doc/attempts/crossings.md). It stays in `signoff/pending`. The overshoot at ss_passives_low is met and has left `signoff/pending`. Its largest share is now on the off loops, which settle about 4 mV lower beside the changed on loops, under a peak of 92 mV that the start of the run sets.
