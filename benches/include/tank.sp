@@ -48,8 +48,9 @@ Vam2 t2 vac2 0
 * AMPLITUDE LOOP
 * PK follows |VAC1 - VAC2| up and is cleared near its zero crossing. HOLD takes PK while the
 * difference falls from 30 to 10% of the target, so it holds each half cycle's peak and never
-* follows PK's clearing. ERR is the relative amplitude error over 400 ns, because at light load
-* the on loops limit-cycle and the peaks beat by up to 8% every 0.6 us.
+* follows PK's clearing. ERR is the relative amplitude error over 400 ns, and over 1 us once the
+* whole capacitor has joined, because at light load the on loops limit-cycle and the peaks beat
+* by up to 8% every 0.6 us. A beat left in the EMF lifts VOUT, which follows the EMF's peaks.
 * LNEMF is the log of the EMF against emf0, so the loop gain is the same at every load. The loop
 * is a PI in velocity form, so it starts and changes gains without a step. The plant is VOUT's
 * pole, its capacitance across RL in parallel with about 1.7 kohm, the tank's own resistance seen
@@ -57,11 +58,12 @@ Vam2 t2 vac2 0
 * but is held to 2 against the beat, and the integral gain then makes the poles real and equal.
 * The EMF moves by at most 10% a microsecond, because at heavy load and 2.0 V the turn-on spike
 * grows as VOUT falls, and a faster loop chases it until CALRDY drops. At tfreeze the EMF takes
-* the loop's mean over the last 0.5 us, so the beat left in LNEMF is not frozen in.
+* the loop's mean over the last microsecond, so the beat left in LNEMF is not frozen in.
 .param rtank = 1.7k
 .param wloop = 1.2meg
 .param slew = 10meg
 .param tfilt = 400n
+.param tfiltjoin = 1u
 .param tauout = {clevel * rl * rtank / (rl + rtank)}
 .param taujoin = {10n * rl * rtank / (rl + rtank)}
 .param kprop = {min(2, max(0, 2 * tauout * wloop - 1))}
@@ -73,12 +75,13 @@ Bpk 0 pk i = 10m * max(0, v(ad) - v(pk)) - 10m * (v(ad) < 0.1 * vdd) * v(pk)
 Cpk pk 0 1p
 Bhold 0 hold i = 20m * (v(ad) < 0.3 * vdd) * (v(ad) > 0.1 * vdd) * (v(pk) > 0.5 * vdd) * (v(pk) - v(hold))
 Chold hold 0 1p
-Berr 0 err i = 1m * (1 - v(hold) / vdd - v(err))
+Berr 0 err i = 1m * tfilt / (time < tjoin ? tfilt : tfiltjoin) * (1 - v(hold) / vdd - v(err))
 Cerr err 0 {1m * tfilt}
 Bloop 0 lnemf i = 1n * (time > tlevel) * (time < tfreeze) * max(-slew, min(slew,
-+ (time < tjoin ? kint : kintjoin) * v(err) + (time < tjoin ? kprop : kpropjoin) * (1 - v(hold) / vdd - v(err)) / tfilt))
++ (time < tjoin ? kint : kintjoin) * v(err)
++ + (time < tjoin ? kprop / tfilt : kpropjoin / tfiltjoin) * (1 - v(hold) / vdd - v(err))))
 Clnemf lnemf 0 1n
-Bmean 0 lnmean i = 1n * (time < tfreeze) * (v(lnemf) - v(lnmean)) / 0.5u
+Bmean 0 lnmean i = 1n * (time < tfreeze) * (v(lnemf) - v(lnmean)) / 1u
 Clnmean lnmean 0 1n
 .ic v(lnemf) = 0 v(lnmean) = 0 v(hold) = {hold0} v(err) = 0
 
