@@ -130,7 +130,7 @@ Where a figure in these notes names no run, it comes from `signoff sim` runs of 
 Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON opens once the own ramp runs and VAC is below the guard level, and a switch-type NMOS driven by G1 closes it, so it ends where the channel forms and holds VAC just before turn-on.
 
 - Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X, IOFF 20 uA and ION 10 uA in 1X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
-- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a share of the difference charges the filter: a quarter into 1.5 pF for the off loop, 7/24 into 1 pF for the on loop.
+- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error, and a quarter of the difference charges 1.5 pF. The on stage is proportional up to about 0.4 V and then limited by its tail, and 5/24 of the difference charges 1 pF. At 85 C a hold below VSS droops to about 0.3 V through its switch's junction, and the on stage still takes nearly its whole step from that (doc/attempts/crossings.md).
 - Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies. 1X sets its own presets without touching what 4X sees: the off diode is two 8 um halves, and 1X opens the second, which doubles each IOFF unit's current; the on converter gets a second 2.5 uA tail through a PMOS switch that closes in 1X. Units added to the mirrors for 1X alone loaded the diodes and ION in 4X too, and on diode halves narrower than the mirror units fell in another width bin of the kit's model; both moved the 4X on loop (doc/attempts/vcr_light_load.md, attempts 5 and 6).
 
 The sampler takes VAC at VSS level, with no level shift. None is needed, because the hold pair is referred to VSS and the integrators' folded PMOS inputs work at and below VSS, while a shifted node would leave no sampling switch that closes at VCTL 1.6 V at slow_cold. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.

@@ -103,3 +103,14 @@ Every pce row that these runs print is met, with one pulse a side a cycle and re
 The on loop's late step at ff_passives_high is the mean of eight cycles. In a copy of that calstep deck that writes the holds, HONA sits 0.31 V below HONS through every cycle and the step falls from 10.9 to 10.1 mV as FON goes from 196 to 112 mV, so the margin is thinnest at the low end of the filter's travel.
 
 Row on_step_late now holds at ff_passives_high. Row off_step_early does not: the off loop's early step there is 9.23 mV, and the gain that lifts it past 10 mV leaves row off_step_late at 3.95 mV of its 4 mV at ss_passives_low and the off loops overshooting by 21.8% there (doc/attempts/crossings.md). It stays in `signoff/pending`. The overshoot at ss_passives_low is met and has left `signoff/pending`. Its largest share is now on the off loops, which settle about 4 mV lower beside the changed on loops, under a peak of 92 mV that the start of the run sets.
+
+## Fifth run, on the levelled fixture
+
+The tank fixture's amplitude loop was rebuilt after the fourth run (README, "Bench conditions"), and the settling run now starts from the new levelled run's EMF and VOUT. The pce bench was run again at the two passive crossings on the same cells, with `signoff sim benches/extra.toml pce --corner ss_passives_low,ff_passives_high --at vdd=3.0 --samples 0` on commit cfba103 (2026-12-24, extracted loop):
+
+| Crossing | PCE | Settle | Overshoot | Largest on the loop |
+|---|---|---|---|---|
+| ss_passives_low | 90.22% | 0.37 us | 19.45% | foffb |
+| ff_passives_high | 88.57% | 0.37 us | 3.68% | fona |
+
+Row cal_overshoot stays met at ss_passives_low, with 0.55% of margin. The calstep figures above hold, since that bench runs latrec_cal alone.

@@ -105,7 +105,7 @@ Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2
 
 ## Typical curves
 
-The model curves are drawn from the grids below, with the transistor points of rows pce (200 ohm, 4X) and vcr (1 kohm, 1X) from the clean-clone run. The settling and switching plots come from that run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
+The model curves are drawn from the grids of the model section, with the transistor points of rows pce (200 ohm, 4X, open circles) and vcr (1 kohm, 1X) from the clean-clone run, and the points of `make sweep` that levelled (filled markers, one shape an amplitude, coloured by corner). The settling and switching plots come from the clean-clone run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
 
 ![PCE and VCR against load from the model, with the transistor points](plots/model_curves.png)
 
@@ -175,7 +175,7 @@ The model bench puts the model 0.66 points from the transistors at tt, 3.0 V, 20
 The grids come from `make model` on the cells and layout of the clean-clone run above (12.6 minutes for the three corners, 2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- the edges that the loops settle to at light load. At 1 kohm, 1X the model's VCR (96.6% at tt, 3.0 V) stands 1.7 points above the transistors' 94.9% (row vcr in the run above), with the loops off their rails there; what makes that difference has not been traced;
+- the on loops' limit cycle at light load. At 1 kohm, 1X the on filters swing by about 12 mV every 0.6 us, and the turn-on moves by 4 ns with them. The late turn-ons let the body diode lift the half-cycle peak by up to 8%, so the transistors' mean peak stands about 3% above the floor of their peaks. The model's edges hold still, and its VCR (96.6% at tt, 3.0 V) matches the transistors' VOUT over that floor (96.8%), while row vcr, which reads the mean peak, stands about 2.5 points lower (levelled vcr and sweep runs at tt, 2.0 and 3.0 V, 2026-12-24, doc/failures.md);
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;
