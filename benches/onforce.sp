@@ -3,13 +3,16 @@
 .param rl = 200
 .param sel = 1
 .param cin = 20p
-.param tlevel = 0
-.param tfreeze = 1.2u
-.param tstop = 2u
 .param fon = 0
 
 .include $ROOT/benches/include/tank.sp
 .include $ROOT/cells/latrec.spice
+
+* A short run with the whole 10 nF from the start, levelled from the fixture's start until 1.2 us
+.param tlevel = 0
+.param tjoin = 0
+.param tfreeze = 1.2u
+.param tstop = 2u
 
 xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 
@@ -20,8 +23,7 @@ Vfona xdut.xcal1.fon 0 {fon}
 Vfonb xdut.xcal2.fon 0 {fon}
 
 * START
-* VOUT and the EMF near their settled values, so the amplitude loop has little to do before tfreeze.
-.ic v(vout) = {0.95 * vdd} v(vctl) = {0.95 * vdd} v(cbulk) = {0.95 * vdd} v(ea) = {0.97 * vdd} v(hold) = {vdd}
+.ic v(vout) = {vstart} v(vctl) = {vstart} v(cbulk) = {vstart}
 + v(xdut.xcal1.foff) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

@@ -3,15 +3,16 @@
 .param rl = 200
 .param sel = 1
 .param cin = 20p
-.param emf0 = {vdd * (0.27 + 140 / rl)}
+
+.include $ROOT/benches/include/tank.sp
+.include $ROOT/cells/latrec.spice
+
+* The loop levels 4X from 4 us, and the width changes once the EMF is frozen.
 .param tlevel = 4u
 .param tfreeze = 7u
 .param tdown = 8u
 .param tup = 11u
 .param tstop = 14u
-
-.include $ROOT/benches/include/tank.sp
-.include $ROOT/cells/latrec.spice
 
 xdut vac1 vac2 vout vctl 0 ibias sel4x latrec
 
@@ -23,7 +24,7 @@ Btoggle seltoggle 0 v = v(selwidth) * v(vctl)
 Rtoggle seltoggle sel4x 1k
 
 * START
-.ic v(vout) = {0.9 * vdd} v(vctl) = {0.9 * vdd} v(cbulk) = {0.9 * vdd} v(ea) = {emf0} v(hold) = {vdd}
+.ic v(vout) = {vstart} v(vctl) = {vstart} v(cbulk) = {vstart}
 + v(xdut.xcal1.fon) = 0 v(xdut.xcal1.foff) = 0 v(xdut.xcal2.fon) = 0 v(xdut.xcal2.foff) = 0
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0

@@ -82,19 +82,19 @@ XCFO FOFF VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27   $ 1.5 pF
 XMRO FOFF NRDY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * ON INTEGRATOR
-* Proportional up to about 0.4 V of held error, then limited by the tail. FON rises while HONA is above HONS.
+* Proportional up to about 1 V of held error. FON rises while HONA is above HONS.
 XMINX FNX HONA SNX SNX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
 XMINY FNY HONS SNY SNY sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XRNX SNX SNM VSS sky130_fd_pr__res_high_po_0p35 l=160   $ 360 kohm between the sources, so a late error held a diode drop down at 85 C still takes the whole tail
-XRNY SNM SNY VSS sky130_fd_pr__res_high_po_0p35 l=160
+XRNX SNX SNM VSS sky130_fd_pr__res_high_po_0p35 l=333   $ 740 kohm between the sources
+XRNY SNM SNY VSS sky130_fd_pr__res_high_po_0p35 l=333
 XMSNX FNX IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.61 as=0.61 pd=4.8 ps=4.8   $ 2.6 uA, above the most that the pair gives
 XMSNY FNY IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.1 l=2 ad=0.61 as=0.61 pd=4.8 ps=4.8
 XMCNX LNX VCAS FNX VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMCNY LNY VCAS FNY VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMLNX LNX LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
 XMLNY LNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.6 ps=48.6
-XMONX FON LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6   $ 5/24 of the difference: a 10.5 mV late step at ff, 85 C with the passives high, and no more than 26 mV at ss, -40 C with them low
-XMONY MNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMONX FON LNX VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.6 ps=14.6   $ 7/24 of the difference: a gain near 0.2 against the on path's 0.4 V/ns, and a 10 mV step at 0.7 V of late error
+XMONY MNY LNY VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.6 ps=14.6
 XMDNY MNY MNY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMFNY FON MNY VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XCFN FON VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF

@@ -479,8 +479,6 @@ proc converter_resistors {channel x base} {
 }
 
 # DEGENERATION RESISTORS
-# The on pair's eight bars a side are 20 um, 160 um in all, short enough that its tail
-# runs out before the hot hold droop limits a late error.
 proc degeneration_resistors {channel x base} {
     lassign [interleaved 2 4] off_x off_y
     lassign [interleaved 10 8] on_x on_y
@@ -488,9 +486,9 @@ proc degeneration_resistors {channel x base} {
         {XRDD1 42.5 VSS VSS {0 1}} \
         [list XROX 42.5 SOX SOM $off_x] \
         [list XROY 42.5 SOM SOY $off_y] \
-        [list XRNX 20 SNX SNM $on_x] \
-        [list XRNY 20 SNM SNY $on_y] \
-        {XRDD2 20 VSS VSS {26 27}}]
+        [list XRNX 41.625 SNX SNM $on_x] \
+        [list XRNY 41.625 SNM SNY $on_y] \
+        {XRDD2 41.625 VSS VSS {26 27}}]
     return [resistor_bank $channel $x $base $resistors]
 }
 
@@ -526,7 +524,7 @@ proc converter_pairs {channel x y} {
 proc integrator_loads {channel x y} {
     global pmos_gap
     set units {}
-    foreach {tag output_w out} {O 6 FOFF N 5 FON} {
+    foreach {tag output_w out} {O 6 FOFF N 7 FON} {
         set unit_w [expr {$output_w / 2.0}]
         set load_x [list XML${tag}X p 12 4 L${tag}X VCTL L${tag}X]
         set load_y [list XML${tag}Y p 12 4 L${tag}Y VCTL L${tag}Y]

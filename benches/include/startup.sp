@@ -68,7 +68,7 @@ Rhcalrdy hcalrdy 0 {rhold}
 + v(xdut.xcal1.hona) = 0 v(xdut.xcal1.hons) = 0 v(xdut.xcal1.hoffa) = 0 v(xdut.xcal1.hoffs) = 0
 + v(xdut.xcal2.hona) = 0 v(xdut.xcal2.hons) = 0 v(xdut.xcal2.hoffa) = 0 v(xdut.xcal2.hoffs) = 0
 
-.save v(e1) v(t2) v(vac1) v(vac2) v(vout) v(vctl) i(vctl) v(xdut.g1a) v(xdut.g1b) v(ea) v(pterm)
+.save v(e1) v(t2) v(vac1) v(vac2) v(vout) v(vctl) i(vctl) v(xdut.g1a) v(xdut.g1b)
 + v(lnmean) v(xdut.ready) v(xdut.calrdy) v(xdut.xstart1.gs) v(xdut.xstart2.gs) i(vhready) i(vhcalrdy)
 + @m.xdut.xstart1.xms.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xstart2.xms.msky130_fd_pr__nfet_g5v0d10v5[id]
 + v(flagmode) v(flagvdd) v(flagrl) v(flagemf) v(flagjoin) v(flagrun) v(flagtdip) v(flagtcut) v(flagdepth) v(flagsecond)

@@ -111,8 +111,16 @@ The model curves are drawn from the grids of the model section, with the transis
 
 ## Transistor points across load
 
+`make sweep` levels the whole circuit, with latrec_cal extracted, at tt over the loads, widths and amplitudes below, and at the slow corner (2.0 V) and the fast corner (3.3 V) at 100 ohm, 4X and 2 kohm, 1X. Each point runs the levelled deck of rows pce and vcr with its own load and width, and prints its figures only where its window shows the amplitude within 1% of its target and VOUT drifting less than 0.5%.
+
 <!-- sweep: begin -->
 <!-- sweep: end -->
+
+What the points show:
+- At 100 ohm, 4X and 2.0 V the on filters rest at their preset and the turn-on still comes late enough that the body diode lifts each peak about 0.3 V above the flat top. The peak falls less than the flat top as the EMF falls, so the least peak that holds a calibrated state is about 2.07 V at tt. At slow_cold the rectifier stays passive there, with VOUT below CALRDY (one row with no pulses).
+- At 500 ohm in 4X and 2.0 to 2.5 V the on loops walk until the turn-on comes late and the peaks jump by up to 12%. 1X or a higher amplitude serves that load.
+- At 1 kohm and above in 1X the on loops limit-cycle with a period of about 0.6 us, and the reverse charge rises to 10 to 23% at tt. This is what lowers the transistors' VCR against the model's (next section).
+- The model's PCE stands 2 to 8 points below the transistors' at 1 kohm and above, while in 4X it lies within 1.4 points. That difference at light load has not been traced.
 
 ![Settling of the four loop filters from 0 V holds](plots/settling_tt.png)
 
@@ -175,7 +183,7 @@ The model bench puts the model 0.66 points from the transistors at tt, 3.0 V, 20
 The grids come from `make model` on the cells and layout of the clean-clone run above (12.6 minutes for the three corners, 2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- the on loops' limit cycle at light load. At 1 kohm, 1X the on filters swing by about 12 mV every 0.6 us, and the turn-on moves by 4 ns with them. The late turn-ons let the body diode lift the half-cycle peak by up to 8%, so the transistors' mean peak stands about 3% above the floor of their peaks. The model's edges hold still, and its VCR (96.6% at tt, 3.0 V) matches the transistors' VOUT over that floor (96.8%), while row vcr, which reads the mean peak, stands about 2.5 points lower (levelled vcr and sweep runs at tt, 2.0 and 3.0 V, 2026-12-24, doc/failures.md);
+- the on loops' limit cycle at light load. At 1 kohm and above in 1X the on filters swing by about 45 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 17% over the floor of the peaks, so the mean peak that the transistor benches read stands 4 to 7% above that floor. The model's edges hold still, and its VCR matches the transistors' VOUT over the floor: 94.9 against 94.9% at 1 kohm and 2.0 V, 96.6 against 96.6% at 1 kohm and 3.0 V, 96.1 against 96.2% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 88.5, 92.6 and 90.8% (tt, `make sweep` on commit cfba103, doc/failures.md);
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;

@@ -232,7 +232,7 @@ Fix: none. The sweep lists the point with its figures, and the datasheet gives t
 
 ## On loops limit-cycling at 1 kohm, 1X
 
-At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them. The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
+At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them (45 mV of swing since the crossing change below). The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
 The on integrator that meets row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) has a higher gain for small errors, and the limit cycle grew with it. At tt and 1 kohm, 1X the VCR fell from 92.4 to 88.5% at 2.0 V and from 94.3 to 92.6% at 3.0 V, and the reverse charge rose from 6.9 to 13.0% at 2.0 V; the PCE of the 4X points moved by less than 0.1 point (`make sweep` on commit cfba103 against the same sweep on the cells of commit 61a970e, whose fixture filtered the error over 400 ns to the end and which was stopped after 21 of its 28 points, 2026-12-24).
 Fix: none. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF. A smaller on gain for small errors with the same step for large ones would give the light loads their margin back.
 
