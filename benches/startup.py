@@ -23,8 +23,8 @@ DIP_RECOVERY_US = 10.0
 
 EMF_TOLERANCE = 1e-4      # share of the amplitude
 
-# Each raw file holds its run's length as tstop. The run from 0 V lasts 24 us, so a start that
-# meets the 20 us limit has 4 us more before its final VOUT is judged against the reference.
+# Each raw file holds its run's length as tstop. The run from 0 V lasts 28 us, so a start that
+# meets the 20 us limit has 8 us more before its final VOUT is judged against the reference.
 VECTORS = ("time", "emf", "vac1", "vac2", "vout", "vctl", "g1a", "g1b", "tstop")
 LEVELLED_VECTORS = (*VECTORS, "ictl", "vdd", "rl", "tjoin")
 START_VECTORS = (*VECTORS, "ready", "calrdy", "gsa", "gsb", "isa", "isb")

@@ -751,12 +751,12 @@ def test_deck_lengths_hold_what_the_script_needs():
     assert deck_param(deck, "tref") == "{tstop}"
     assert deck_param(deck, "tcut") == "2u"
     assert deck_param(deck, "trun") == "{runmode == 2 ? tref + tcut + 11.6u : tref}"
-    assert deck_param(deck, "tsecond") == "{runmode == 1 ? 40u : 24u}"
+    assert deck_param(deck, "tsecond") == "{runmode == 1 ? 40u : 28u}"
     assert ".tran 0.5n {trun} uic" in deck
     assert "  tran 0.5n $&tsecond uic" in deck
     # The run from 0 V outlasts the 20 us limit, and the dip run holds the recovery time
     # and a window after it.
-    assert 24 > startup.LIMIT_US
+    assert 28 > startup.LIMIT_US
     assert 11.6 >= startup.DIP_RECOVERY_US + 1e6 * startup.CYCLES / FREQ
 
 

@@ -21,7 +21,7 @@
 .param depth = 0.15
 .param tdip = {runmode == 2 ? tref : 1}
 .param trun = {runmode == 2 ? tref + tcut + 11.6u : tref}
-.param tsecond = {runmode == 1 ? 40u : 24u}
+.param tsecond = {runmode == 1 ? 40u : 28u}
 .param rhold = 1e12
 
 .include $ROOT/benches/include/tank.sp

@@ -130,7 +130,7 @@ Where a figure in these notes names no run, it comes from `signoff sim` runs of 
 Each side has two loops. POFF (about 1.5 ns from the later of the G1 and G3 falls) samples VAC and VSS onto a 0.39 pF MIM pair. PON opens once the own ramp runs and VAC is below the guard level, and a switch-type NMOS driven by G1 closes it, so it ends where the channel forms and holds VAC just before turn-on.
 
 - Preset. At 0 V of its filter each converter gives its largest current, the edge that suits the slow corner at 2.0 V: IOFF 2.5 uA and ION 20 uA in 4X, IOFF 20 uA and ION 10 uA in 1X. Everywhere else these edges are early, and each loop only moves its edge later, by raising its filter towards 0.4 V, where the current is near zero. CALRDY low holds the filters at 0 V, so the uncalibrated rectifier switches safely while VOUT rises.
-- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error, and a quarter of the difference charges 1.5 pF. The on stage is proportional up to about 0.4 V and then limited by its tail, and 5/24 of the difference charges 1 pF. At 85 C a hold below VSS droops to about 0.3 V through its switch's junction, and the on stage still takes nearly its whole step from that (doc/attempts/crossings.md).
+- Integrators. Each is a PMOS pair with a poly resistor between its sources, folded into NMOS cascodes at about 0.1 V, so a hold a diode drop below VSS still leaves its PMOS in saturation. The off stage is proportional up to about 0.55 V of held error and the on stage up to about 1 V, and a share of the difference charges the filter: a quarter into 1.5 pF for the off loop, 7/24 into 1 pF for the on loop.
 - Converters. A PMOS pair with source resistors compares the filter with a 0.2 V reference, and the filter's side feeds a diode that the IOFF or ION mirror copies. 1X sets its own presets without touching what 4X sees: the off diode is two 8 um halves, and 1X opens the second, which doubles each IOFF unit's current; the on converter gets a second 2.5 uA tail through a PMOS switch that closes in 1X. Units added to the mirrors for 1X alone loaded the diodes and ION in 4X too, and on diode halves narrower than the mirror units fell in another width bin of the kit's model; both moved the 4X on loop (doc/attempts/vcr_light_load.md, attempts 5 and 6).
 
 The sampler takes VAC at VSS level, with no level shift. None is needed, because the hold pair is referred to VSS and the integrators' folded PMOS inputs work at and below VSS, while a shifted node would leave no sampling switch that closes at VCTL 1.6 V at slow_cold. VAC dives a body-diode drop below VSS while the switches are open, which would turn on an NMOS whose gate sits at VSS, so each sampling path is a T-switch: two 12/0.5 um NMOS in series, with the node between them clamped to VSS between pulses. The reference path is the same, so the charge injection of the pair matches within about 1 mV.
@@ -144,7 +144,7 @@ The sampler takes VAC at VSS level, with no level shift. None is needed, because
 
 ### Start-up and supply ready
 
-The rectifier starts through the body diodes and a start switch a side (latrec_start), a 300 um NMOS from the terminal to VSS. Its gate follows the opposite terminal, up and down, through a PMOS whose gate is a common-gate sense of the own VAC, biased from VOUT. The sense closes the switch while the own VAC is below VSS and empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss, -40 C, a DC sweep of latrec_start alone on the schematic, 2026-12-23), just before the current reverses, so the switch and the opposite PMOS no longer carry current backwards through the tank. It acts from about 1 V of VOUT. With the drivers held off at the start-up bench's reference EMF, the start path alone settles at 1.752 V at the slow corner, 54 mV above the drivers' release (`make plateau` on commit cfba103).
+The rectifier starts through the body diodes and a start switch a side (latrec_start), a 300 um NMOS from the terminal to VSS. Its gate follows the opposite terminal, up and down, through a PMOS whose gate is a common-gate sense of the own VAC, biased from VOUT. The sense closes the switch while the own VAC is below VSS and empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss, -40 C, a DC sweep of latrec_start alone on the schematic, 2026-12-23), just before the current reverses, so the switch and the opposite PMOS no longer carry current backwards through the tank. It acts from about 1 V of VOUT. With the drivers held off at the start-up bench's reference EMF, the start path alone settled at 1.821 V at the slow corner, 123 mV above the drivers' release (`make plateau` on commit 40cfeee, with the former fixture's reference).
 
 CALRDY releases the drivers and the loops' filters together. The comparator's off decision is too slow below about 1.7 V at ss and -40 C, and the presets alone hold VOUT at 1.67 V there at 1 kohm, so the loops must run from the moment the drivers do (doc/attempts/startup.md, attempts 8 to 12). READY lies above CALRDY on both edges and cuts the start switches, and their sense bias, once the active rectifier has lifted VOUT past it. After a dip READY falls first, so the start switches are back before the drivers stop. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
 

@@ -104,13 +104,18 @@ The on loop's late step at ff_passives_high is the mean of eight cycles. In a co
 
 Row on_step_late now holds at ff_passives_high. Row off_step_early does not: the off loop's early step there is 9.23 mV, and the gain that lifts it past 10 mV leaves row off_step_late at 3.95 mV of its 4 mV at ss_passives_low and the off loops overshooting by 21.8% there (doc/attempts/crossings.md). It stays in `signoff/pending`. The overshoot at ss_passives_low is met and has left `signoff/pending`. Its largest share is now on the off loops, which settle about 4 mV lower beside the changed on loops, under a peak of 92 mV that the start of the run sets.
 
-## Fifth run, on the levelled fixture
+## Fifth run, on the final cells and the levelled fixture
 
-The tank fixture's amplitude loop was rebuilt after the fourth run (README, "Bench conditions"), and the settling run now starts from the new levelled run's EMF and VOUT. The pce bench was run again at the two passive crossings on the same cells, with `signoff sim benches/extra.toml pce --corner ss_passives_low,ff_passives_high --at vdd=3.0 --samples 0` on commit cfba103 (2026-12-24, extracted loop):
+The fourth run's on integrator grew the on loops' limit cycle at light load and failed rows startup and vcr_loops in CI, so the cells went back to those of commit 40cfeee (doc/attempts/crossings.md, attempt 6). The tank fixture's amplitude loop had been rebuilt meanwhile (README, "Bench conditions"), and the settling run now starts from the new levelled run's EMF and VOUT. On commit 22049e0 (2026-12-24, extracted loop), with `signoff sim benches/extra.toml calstep --corner ff_passives_high,ss_passives_low --samples 0` and `signoff sim benches/extra.toml pce --corner ss_passives_low,ff_passives_high --at vdd=3.0 --samples 0`:
+
+| Crossing | Off, early | Off, late | On, late | On, early |
+|---|---|---|---|---|
+| ss_passives_low | 22.02 mV | 3.45 mV | 19.41 mV | 26.84 mV |
+| ff_passives_high | 9.28 mV | 1.87 mV | 7.42 mV | 19.66 mV |
 
 | Crossing | PCE | Settle | Overshoot | Largest on the loop |
 |---|---|---|---|---|
-| ss_passives_low | 90.22% | 0.37 us | 19.45% | foffb |
-| ff_passives_high | 88.57% | 0.37 us | 3.68% | fona |
+| ss_passives_low | 90.22% | 0.37 us | 17.1% | fonb |
+| ff_passives_high | 88.58% | 0.37 us | 3.1% | fona |
 
-Row cal_overshoot stays met at ss_passives_low, with 0.55% of margin. The calstep figures above hold, since that bench runs latrec_cal alone.
+Row cal_overshoot is met at ss_passives_low. Rows off_step_early and on_step_late miss at ff_passives_high and stand in `signoff/pending` with six recorded attempts.

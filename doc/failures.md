@@ -203,7 +203,7 @@ Tried and not kept, on 2 us runs of the pce deck at tt, three and six side by si
 ## On loops overshooting with the passives low
 
 At ss, -40 C, with resistors and capacitors low (crossing ss_passives_low of `benches/extra.toml`), the pce bench's settling run at 3.0 V showed both on loops overshooting by 28.6 and 28.9% of their move, against the 20% of row cal_overshoot (commit 0cf627a). On commit 40cfeee, with CALRDY releasing the drivers and the loops together, the same run gives 17.9% (doc/attempts/crossings.md). Cause: the figure is set mostly by the start of the run rather than by the loop's gain. The output mirrors start with their gates at 0 V and throw the on filters to about 240 mV within 10 ns, and they land near 150 mV, 12% above their final value, before the loop takes its first step. The same integrators' step a cycle goes as 1/(RC), and at ff_passives_high a late error held a diode drop below VSS droops to about 0.3 V through the hold switch's junction at 85 C, so the on loop's late step fell to 7.42 mV there.
-Fix: the on pair's degeneration is 160 um a side and its mirror 5/24, so the pair runs out of tail near 0.4 V of held error. The on loops now overshoot by 10.3 and 13.8% at ss_passives_low, and row on_step_late reads 10.51 mV at ff_passives_high (commit 766a676, doc/crossings.md, fourth run). The off loops overshoot by 19.9% there, because they settle 4 mV lower beside the on loops, and the off loop's early step at ff_passives_high (9.23 mV) is still under its floor and listed in `signoff/pending`.
+Fix: none kept. An on pair with 160 um of degeneration a side and its mirror at 5/24 runs out of tail near 0.4 V of held error and met row on_step_late at ff_passives_high (10.51 mV, commit 766a676, doc/crossings.md, fourth run), but it grew the on loops' limit cycle at light load and was taken out ("On loops limit-cycling at 1 kohm, 1X" below). The cells are those of commit 40cfeee, and both steps at ff_passives_high stand in `signoff/pending`.
 
 ## Start-up reference that did not hold
 
@@ -232,9 +232,9 @@ Fix: none. The sweep lists the point with its figures, and the datasheet gives t
 
 ## On loops limit-cycling at 1 kohm, 1X
 
-At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them (45 mV of swing since the crossing change below). The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
-The on integrator that meets row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) has a higher gain for small errors, and the limit cycle grew with it. At tt and 1 kohm, 1X the VCR fell from 92.4 to 88.5% at 2.0 V and from 94.3 to 92.6% at 3.0 V, and the reverse charge rose from 6.9 to 13.0% at 2.0 V; the PCE of the 4X points moved by less than 0.1 point (`make sweep` on commit cfba103 against the same sweep on the cells of commit 61a970e, whose fixture filtered the error over 400 ns to the end and which was stopped after 21 of its 28 points, 2026-12-24).
-Fix: none. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF. A smaller on gain for small errors with the same step for large ones would give the light loads their margin back.
+At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them. The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
+The on integrator that met row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) had a higher gain for small errors, and the limit cycle grew with it: at tt and 1 kohm, 1X the VCR fell from 92.4 to 88.5% at 2.0 V and from 94.3 to 92.6% at 3.0 V, the reverse charge rose from 6.9 to 13.0% at 2.0 V, and CI failed rows startup and vcr_loops (`make sweep` on commit cfba103 against the same sweep on the cells of commit 61a970e, stopped after 21 of its 28 points, and the clean-clone `.ci/run` of commit 596575d, 2026-12-24). That integrator was taken out again.
+Fix: none for the limit cycle itself. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF. A smaller on gain for small errors with the same step for large ones would give the light loads their margin back.
 
 ## CI time over the sessions
 

@@ -17,4 +17,4 @@ The row stays pending on tt: the first pulse from 0 V holds, not the loop's gain
 
 ## At the corner crossings
 
-At ss_passives_low (ss, -40 C, resistors and capacitors low) and 3.0 V the on loops overshot by 28.9% against the row's 20% (doc/crossings.md, third run, commit 0cf627a). On commit 40cfeee, where CALRDY releases the drivers and the loops together, the same run gives 17.9%, and with the on integrator limited by its tail it gives 19.9%, on the off loop (doc/crossings.md, fourth run, commit 766a676). The attempts are in doc/attempts/crossings.md.
+At ss_passives_low (ss, -40 C, resistors and capacitors low) and 3.0 V the on loops overshot by 28.9% against the row's 20% (doc/crossings.md, third run, commit 0cf627a). On commit 40cfeee, where CALRDY releases the drivers and the loops together, the same run gives 17.9%, and with the on integrator limited by its tail it gave 19.9%, on the off loop (doc/crossings.md, fourth run, commit 766a676). That integrator was taken out, and on the final cells with the levelled fixture the run gives 17.1% (doc/crossings.md, fifth run, commit 22049e0). The attempts are in doc/attempts/crossings.md.
