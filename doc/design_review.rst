@@ -336,11 +336,9 @@ The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108
        on the log of the EMF in velocity form whose gains follow VOUT's pole at the load, a
        smoothed error, a slew limit and the EMF frozen at the loop's mean. The decks give only
        their load, width and amplitude, and the measurements read them from the run.
-     - ``make sweep`` on commit cfba103 (2026-12-24, extracted loop): 23 of 28 points level,
-       every 200 ohm and 2 kohm point at tt among them. The five that do not are listed in the
-       datasheet with their figures: at 100 ohm, 4X and 2.0 V no calibrated state holds the peak
-       at 2.0 V, at 500 ohm, 4X and 2.0 to 2.5 V and 500 ohm, 1X and 2.0 V the on loops walk
-       or beat, and slow_cold at 2 kohm, 1X ends 1.24% high. hold0 levels at 1.872 V at
-       1 kohm, 1X and 1.882 V at 200 ohm, 4X (``make hold0``), and the start-up bench's
-       reference holds its amplitude within 0.35% at slow_cold, tt and fast_hot (``make dip``
-       and ``make startup-corners``).
+     - ``make sweep`` on commit 22049e0 (2026-12-24, extracted loop): 24 of 28 points level,
+       every 200 ohm, 1 kohm and 2 kohm point at tt among them. The four that do not are listed
+       in the datasheet with their figures: at 100 ohm, 4X and 2.0 V no calibrated state holds
+       the peak at 2.0 V, at 500 ohm, 4X and 2.0 V the on loops walk, and at 500 ohm, 1X,
+       2.0 V and at fast_hot, 2 kohm, 3.3 V late turn-ons leave VOUT drifting. hold0 levels at
+       1.872 V at 1 kohm, 1X and 1.882 V at 200 ohm, 4X (``make hold0`` on the same commit).

@@ -48,22 +48,22 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2026-12-24 (17.9 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME on 2026-12-24 (36.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| pce | at least 80 % | 89.431 | 90.245 | 88.514 | met | extracted loop |
-| pce_stretch | at least 88 % | 89.431 | - | - | met (stretch) | extracted loop |
-| vcr | at least 88 % | 94.886 | 95.139 | 93.685 | met | extracted loop |
-| function_tt | at least 80 % | 95.769 | - | - | met | extracted loop |
-| function | at least 80 % | 95.769 | 93.141 | 94.908 | met | extracted loop |
-| settle | at most 10 us | 0.51622 | 0.66372 | 0.66372 | met | extracted loop |
-| cal_overshoot | at most 20 % | 6.8914 | 4.6607 | 10.938 | met | extracted loop |
-| reverse | at most 2 % | 1.2866 | - | - | met | extracted loop |
+| pce | at least 80 % | 89.401 | 90.192 | 88.529 | met | extracted loop |
+| pce_stretch | at least 88 % | 89.401 | - | - | met (stretch) | extracted loop |
+| vcr | at least 88 % | 94.107 | 94.79 | 94.032 | met | extracted loop |
+| function_tt | at least 80 % | 95.724 | - | - | met | extracted loop |
+| function | at least 80 % | 95.724 | 92.756 | 94.878 | met | extracted loop |
+| settle | at most 10 us | 0.36873 | 0.36873 | 0.36873 | met | extracted loop |
+| cal_overshoot | at most 20 % | 6.1314 | 6.481 | 10.354 | met | extracted loop |
+| reverse | at most 2 % | 1.2767 | - | - | met | extracted loop |
 | droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | at most 20 us | - | 14.083 | - | met | extracted loop |
-| ictl | at most 0.8 mA | 0.70479 | - | - | met | extracted loop |
-| model | at most 2 points | 0.65994 | - | - | met | model against transistors, extracted loop |
+| startup | at most 20 us | - | 14.562 | - | met | extracted loop |
+| ictl | at most 0.8 mA | 0.71127 | - | - | met | extracted loop |
+| model | at most 2 points | 0.62976 | - | - | met | model against transistors, extracted loop |
 | ready_fall | at least 1.45 V | - | 1.688 | - | met | schematic |
 | calrdy_fall | at least 1.6 V | - | 1.6368 | - | met | schematic |
 | calrdy_rise | at most 1.75 V | - | 1.6983 | - | met | schematic |
@@ -93,7 +93,7 @@ Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-The rectifier switches actively with one pulse a side a cycle at every corner's own amplitude, the slow corner's 2.0 V included, and its loops settle within a microsecond from their preset. In the clean-clone run of the table above (extracted loop), row pce holds at every corner with the drawn loop extracted on both sides, and the model agrees with the transistors within 0.66 points at tt. Row startup is met at slow_cold since the start switch's redesign and the new release order: t90 14.08 us with a reference that holds, and no READY or CALRDY fall after the release (the clean-clone run of the table above, doc/attempts/startup.md, attempt 12). At tt and fast_hot the same bench reaches t90 in 12.5 and 12.4 us without a fall (`make startup-corners`). Rows vcr and vcr_loops are met since the 1X presets (doc/attempts/vcr_light_load.md, attempt 7). Every row that is not met, the calstep and overshoot misses at two corner crossings and the held-filter runs, which run outside CI, stand in `signoff/pending` with their reasons and figures. `doc/datasheet.md` gives every row with its corner and source, `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+Every locked row is met in the clean-clone run of the table above, with latrec_cal extracted on both sides. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.4 us from their preset, and the model agrees with the transistors within 0.63 points at tt. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.07%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Commands
 
@@ -104,7 +104,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `make test` takes CI_MINUTES on this machine's 8 cores.
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `make test` took 36.1 minutes on this machine's 8 cores in the run above, with one more start-up run sharing the cores for its first 22 minutes; the run before, with a 24 us run from 0 V and nothing beside it, took 26.2 minutes (doc/failures.md, "CI time over the sessions").
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
 - `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;

@@ -58,22 +58,22 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `.ci/run` of commit d8108ad with an empty HOME on 2026-12-24 (17.9 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME on 2026-12-24 (36.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.431 | 90.245 | 88.514 | met | extracted loop |
-| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.431 | - | - | met (stretch) | extracted loop |
-| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.886 | 95.139 | 93.685 | met | extracted loop |
-| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.769 | - | - | met | extracted loop |
-| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.769 | 93.141 | 94.908 | met | extracted loop |
-| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.51622 | 0.66372 | 0.66372 | met | extracted loop |
-| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 6.8914 | 4.6607 | 10.938 | met | extracted loop |
-| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.2866 | - | - | met | extracted loop |
+| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.401 | 90.192 | 88.529 | met | extracted loop |
+| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.401 | - | - | met (stretch) | extracted loop |
+| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.107 | 94.79 | 94.032 | met | extracted loop |
+| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.724 | - | - | met | extracted loop |
+| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.724 | 92.756 | 94.878 | met | extracted loop |
+| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.36873 | 0.36873 | 0.36873 | met | extracted loop |
+| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 6.1314 | 6.481 | 10.354 | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.2767 | - | - | met | extracted loop |
 | droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.083 | - | met | extracted loop |
-| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.70479 | - | - | met | extracted loop |
-| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.65994 | - | - | met | model against transistors, extracted loop |
+| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.562 | - | met | extracted loop |
+| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.71127 | - | - | met | extracted loop |
+| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.62976 | - | - | met | model against transistors, extracted loop |
 | ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.688 | - | met | schematic |
 | calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6368 | - | met | schematic |
 | calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6983 | - | met | schematic |
@@ -114,19 +114,53 @@ The model curves are drawn from the grids of the model section, with the transis
 `make sweep` levels the whole circuit, with latrec_cal extracted, at tt over the loads, widths and amplitudes below, and at the slow corner (2.0 V) and the fast corner (3.3 V) at 100 ohm, 4X and 2 kohm, 1X. Each point runs the levelled deck of rows pce and vcr with its own load and width, and prints its figures only where its window shows the amplitude within 1% of its target and VOUT drifting less than 0.5%.
 
 <!-- sweep: begin -->
+<!-- made by doc/datasheet.py; do not edit by hand -->
+Points from `make sweep` on commit 22049e0, whose cells and fixture are those of commit dd15c52 (2026-12-24, 46.7 minutes of wall time on 8 cores shared with other runs) (12,650 s of CPU). 24 of 28 points levelled; a dash means that the point printed no such figure. The model's figures are those of `make model` at the same corner, and the gap is the model's figure less the transistors'.
+
+| Corner | Load | Width | Amplitude (V) | PCE (%) | VCR (%) | Reverse (%) | Control (mA) | Pulses a side a cycle | Loops | Amplitude error (%) | VOUT drift (%) | Model PCE / VCR (%) | Gap PCE / VCR (points) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 ohm | 4X | 2.0 | - | - | - | - | - | - | 5.22 | 0.712 | 87.5 / 90.0 | - |
+| tt | 100 ohm | 4X | 2.5 | 90.38 | 92.99 | 0.75 | 0.535 | 1 | on a rail or moving | 0.05 | 0.002 | 89.7 / 92.6 | -0.7 / -0.4 |
+| tt | 100 ohm | 4X | 3.0 | 91.11 | 92.54 | 0.69 | 0.669 | 1 | settled | 0.36 | 0.009 | 90.8 / 93.9 | -0.3 / +1.4 |
+| tt | 100 ohm | 4X | 3.3 | 91.09 | 89.29 | 0.68 | 0.742 | 1 | settled | 0.30 | -0.013 | 91.2 / 94.4 | +0.1 / +5.1 |
+| tt | 200 ohm | 4X | 2.0 | 87.91 | 93.49 | 1.13 | 0.437 | 1 | on a rail or moving | -0.01 | 0.003 | 86.5 / 92.8 | -1.4 / -0.7 |
+| tt | 200 ohm | 4X | 2.5 | 89.02 | 94.78 | 1.17 | 0.553 | 1 | settled | 0.16 | 0.027 | 88.1 / 94.7 | -1.0 / -0.1 |
+| tt | 200 ohm | 4X | 3.0 | 89.40 | 95.72 | 1.25 | 0.711 | 1 | settled | 0.13 | 0.014 | 88.8 / 95.7 | -0.6 / -0.1 |
+| tt | 200 ohm | 4X | 3.3 | 89.35 | 95.66 | 1.29 | 0.821 | 1 | settled | 0.24 | 0.018 | 88.9 / 96.1 | -0.4 / +0.4 |
+| tt | 500 ohm | 4X | 2.0 | - | - | - | - | - | - | 4.60 | -0.829 | - | - |
+| tt | 500 ohm | 4X | 2.5 | 80.81 | 92.26 | 8.28 | 0.533 | 1 | on a rail or moving | 0.16 | -0.129 | 79.9 / 96.1 | -1.0 / +3.9 |
+| tt | 500 ohm | 4X | 3.0 | 80.78 | 92.52 | 7.10 | 0.672 | 1 | settled | 0.19 | -0.012 | 80.3 / 96.8 | -0.5 / +4.3 |
+| tt | 500 ohm | 4X | 3.3 | 81.16 | 93.65 | 5.71 | 0.786 | 1 | settled | 0.12 | -0.146 | 80.3 / 97.1 | -0.9 / +3.5 |
+| tt | 500 ohm | 1X | 2.0 | - | - | - | - | - | - | -0.14 | -0.707 | - | - |
+| tt | 500 ohm | 1X | 2.5 | 85.97 | 90.80 | 5.44 | 0.383 | 1 | settled | 0.33 | -0.213 | - | - |
+| tt | 500 ohm | 1X | 3.0 | 87.04 | 93.01 | 3.73 | 0.468 | 1 | settled | 0.74 | -0.025 | - | - |
+| tt | 500 ohm | 1X | 3.3 | 87.42 | 94.03 | 3.57 | 0.530 | 1 | settled | 0.17 | -0.104 | - | - |
+| tt | 1000 ohm | 1X | 2.0 | 78.50 | 92.28 | 7.07 | 0.336 | 1 | on a rail or moving | -0.81 | -0.199 | 74.5 / 94.9 | -4.0 / +2.6 |
+| tt | 1000 ohm | 1X | 2.5 | 80.19 | 93.31 | 7.63 | 0.398 | 1 | settled | -0.67 | -0.249 | 75.8 / 96.0 | -4.4 / +2.7 |
+| tt | 1000 ohm | 1X | 3.0 | 80.79 | 94.11 | 6.58 | 0.483 | 1 | settled | 0.17 | -0.184 | 75.8 / 96.6 | -5.0 / +2.5 |
+| tt | 1000 ohm | 1X | 3.3 | 80.21 | 96.47 | 4.97 | 0.564 | 1 | settled | -0.05 | -0.028 | 75.4 / 96.8 | -4.8 / +0.3 |
+| tt | 2000 ohm | 1X | 2.0 | 65.34 | 93.55 | 15.29 | 0.343 | 1 | on a rail or moving | -0.04 | 0.097 | 61.5 / 96.1 | -3.8 / +2.5 |
+| tt | 2000 ohm | 1X | 2.5 | 68.21 | 94.75 | 13.53 | 0.404 | 1 | settled | -0.49 | -0.042 | 62.7 / 96.9 | -5.5 / +2.1 |
+| tt | 2000 ohm | 1X | 3.0 | 68.74 | 96.92 | 9.08 | 0.504 | 1 | settled | -0.17 | -0.023 | 62.4 / 97.3 | -6.3 / +0.4 |
+| tt | 2000 ohm | 1X | 3.3 | 68.04 | 97.00 | 8.86 | 0.578 | 1 | settled | 0.22 | 0.005 | 61.8 / 97.5 | -6.3 / +0.5 |
+| fast_hot | 100 ohm | 4X | 3.3 | 90.06 | 85.78 | 0.73 | 0.754 | 1 | settled | 0.31 | -0.005 | 90.6 / 93.9 | +0.5 / +8.1 |
+| fast_hot | 2000 ohm | 1X | 3.3 | - | - | - | - | - | - | 3.13 | -1.804 | 59.7 / 97.2 | - |
+| slow_cold | 100 ohm | 4X | 2.0 | 70.58 | 66.40 | 1.46 | -0.079 | 0 | on a rail or moving | -0.07 | 0.120 | 87.3 / 90.3 | +16.7 / +23.9 |
+| slow_cold | 2000 ohm | 1X | 2.0 | 67.39 | 95.83 | 18.85 | 0.331 | 1 | on a rail or moving | -0.87 | 0.021 | 61.8 / 96.2 | -5.6 / +0.3 |
+
+Points without steady-state figures, with what their measurement printed:
+
+- tt, 100 ohm, 4X, 2.0 V: no steady-state figures: amplitude +5.22% off its target, 1% allowed; no steady-state figures: VOUT drifts +0.712% over the window, 0.5% allowed.
+- tt, 500 ohm, 4X, 2.0 V: no steady-state figures: amplitude +4.6% off its target, 1% allowed; no steady-state figures: VOUT drifts -0.829% over the window, 0.5% allowed.
+- tt, 500 ohm, 1X, 2.0 V: no steady-state figures: VOUT drifts -0.707% over the window, 0.5% allowed.
+- fast_hot, 2000 ohm, 1X, 3.3 V: no steady-state figures: amplitude +3.13% off its target, 1% allowed; no steady-state figures: VOUT drifts -1.8% over the window, 0.5% allowed.
 <!-- sweep: end -->
 
 What the points show:
-- At 100 ohm, 4X and 2.0 V the on filters rest at their preset and the turn-on still comes late enough that the body diode lifts each peak about 0.3 V above the flat top. The peak falls less than the flat top as the EMF falls, so the least peak that holds a calibrated state is about 2.07 V at tt. At slow_cold the rectifier stays passive there, with VOUT below CALRDY (one row with no pulses).
-- At 500 ohm in 4X and 2.0 to 2.5 V the on loops walk until the turn-on comes late and the peaks jump by up to 12%. 1X or a higher amplitude serves that load.
-- At 1 kohm and above in 1X the on loops limit-cycle with a period of about 0.6 us, and the reverse charge rises to 10 to 23% at tt. This is what lowers the transistors' VCR against the model's (next section).
-- The model's PCE stands 2 to 8 points below the transistors' at 1 kohm and above, while in 4X it lies within 1.4 points. That difference at light load has not been traced.
-
-![Settling of the four loop filters from 0 V holds](plots/settling_tt.png)
-
-![Calibrated switching waveform](plots/switching_tt.png)
-
-![latrec_cal as drawn](plots/latrec_cal_layout.png)
+- At 100 ohm, 4X and 2.0 V the on filters rest at their preset and the turn-on still comes late enough that the body diode lifts each peak about 0.3 V above the flat top. The peak falls less than the flat top as the EMF falls, so the least peak that holds a calibrated state is about 2.07 V at tt (doc/failures.md). At slow_cold the rectifier stays passive there, with VOUT below CALRDY (the row with no pulses).
+- At 500 ohm in 4X and 2.0 V the on loops walk until the turn-on comes late and the peaks jump by up to 20%. At 500 ohm in 1X and 2.0 V, and at fast_hot, 2 kohm and 3.3 V, late turn-ons in the window leave VOUT drifting. 1X at 500 ohm and 4X at 1 kohm are outside the operating conditions, and a higher amplitude serves 500 ohm in 4X.
+- At 1 kohm and above in 1X the on loops limit-cycle with a period of about 0.6 us, and the reverse charge rises to 5 to 19%. This is what lowers the transistors' VCR against the model's (next section).
+- The model's PCE stands 3.8 to 6.3 points below the transistors' at 1 kohm and above in 1X, while in 4X it lies within 1.4 points. That difference at light load has not been traced.
 
 ## Behavioural model
 
@@ -134,7 +168,7 @@ What the points show:
 
 <!-- model: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-The grids below are from `make model` on commit d8108ad's cells of 2026-12-24, those of the clean-clone run above.
+The grids below are from `make model` on commit 22049e0, whose cells are those of commit dd15c52 (2026-12-24).
 
 PCE / VCR in % from the model at tt, with its parameters from the params bench's block decks at tt (`make model`):
 
@@ -177,13 +211,13 @@ PCE / VCR in % from the model at fast_hot, with its parameters from the params b
 
 A dash marks a point where the model found no steady state that repeats every carrier period.
 
-The model bench puts the model 0.66 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
+The model bench puts the model 0.63 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
-The grids come from `make model` on the cells and layout of the clean-clone run above (12.6 minutes for the three corners, 2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
+The grids come from `make model` on commit 22049e0, whose cells and layout are those of the clean-clone run above (2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- the on loops' limit cycle at light load. At 1 kohm and above in 1X the on filters swing by about 45 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 17% over the floor of the peaks, so the mean peak that the transistor benches read stands 4 to 7% above that floor. The model's edges hold still, and its VCR matches the transistors' VOUT over the floor: 94.9 against 94.9% at 1 kohm and 2.0 V, 96.6 against 96.6% at 1 kohm and 3.0 V, 96.1 against 96.2% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 88.5, 92.6 and 90.8% (tt, `make sweep` on commit cfba103, doc/failures.md);
+- the on loops' limit cycle at light load. At 1 kohm and above in 1X the on filters swing by about 22 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 12% over the floor of the peaks, so the mean peak that the transistor benches read stands about 3% above that floor. The model's edges hold still, and its VCR stands within 0.3 point of the transistors' VOUT over the floor: 94.9 against 95.2% at 1 kohm and 2.0 V, 96.6 against 96.8% at 1 kohm and 3.0 V, 96.1 against 96.4% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 92.3, 94.1 and 93.6% (tt, `make sweep` on commit 22049e0, doc/failures.md);
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;

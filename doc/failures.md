@@ -233,7 +233,7 @@ Fix: none. The sweep lists the point with its figures, and the datasheet gives t
 ## On loops limit-cycling at 1 kohm, 1X
 
 At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them. The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
-The on integrator that met row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) had a higher gain for small errors, and the limit cycle grew with it: at tt and 1 kohm, 1X the VCR fell from 92.4 to 88.5% at 2.0 V and from 94.3 to 92.6% at 3.0 V, the reverse charge rose from 6.9 to 13.0% at 2.0 V, and CI failed rows startup and vcr_loops (`make sweep` on commit cfba103 against the same sweep on the cells of commit 61a970e, stopped after 21 of its 28 points, and the clean-clone `.ci/run` of commit 596575d, 2026-12-24). That integrator was taken out again.
+The on integrator that met row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) had a higher gain for small errors, and the limit cycle grew with it: at tt and 1 kohm, 1X the VCR fell from 92.3 to 88.5% at 2.0 V and from 94.1 to 92.6% at 3.0 V, the reverse charge rose from 7.1 to 13.0% at 2.0 V, and CI failed rows startup and vcr_loops (`make sweep` on commit cfba103 against the same sweep on commit 22049e0, whose cells are those of commit 40cfeee, and the clean-clone `.ci/run` of commit 596575d, 2026-12-24). That integrator was taken out again.
 Fix: none for the limit cycle itself. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF. A smaller on gain for small errors with the same step for large ones would give the light loads their margin back.
 
 ## CI time over the sessions
@@ -244,6 +244,8 @@ The machine's speed changes from hour to hour: three 2 us runs of the pce deck s
 
 | Run | Time | Against |
 |---|---|---|
+| clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME, 24 signoff slots, 2026-12-24, with one start-up run of `signoff sim` sharing the cores for its first 22 minutes | 36.1 minutes: spec 35.3 minutes | not met |
+| clean-clone `CI=true bash .ci/run` of commit 596575d (levelled fixture, run from 0 V of 24 us), 2026-12-24 | 26.2 minutes: spec 25.5 minutes, SIGNOFF FAIL on rows startup and vcr_loops | met |
 | clean-clone `CI=true bash .ci/run` of commit 40cfeee with an empty HOME, 24 signoff slots, 2026-12-24 | 22.5 minutes: spec 21.9 minutes | met |
 | clean-clone `CI=true bash .ci/run` of commit d8108ad with an empty HOME, 24 signoff slots, 2026-12-24 | 17.9 minutes: spec 17.3 minutes, faults 26 s; latrec_cal and pytest beside it | the 30 minutes that CI aims at, met |
 | the startup bench (reference of 4.2 us and run from 0 V of 24 us) and the pce point at tt and 3.0 V in that run | 17.3 and 16.4 minutes | - |

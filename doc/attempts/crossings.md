@@ -29,7 +29,7 @@ The pce bench at ss_passives_low and 3.0 V on commit 40cfeee gives an overshoot 
 | 3 | on degeneration 160 um a side with the on mirror at 5/24, off mirror at 6.6/24 | ff_passives_high: on late 10.49 mV, off early 9.76 mV; ss_passives_low: off late 3.71 mV. pce: on loops 9.5 and 12.4%, foffb 20.4%. The on stage was kept (attempt 6). |
 | 4 | attempt 3 with the off mirror at 7.2/24 | ff_passives_high: off early 10.31 mV; ss_passives_low: off late 3.95 mV. pce: foffb 21.8%. Not kept. |
 | 5 | off pair limited by its tail: degeneration 70 to 110 um a side, pair 4 or 12 um, mirror 4/24 to 5/24 (schematic, calstep's deck run directly on attempt 3's cells with the off stage changed) | the early step at ss_passives_low falls from 21.2 to 15.4 to 17.8 mV, but the late step there rises from 4.46 to 4.80 to 5.22 mV while the early step at ff_passives_high only reaches 9.2 to 9.5 mV. A longer degeneration (240 um, mirror 8/24) goes the other way: 8.52 mV early at ff_passives_high against 4.07 mV late at ss_passives_low. The schematic reads the late step about 0.7 mV higher than the extracted loop. Not kept. |
-| 6 | attempt 3's on stage alone, off stage as before (commit 766a676) | ff_passives_high: on late 10.51 mV, off early 9.23 mV; ss_passives_low: off late 3.48 mV. pce at ss_passives_low: foffb 19.9%, on loops 10.3 and 13.8%, settle 0.52 us (doc/crossings.md, fourth run). Kept on commit 766a676 and taken out on commit 22049e0, because its higher gain for small errors grew the on loops' limit cycle at light load: the clean-clone `.ci/run` of commit 596575d failed row startup at slow_cold (the start path's plateau fell to 1.752 V, CALRDY released the drivers only at 16.6 us, and the run from 0 V ended at 97.4% of the reference) and row vcr_loops at fast_hot (an on filter moving 11.8 mV over the window), and `make sweep` read the VCR at tt, 1 kohm, 1X and 2.0 V at 88.5% against 92.4% and the reverse charge at 13.0% against 6.9%. |
+| 6 | attempt 3's on stage alone, off stage as before (commit 766a676) | ff_passives_high: on late 10.51 mV, off early 9.23 mV; ss_passives_low: off late 3.48 mV. pce at ss_passives_low: foffb 19.9%, on loops 10.3 and 13.8%, settle 0.52 us (doc/crossings.md, fourth run). Kept on commit 766a676 and taken out on commit 22049e0, because its higher gain for small errors grew the on loops' limit cycle at light load: the clean-clone `.ci/run` of commit 596575d failed row startup at slow_cold (the start path's plateau fell to 1.752 V, CALRDY released the drivers only at 16.6 us, and the run from 0 V ended at 97.4% of the reference) and row vcr_loops at fast_hot (an on filter moving 11.8 mV over the window), and `make sweep` read the VCR at tt, 1 kohm, 1X and 2.0 V at 88.5% against 92.3% and the reverse charge at 13.0% against 7.1% (commit cfba103 against commit 22049e0). |
 
 The on stage of attempt 3 meets row on_step_late, and was taken out again for what it did at light load (attempt 6). Its pair now runs out of tail near 0.4 V of held error instead of staying proportional to about 1 V, so the 0.3 V left by the hot hold reaches nearly the whole step, and the step for large errors spreads by 2.0 between the crossings instead of 2.6. It also takes less of the start transient, and the on loops' overshoot at ss_passives_low falls from 17.9 to 13.8%.
 
