@@ -162,9 +162,9 @@ Measured by the ready bench on the schematic (`signoff sim signoff/latrec.toml r
 Every whole-circuit bench uses `benches/include/tank.sp`: a 1 uH coil with 8.52 ohm in series, driven by a sinusoidal EMF, a 137.8 pF tuning capacitor less 20 pF of estimated rectifier input, 10 nF and RL at VOUT, 10 uA of IBIAS from VCTL through a source with 0.3 V of compliance, a 0 V ammeter in VCTL, and SEL4X through 10 kohm. The same file levels every steady-state bench (pce, vcr, hold0, sweep and the start-up bench's reference), and each deck gives only its load, width and amplitude:
 
 - Start. The EMF starts at (0.19 in 4X, 0.14 in 1X, + 140 ohm/RL) of the amplitude, VOUT at (0.97 - 7 ohm/RL) of it, the 1X filters near where they settle, and every hold at 0 V.
-- Loop. Each half cycle's peak of |VAC1 - VAC2| is held, and its error, smoothed over 400 ns, drives a PI loop on the log of the EMF, so the loop gain does not change with the load. Its gains follow VOUT's pole at that load, the capacitance at VOUT across RL in parallel with about 1.7 kohm: the proportional gain is held to 2 and the integral gain puts both closed-loop poles together. The loop runs from 1 us, and the EMF moves by at most 10% a microsecond.
+- Loop. Each half cycle's peak of |VAC1 - VAC2| is held, and its error, smoothed over 400 ns and over 1 us once the whole capacitor has joined, drives a PI loop on the log of the EMF, so the loop gain does not change with the load. Its gains follow VOUT's pole at that load, the capacitance at VOUT across RL in parallel with about 1.7 kohm: the proportional gain is held to 2 and the integral gain puts both closed-loop poles together. The loop runs from 1 us, and the EMF moves by at most 10% a microsecond.
 - Capacitor. Until 4.5 us only 10 nF x 200 ohm/RL of the output capacitor sits at VOUT above 200 ohm, which keeps VOUT's pole at 2 us or less. The rest tracks VOUT and then joins it, and the loop levels again with the whole 10 nF, for 2.5 us or 0.6 of the new pole, whichever is longer (7 us at 200 ohm, 8.3 us at 1 kohm, 10 us at 2 kohm).
-- Window. The EMF then holds its mean over the last 0.5 us, and the last 20 cycles of a run that ends 1.7 us later are measured. `benches/measure.py` reads the amplitude and the load from the run's own vectors, prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
+- Window. The EMF then holds its mean over the last microsecond, and the last 20 cycles of a run that ends 1.7 us later are measured. `benches/measure.py` reads the amplitude and the load from the run's own vectors, prints the amplitude error and VOUT's drift over the window, and no steady-state figure where the amplitude is more than 1% off or VOUT drifts by more than 0.5%.
 - Settling. At 3.0 V the pce deck then makes a second run from 0 V holds, with the EMF fixed at the value that levelled the first and VOUT starting where the first ended. settle_us and overshoot_pct come from this run, so the bench's own loop is not in them.
 - Mismatch samples, which feed row reverse alone, join the capacitor at 3 us instead of 4.5 us and make no settling run.
 - The start-up bench's reference holds the filters at their start for the first 0.3 us while the bias settles, and the run from 0 V then holds the EMF that the loop left. `benches/startup.py` prints no t90 unless the reference's window shows one pulse a side a cycle, the amplitude within 1%, VOUT drifting less than 0.5% and the whole 10 nF at VOUT, and it writes each start switch's gate peak, terminal minimum and backward charge, cycle by cycle, to `start_switch_cycles.csv` in the run folder.
