@@ -37,19 +37,23 @@ check: check-latrec check-cal
 
 # signoff starts the spec check's points in row order, and the longest bench, startup, feeds
 # the tenth locked row. With 24 slots every point up to the model bench starts at once and the
-# runs share the cores, so startup no longer starts last (doc/failures.md, "CI at the edge of
-# its 30 minutes"); each ngspice run keeps one thread.
+# runs share the cores, so startup no longer starts last; each ngspice run keeps one thread.
+# Startup's two runs (a levelled reference, then 28 us from 0 V) are the longest chain, so the
+# other whole-circuit runs (benches/include/yield.sh, the model bench), the drawn loop's check
+# and the unit tests run at nice 10 and leave it a core (doc/failures.md, "CI time over the
+# sessions"). Priority changes no figure.
 SIGNOFF_SLOTS = 24
+NICE = nice -n 10
 
 # signoff's faults run make in a copy of the project; it gets no jobserver from this make.
 check-latrec: layout
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(SIGNOFF_SLOTS) $(CONFIG)
 
 check-cal: layout
-	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
+	$(NICE) env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(NICE) $(PYTHON) -m pytest -q tests
 
 pce vcr droop startup onforce ready: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0

@@ -36,6 +36,9 @@ Vfonb xdut.xcal2.fon 0 {fon}
 .tran 0.5n {tstop} uic
 
 .control
+* CI SCHEDULING
+* The four runs yield the CPU to the start-up bench (benches/include/yield.sh); no figure changes.
+shell sh $ROOT/benches/include/yield.sh
 
 * 0, 25, 50 AND 100 PERCENT OF THE RANGE
 * The filter's 0 V is the preset, the largest ION, and 0.4 V the least.

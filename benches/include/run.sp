@@ -30,6 +30,9 @@ Vflagqg flagqg 0 {tq0}
 .tran 0.5n {tstop} uic
 
 .control
+* CI SCHEDULING
+* Levelled runs yield the CPU to the start-up bench (benches/include/yield.sh); no figure changes.
+shell sh $ROOT/benches/include/yield.sh
 run
 
 * GATE CHARGE OF ONE SIDE

@@ -15,12 +15,17 @@
 .param vac2ic = {vstart + 0.08}
 
 * DIP, HOLD AND SECOND RUN
-* Outside the dip mode tdip is 1 s, beyond every run. The start path alone still rose 6.5 mV/us
-* at 24 us at slow_cold, so the plateau run is longer.
+* The dip mode holds the reference EMF frozen for tpre before the cut. At the end of the
+* levelling schedule VOUT at slow_cold still fell 0.1% over the window and settled 0.4% lower
+* with a time constant of 5.2 us, so the level that the recovery is judged against is read
+* 12 us later, where less than 0.05% is left to go (doc/failures.md, "Dip against an unsettled
+* level"). Outside the dip mode tdip is 1 s, beyond every run. The start path alone still rose
+* 6.5 mV/us at 24 us at slow_cold, so the plateau run is longer.
 .param tcut = 2u
 .param depth = 0.15
-.param tdip = {runmode == 2 ? tref : 1}
-.param trun = {runmode == 2 ? tref + tcut + 11.6u : tref}
+.param tpre = 12u
+.param tdip = {runmode == 2 ? tref + tpre : 1}
+.param trun = {runmode == 2 ? tref + tpre + tcut + 11.6u : tref}
 .param tsecond = {runmode == 1 ? 40u : 28u}
 .param rhold = 1e12
 
