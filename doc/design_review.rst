@@ -303,8 +303,10 @@ The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108
        the presets, or the loops before the drivers, each failed (doc/attempts/startup.md,
        attempts 7 to 11).
      - Start-up bench: release at 13.79 us with VCTL 1.694 V at the first gate pulse, row
-       release_falls 0, row startup 14.08 us (5.92 us inside the limit). ``make
-       startup-corners``: t90 12.50 us at tt and 12.42 us at fast_hot, no fall.
+       release_falls 0, row startup 14.08 us (5.92 us inside the limit). On the levelled
+       fixture, ``make startup-corners`` (``signoff sim benches/extra.toml startup --corner
+       tt,fast_hot`` on commit 8b06895, 2026-12-24): t90 13.24 us at tt and 12.35 us at
+       fast_hot, release 4.97 and 3.85 us, no fall.
    * - DR24
      - The start path stopped at 1.44 to 1.49 V at the reference EMF, below READY: the start
        switch closed only from about 1.15 V of VOUT and conducted backwards about 18 ns a half
@@ -313,8 +315,9 @@ The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108
      - The start switch's gate follows the opposite terminal through a PMOS gated by a
        common-gate sense of the own VAC, which empties the gate as VAC climbs to within 17 to
        75 mV of VSS; READY cuts the sense and holds the gate at VSS.
-     - ``make plateau`` (CALRDY and READY held at VSS): the start path settles at 1.821 V,
-       123 mV above CALRDY's rising threshold (row start_plateau). Start-up bench: at most
+     - ``make plateau`` (CALRDY and READY held at VSS): the start path settles at 1.820 V,
+       122 mV above CALRDY's rising threshold (row start_plateau, ``signoff sim
+       benches/extra.toml plateau --corner slow_cold`` on commit eafc745, levelled fixture). Start-up bench: at most
        5.8 pC backwards a cycle, gate at 2 mV and VAC at -74 mV in the last cycle. At fast_hot
        the start switches return up to 30.5 pC a cycle in their first cycles, with VOUT near
        0.7 V, before the sense has its bias.
@@ -324,9 +327,12 @@ The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108
      - serious
      - As DR23 and DR24: READY falls first and brings the start switches back, and below
        CALRDY the start path restores VOUT.
-     - ``make dip`` (EMF cut by 15% for 2 us from the reference): VOUT falls to 1.794 V, no
-       READY or CALRDY fall, back within 1% of its level 6.63 us after the restore (row
-       dip_back).
+     - ``make dip`` (EMF cut by 15% for 2 us, the reference EMF held 12 us before the cut):
+       VOUT falls from 1.897 to 1.799 V, no READY or CALRDY fall, back within 1% of its level
+       8.69 us after the restore (row dip_back, ``signoff sim benches/extra.toml dip --corner
+       slow_cold`` on commit 8b06895, levelled fixture). Cut straight after the levelling, it
+       read 10.96 us against a level that VOUT was still leaving (doc/failures.md, "Dip
+       against an unsettled level").
    * - DR26
      - The fixture's amplitude loop levelled only where each deck's EMF and VOUT estimates had
        been fitted: the pce deck at other loads at tt ended 3.8% off at 100 ohm, 4X, 2.0 V and

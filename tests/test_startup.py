@@ -750,7 +750,9 @@ def test_deck_lengths_hold_what_the_script_needs():
     deck = (ROOT / "benches" / "include" / "startup.sp").read_text()
     assert deck_param(deck, "tref") == "{tstop}"
     assert deck_param(deck, "tcut") == "2u"
-    assert deck_param(deck, "trun") == "{runmode == 2 ? tref + tcut + 11.6u : tref}"
+    assert deck_param(deck, "tpre") == "12u"
+    assert deck_param(deck, "tdip") == "{runmode == 2 ? tref + tpre : 1}"
+    assert deck_param(deck, "trun") == "{runmode == 2 ? tref + tpre + tcut + 11.6u : tref}"
     assert deck_param(deck, "tsecond") == "{runmode == 1 ? 40u : 28u}"
     assert ".tran 0.5n {trun} uic" in deck
     assert "  tran 0.5n $&tsecond uic" in deck

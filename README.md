@@ -144,7 +144,7 @@ The sampler takes VAC at VSS level, with no level shift. None is needed, because
 
 ### Start-up and supply ready
 
-The rectifier starts through the body diodes and a start switch a side (latrec_start), a 300 um NMOS from the terminal to VSS. Its gate follows the opposite terminal, up and down, through a PMOS whose gate is a common-gate sense of the own VAC, biased from VOUT. The sense closes the switch while the own VAC is below VSS and empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss, -40 C, a DC sweep of latrec_start alone on the schematic, 2026-12-23), just before the current reverses, so the switch and the opposite PMOS no longer carry current backwards through the tank. It acts from about 1 V of VOUT. With the drivers held off at the start-up bench's reference EMF, the start path alone settled at 1.821 V at the slow corner, 123 mV above the drivers' release (`make plateau` on commit 40cfeee, with the former fixture's reference).
+The rectifier starts through the body diodes and a start switch a side (latrec_start), a 300 um NMOS from the terminal to VSS. Its gate follows the opposite terminal, up and down, through a PMOS whose gate is a common-gate sense of the own VAC, biased from VOUT. The sense closes the switch while the own VAC is below VSS and empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V, ss, -40 C, a DC sweep of latrec_start alone on the schematic, 2026-12-23), just before the current reverses, so the switch and the opposite PMOS no longer carry current backwards through the tank. It acts from about 1 V of VOUT. With the drivers held off at the start-up bench's reference EMF, the start path alone settled at 1.820 V at the slow corner, 122 mV above the drivers' release (`make plateau` on commit eafc745, levelled fixture).
 
 CALRDY releases the drivers and the loops' filters together. The comparator's off decision is too slow below about 1.7 V at ss and -40 C, and the presets alone hold VOUT at 1.67 V there at 1 kohm, so the loops must run from the moment the drivers do (doc/attempts/startup.md, attempts 8 to 12). READY lies above CALRDY on both edges and cuts the start switches, and their sense bias, once the active rectifier has lifted VOUT past it. After a dip READY falls first, so the start switches are back before the drivers stop. Both are detectors with hysteresis biased from IBIAS, and both read "not ready" without bias.
 

@@ -213,7 +213,7 @@ The reference now starts near the calibrated state with the whole 10 nF at VOUT,
 ## Start switch conducting backwards
 
 At the EMF that holds the calibrated state (near 0.58 V at slow_cold, 1 kohm), the first start switch left VOUT at 1.44 to 1.49 V, below READY. Its gate came from the opposite terminal through a PMOS with its gate at VSS, which could not pull the gate below the PMOS threshold as the opposite terminal fell, and its discharge NMOS acted only once the own VAC passed the NMOS threshold. The start switch then held its terminal at VSS after the current had reversed, the opposite PMOS stayed on with its gate there, and the pair carried 2.5 to 5.4 mA backwards from VOUT through the tank for about 15 ns a half cycle. With the power stage and start switches alone on the tank, READY low and 100 uA drawn for control, the rectifier took 4.03 mW at 0.60 V of EMF, the load 2.05 mW, the PMOS pair 0.83 mW and the start switches 1.02 mW, and VOUT settled at 1.43 V (scratch deck at slow_cold, 2026-12-23).
-The start switch's gate now follows the opposite terminal through a PMOS whose gate is a common-gate sense of the own VAC, and the sense empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V), just before the current reverses. The same scratch deck then settled at 1.96 V at 0.58 V of EMF with under 0.1 nC backwards a microsecond, and the whole circuit with CALRDY and READY held at VSS settles at 1.821 V, 123 mV above CALRDY's rising threshold (`make plateau` on the final cells, 2026-12-24).
+The start switch's gate now follows the opposite terminal through a PMOS whose gate is a common-gate sense of the own VAC, and the sense empties the gate as VAC climbs to within 17 to 75 mV of VSS (VOUT 1.8 to 1.2 V), just before the current reverses. The same scratch deck then settled at 1.96 V at 0.58 V of EMF with under 0.1 nC backwards a microsecond, and the whole circuit with CALRDY and READY held at VSS settles at 1.820 V, 122 mV above CALRDY's rising threshold (`make plateau` on the final cells and the levelled fixture, commit eafc745, 2026-12-24).
 
 ## Preset switching losing VOUT below 1.7 V
 
@@ -235,6 +235,11 @@ Fix: none. The sweep lists the point with its figures, and the datasheet gives t
 At 1 kohm, 1X the on filters swing by about 12 mV with a period of about 0.6 us, and the turn-on moves by 4 ns with them. The early turns carry up to 16 mA backwards, and the late ones let the body diode lift the half-cycle peak by up to 8%, so the mean peak stands about 3% above the floor of the peaks and the VCR about 2.5 points below the VOUT-to-floor ratio (tt, 2.0 and 3.0 V, levelled runs of the sweep and vcr decks, 2026-12-24). The behavioural model holds its edges still, and its VCR matches the VOUT-to-floor ratio.
 The on integrator that met row on_step_late at the ff_passives_high crossing (doc/attempts/crossings.md, attempt 6) had a higher gain for small errors, and the limit cycle grew with it: at tt and 1 kohm, 1X the VCR fell from 92.3 to 88.5% at 2.0 V and from 94.1 to 92.6% at 3.0 V, the reverse charge rose from 7.1 to 13.0% at 2.0 V, and CI failed rows startup and vcr_loops (`make sweep` on commit cfba103 against the same sweep on commit 22049e0, whose cells are those of commit 40cfeee, and the clean-clone `.ci/run` of commit 596575d, 2026-12-24). That integrator was taken out again.
 Fix: none for the limit cycle itself. Rows vcr and vcr_loops hold, and the fixture's error filter and frozen mean keep the beat out of the EMF. A smaller on gain for small errors with the same step for large ones would give the light loads their margin back.
+
+## Dip against an unsettled level
+
+Rerun on the levelled fixture, the dip bench at slow_cold missed row dip_back: VOUT came back within 1% of its level 10.96 us after the restore, against 10 us, with no READY or CALRDY fall and VOUT at least 1.803 V (`signoff sim benches/extra.toml dip --corner slow_cold` on commit eafc745, 2026-12-24). The cut came straight after the levelling schedule, where the reference held its amplitude within 0.07% and VOUT drifted -0.10% over its window, inside the 0.5% that a levelled run may drift. An exponential fit of VOUT after the restore tends to 1.8964 V with a time constant of 5.2 us, 0.41% below the 1.9043 V that the window read, so the recovery was judged against a level that VOUT itself was still leaving.
+Fix: the dip mode holds the reference EMF frozen for 12 us before the cut (`tpre` in benches/include/startup.sp), and the level is read just before it. VOUT levels at 1.897 V with a drift of -0.01% over the window, falls to 1.799 V in the dip, and is back within 1% 8.69 us after the restore, with no fall (the same command on commit 8b06895). The cells are unchanged; the former figure of 6.63 us came from the former fixture's reference (commit 40cfeee).
 
 ## CI time over the sessions
 

@@ -49,4 +49,6 @@ The start path does better than the preset switching below about 1.7 V at ss and
 
 On the cells of attempt 12 (2026-12-24): with CALRDY and READY held at VSS the start path alone settles at 1.821 V, 123 mV above CALRDY's rising threshold (`make plateau`). With the EMF cut by 15% for 2 us from the reference, VOUT falls to 1.794 V and is back within 1% of its level 6.63 us after the restore, with no READY or CALRDY fall (`make dip`). At tt and 3.0 V the bench gives t90 12.50 us with the reference 0.37% high and drifting +0.24%, and at fast_hot and 3.3 V 12.42 us with the reference 0.84% high and drifting -0.13%, neither with a fall (`make startup-corners`). At fast_hot the start switches return up to 30.5 pC a cycle in their first cycles, near 1.3 us with VOUT about 0.7 V, before their sense has its bias, and at most 3.1 pC a cycle from the sixth of those cycles on.
 
+The same cells on the levelled fixture (2026-12-24): the start path alone settles at 1.820 V, 122 mV above CALRDY's rising threshold (`signoff sim benches/extra.toml plateau --corner slow_cold` on commit eafc745). With the reference EMF held 12 us before the cut, VOUT falls from 1.897 to 1.799 V in the dip and is back within 1% 8.69 us after the restore, with no fall (`signoff sim benches/extra.toml dip --corner slow_cold` on commit 8b06895). At tt and 3.0 V the bench gives t90 13.24 us with the reference 0.21% high and drifting -0.22%, and at fast_hot and 3.3 V 12.35 us with the reference 0.27% low and drifting -0.10%, neither with a fall; at fast_hot the start switches return at most 30.7 pC a cycle, at 1.33 us (`signoff sim benches/extra.toml startup --corner tt,fast_hot` on commit 8b06895).
+
 Two longer levellings of the reference were tried and not kept: with the loop from 1 to 3.5 us and the window ending at 5.2 us, and with the loop from 1.5 us, the amplitude came within 0.05 and 0.25% but VOUT drifted +1.28 and +1.31% over the window, because the loop lifts the EMF to about 0.61 V while the 10 nF is still charging (scratch copies of the bench at slow_cold, 2026-12-24).
