@@ -7,7 +7,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 plateau dip startup-corners crossings sweep model plots results datasheet clean
+.PHONY: setup run test check check-latrec check-cal layout layout-plot pytest pce vcr droop startup onforce ready toggle hold0 plateau dip startup-corners crossings sweep model plots results datasheet datasheet-rows clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,22 +38,22 @@ check: check-latrec check-cal
 # signoff starts the spec check's points in row order, and the longest bench, startup, feeds
 # the tenth locked row. With 24 slots every point up to the model bench starts at once and the
 # runs share the cores, so startup no longer starts last; each ngspice run keeps one thread.
-# Startup's two runs (a levelled reference, then 28 us from 0 V) are the longest chain, so the
-# other whole-circuit runs (benches/include/yield.sh, the model bench), the drawn loop's check
-# and the unit tests run at nice 10 and leave it a core (doc/failures.md, "CI time over the
-# sessions"). Priority changes no figure.
+# Run side by side, 22 runs took twice their CPU time alone, so the eight longest (startup's
+# levelled reference and 28 us from 0 V, the pce points at 3.0 V with their settling runs, the
+# vcr points) keep nice 0 and the other whole-circuit runs drop to nice 19 until cores free up
+# (benches/include/yield.sh, the model bench; doc/failures.md, "CI time over the sessions").
+# Priority changes no figure.
 SIGNOFF_SLOTS = 24
-NICE = nice -n 10
 
 # signoff's faults run make in a copy of the project; it gets no jobserver from this make.
 check-latrec: layout
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run -j $(SIGNOFF_SLOTS) $(CONFIG)
 
 check-cal: layout
-	$(NICE) env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(CAL_CONFIG)
 
 pytest:
-	$(NICE) $(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 pce vcr droop startup onforce ready: setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
@@ -137,6 +137,10 @@ results:
 # SWEEP_RUN name those runs, SWEEP_CPU the sweep's CPU time
 datasheet:
 	$(PYTHON) doc/datasheet.py --run "$(RUN)" --model-run "$(MODEL_RUN)" --sweep-run "$(SWEEP_RUN)" --sweep-cpu "$(SWEEP_CPU)"
+
+# the datasheet's rows table alone from the last `make check`, its model and sweep blocks kept
+datasheet-rows:
+	$(PYTHON) doc/datasheet.py --rows-only --run "$(RUN)"
 
 clean:
 	rm -rf build

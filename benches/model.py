@@ -544,10 +544,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # CI scheduling, no figure changes: the decks run at nice 10 so that the start-up bench, the
-    # longest chain of the whole-circuit check, keeps a core (benches/include/yield.sh)
+    # CI scheduling, no figure changes: the decks run at nice 19 and yield the cores to the
+    # whole-circuit check's longest runs (benches/include/yield.sh)
     try:
-        os.nice(10)
+        os.nice(19)
     except OSError as error:
         print(f"model: priority unchanged ({error})", file=sys.stderr)
     sys.exit(main())

@@ -37,8 +37,9 @@ Vfonb xdut.xcal2.fon 0 {fon}
 
 .control
 * CI SCHEDULING
-* The four runs yield the CPU to the start-up bench (benches/include/yield.sh); no figure changes.
-shell sh $ROOT/benches/include/yield.sh
+* The four short runs yield the cores to the check's longest runs (benches/include/yield.sh);
+* no figure changes.
+shell sh $ROOT/benches/include/yield.sh 19
 
 * 0, 25, 50 AND 100 PERCENT OF THE RANGE
 * The filter's 0 V is the preset, the largest ION, and 0.4 V the least.

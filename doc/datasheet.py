@@ -120,16 +120,21 @@ def main(argv=None):
         description="Fills the datasheet's tables from the last whole sign-off run and the model grids.")
     parser.add_argument("--values", default=str(VALUES))
     parser.add_argument("--run", required=True, help="words naming the run that made the figures")
-    parser.add_argument("--model-run", required=True, help="words naming the `make model` run of the grids")
-    parser.add_argument("--sweep-run", required=True, help="words naming the `make sweep` run")
-    parser.add_argument("--sweep-cpu", required=True, help="words giving the sweep's CPU time")
+    parser.add_argument("--rows-only", action="store_true",
+                        help="refill only the rows table, leaving the model and sweep blocks of their own runs")
+    parser.add_argument("--model-run", help="words naming the `make model` run of the grids")
+    parser.add_argument("--sweep-run", help="words naming the `make sweep` run")
+    parser.add_argument("--sweep-cpu", help="words giving the sweep's CPU time")
     args = parser.parse_args(argv)
+    if not args.rows_only and not (args.model_run and args.sweep_run and args.sweep_cpu):
+        parser.error("--model-run, --sweep-run and --sweep-cpu are needed unless --rows-only is given")
     try:
         values = read_values(args.values)
         text = DATASHEET.read_text()
         text = fill(text, "rows", rows_table(values, args.run))
-        text = fill(text, "model", model_block(values, args.model_run))
-        text = fill(text, "sweep", sweep_block(args.sweep_run, args.sweep_cpu))
+        if not args.rows_only:
+            text = fill(text, "model", model_block(values, args.model_run))
+            text = fill(text, "sweep", sweep_block(args.sweep_run, args.sweep_cpu))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

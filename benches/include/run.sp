@@ -31,8 +31,13 @@ Vflagqg flagqg 0 {tq0}
 
 .control
 * CI SCHEDULING
-* Levelled runs yield the CPU to the start-up bench (benches/include/yield.sh); no figure changes.
-shell sh $ROOT/benches/include/yield.sh
+* The nominal runs at 3.0 V (pce with its settling run, vcr) are among the longest of the check
+* and keep their priority; the others yield the cores to them (benches/include/yield.sh). No
+* figure changes.
+let nominal = (@vflagsample[dc] lt 0.5) and (abs(@vflagvdd[dc] - 3.0) lt 0.001)
+if not nominal
+  shell sh $ROOT/benches/include/yield.sh 19
+end
 run
 
 * GATE CHARGE OF ONE SIDE
