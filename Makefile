@@ -130,17 +130,23 @@ plots: setup
 	$(PYTHON) doc/plots.py --model
 
 # README's table of results from the last `make check`; RUN names that run
+# The run names reach the scripts through the environment, so backticks in them stay text.
+results datasheet datasheet-rows: export RUN := $(RUN)
+datasheet: export MODEL_RUN := $(MODEL_RUN)
+datasheet: export SWEEP_RUN := $(SWEEP_RUN)
+datasheet: export SWEEP_CPU := $(SWEEP_CPU)
+
 results:
-	$(PYTHON) doc/results.py --run "$(RUN)"
+	$(PYTHON) doc/results.py --run "$$RUN"
 
 # datasheet tables from the last `make check`, `make model` and `make sweep`; RUN, MODEL_RUN and
 # SWEEP_RUN name those runs, SWEEP_CPU the sweep's CPU time
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)" --model-run "$(MODEL_RUN)" --sweep-run "$(SWEEP_RUN)" --sweep-cpu "$(SWEEP_CPU)"
+	$(PYTHON) doc/datasheet.py --run "$$RUN" --model-run "$$MODEL_RUN" --sweep-run "$$SWEEP_RUN" --sweep-cpu "$$SWEEP_CPU"
 
 # the datasheet's rows table alone from the last `make check`, its model and sweep blocks kept
 datasheet-rows:
-	$(PYTHON) doc/datasheet.py --rows-only --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py --rows-only --run "$$RUN"
 
 clean:
 	rm -rf build

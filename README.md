@@ -48,7 +48,7 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME on 2026-12-24 (36.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME on 2026-12-24 (20.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
@@ -104,7 +104,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. `make test` took 36.1 minutes on this machine's 8 cores in the run above, with one more start-up run sharing the cores for its first 22 minutes; the run before, with a 24 us run from 0 V and nothing beside it, took 26.2 minutes (doc/failures.md, "CI time over the sessions").
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 20.1 minutes on this machine's 8 cores, with 150 minutes of CPU, the whole-circuit check's spec points 19.4 minutes of it: the eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
 - `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;

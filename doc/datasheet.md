@@ -58,7 +58,7 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME on 2026-12-24 (36.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME on 2026-12-24 (20.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit dd15c52 with an em
 
 ## Typical curves
 
-The model curves are drawn from the grids of the model section, with the transistor points of rows pce (200 ohm, 4X, open circles) and vcr (1 kohm, 1X) from the clean-clone run, and the points of `make sweep` that levelled (filled markers, one shape an amplitude, coloured by corner). The settling and switching plots come from the clean-clone run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
+The model curves are drawn from the grids of the model section, with the transistor points of rows pce (200 ohm, 4X, open circles) and vcr (1 kohm, 1X) from the clean-clone run of commit dd15c52, whose every row figure the run of commit e63d46d above repeats to the digits printed, and the points of `make sweep` that levelled (filled markers, one shape an amplitude, coloured by corner). The settling and switching plots come from that run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
 
 ![PCE and VCR against load from the model, with the transistor points](plots/model_curves.png)
 
@@ -214,7 +214,7 @@ A dash marks a point where the model found no steady state that repeats every ca
 The model bench puts the model 0.63 points from the transistors at tt, 3.0 V, 200 ohm, 4X (row model).
 <!-- model: end -->
 
-The grids come from `make model` on commit 22049e0, whose cells and layout are those of the clean-clone run above (2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
+The grids come from `make model` on commit 22049e0, whose cells and layout are those of the clean-clone runs of commits dd15c52 and e63d46d (2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
 - the on loops' limit cycle at light load. At 1 kohm and above in 1X the on filters swing by about 22 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 12% over the floor of the peaks, so the mean peak that the transistor benches read stands about 3% above that floor. The model's edges hold still, and its VCR stands within 0.3 point of the transistors' VOUT over the floor: 94.9 against 95.2% at 1 kohm and 2.0 V, 96.6 against 96.8% at 1 kohm and 3.0 V, 96.1 against 96.4% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 92.3, 94.1 and 93.6% (tt, `make sweep` on commit 22049e0, doc/failures.md);

@@ -249,6 +249,9 @@ The machine's speed changes from hour to hour: three 2 us runs of the pce deck s
 
 | Run | Time | Against |
 |---|---|---|
+| clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME, 24 signoff slots, the eight longest whole-circuit runs at nice 0 and the rest at nice 19, 2026-12-24 | 20.1 minutes, 150 minutes of CPU: spec 19.4 minutes, faults 33 s; startup ended at 15 minutes; SIGNOFF PASS for both | met |
+| clean-clone `CI=true bash .ci/run` of commit 5cd1a6f with an empty HOME, every whole-circuit run but startup at nice 10, 2026-12-24 | 31.7 minutes, 229 minutes of CPU: spec 30.9 minutes; startup ended at 19 minutes; SIGNOFF PASS for both | not met |
+| CI of commit eafc745 (the issue's stop 16), all runs at one priority | 30.1 minutes | not met |
 | clean-clone `CI=true bash .ci/run` of commit dd15c52 with an empty HOME, 24 signoff slots, 2026-12-24, with one start-up run of `signoff sim` sharing the cores for its first 22 minutes | 36.1 minutes: spec 35.3 minutes | not met |
 | clean-clone `CI=true bash .ci/run` of commit 596575d (levelled fixture, run from 0 V of 24 us), 2026-12-24 | 26.2 minutes: spec 25.5 minutes, SIGNOFF FAIL on rows startup and vcr_loops | met |
 | clean-clone `CI=true bash .ci/run` of commit 40cfeee with an empty HOME, 24 signoff slots, 2026-12-24 | 22.5 minutes: spec 21.9 minutes | met |
@@ -262,3 +265,6 @@ The machine's speed changes from hour to hour: three 2 us runs of the pce deck s
 | clean-clone run of commit 834f5eb (before the 1X presets and the vcr bench's longer levelling) | 25.0 minutes | - |
 
 signoff starts each bench's points in the order of the rows that read them, locked rows first, and the startup bench feeds the tenth locked row. With a slot for each core it started only when 13 of the 20 points before it had ended, 17 to 21 minutes in, and set the end of CI. The whole-circuit check now has 24 slots (`SIGNOFF_SLOTS` in the Makefile), so every point up to the model bench starts at once and the long runs end within 3.3 minutes of each other; the time then follows the sum of the work and the machine's speed. The whole-circuit decks use KLU ("CI over its 30 minutes" above), and the mismatch samples then levelled for 3 us instead of 4. The faults rerun their rows at every corner; the model fault reruns only the switch deck.
+
+With every point started at once, the runs share the cores, and side by side they cost far more CPU than alone: a pce point's levelled run of 8.7 us took 5.6 minutes of CPU with about ten runs on the 8 cores and 11 minutes with 22, and the whole check then used 229 minutes of CPU in 31.7 minutes (the clean-clone run of commit 5cd1a6f). The same run had held the start-up bench at nice 0 and the rest at nice 10, so the start-up chain ended at 19 minutes, but the four pce points at 3.0 V, which add a 7 us settling run to their levelled run, started those settling runs only at 26 to 27 minutes and ended CI on four of the eight cores. At tt the pce bench's corner point and its point at 3.0 V are the same deck, byte for byte, since tt's own amplitude is 3.0 V; signoff runs both, one of the four.
+Fix: the eight longest whole-circuit runs (the start-up bench, the four pce points at 3.0 V, the three vcr points) keep nice 0, and every other whole-circuit run drops to nice 19 at its start (benches/include/yield.sh, called from benches/include/run.sp and benches/onforce.sp; the model bench lowers itself), so at most about ten runs compute at once and the short ones fill the cores as the long ones end. The drawn loop's check and the unit tests keep their own priority, since at nice 10 beside eight runs at nice 0 they would get a tenth of a core. The clean-clone run of commit e63d46d then took 20.1 minutes with 150 minutes of CPU, every figure of the README's table unchanged to the digits printed. Priority changes no figure; a run whose priority cannot be lowered goes on at its own and says so in its log.
