@@ -7,6 +7,7 @@ import numpy as np
 
 LOOPS = ("fona", "foffa", "fonb", "foffb")
 DEVICES = {"na": "idna", "nb": "idnb", "pa": "idpa", "pb": "idpb"}
+PAIR_NAMES = {"n": "NMOS", "p": "PMOS"}
 REQUIRED = (
     "time", "emf", "vac1", "vac2", "iac1", "iac2", "vout", "ictl",
     "g1a", "g3a", "g1b", "g3b", *DEVICES.values(), *LOOPS,
@@ -268,19 +269,26 @@ def levelling(vectors, window, vdd):
 
 
 def reverse_charge(vectors, window):
+    """Backward over forward channel charge of the PMOS pair and of the NMOS pair, the larger.
+
+    Every delivered coulomb passes one PMOS and one NMOS in series, so each side of the bridge
+    is taken over its own forward charge and the four channels are never pooled.
+    """
     t = vectors["time"]
     figures = {}
-    total_forward = total_backward = 0.0
+    pairs = {}
     for label, name in DEVICES.items():
         forward = integral(*positive_part(t, vectors[name]), window[0], window[-1])
         backward = integral(*positive_part(t, -vectors[name]), window[0], window[-1])
-        total_forward += forward
-        total_backward += backward
+        pair_forward, pair_backward = pairs.get(label[0], (0.0, 0.0))
+        pairs[label[0]] = (pair_forward + forward, pair_backward + backward)
         if forward > 0:
             figures[f"reverse_{label}_pct"] = 100 * backward / forward
-    if total_forward <= 0:
-        raise MeasureError("no forward charge in any switch over the window")
-    return {"reverse_pct": 100 * total_backward / total_forward, **figures}
+    for kind, (forward, backward) in pairs.items():
+        if forward <= 0:
+            raise MeasureError(f"no forward charge in either {PAIR_NAMES[kind]} over the window")
+        figures[f"reverse_{kind}_pct"] = 100 * backward / forward
+    return {"reverse_pct": max(figures["reverse_n_pct"], figures["reverse_p_pct"]), **figures}
 
 
 def control_current(vectors, window, freq, qg):

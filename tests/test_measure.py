@@ -234,7 +234,9 @@ def test_cli_on_ngspice_file(ngspice_raw):
     assert figures["pce_pct"] == pytest.approx(80, abs=0.05)
     assert figures["vcr_pct"] == pytest.approx(80, abs=0.1)
     assert figures["amp_v"] == pytest.approx(3.0, abs=0.002)
-    assert figures["reverse_pct"] == pytest.approx(2.5, abs=0.01)
+    assert figures["reverse_pct"] == pytest.approx(5, abs=0.01)
+    assert figures["reverse_p_pct"] == pytest.approx(5, abs=0.01)
+    assert figures["reverse_n_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["reverse_pa_pct"] == pytest.approx(10, abs=0.01)
     assert figures["reverse_na_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["ictl_ma"] == pytest.approx(2 - 1.356, abs=1e-4)
@@ -363,19 +365,41 @@ def test_vout_drift(sign):
 
 # REVERSE CHARGE
 
-def test_reverse_known():
+def reverse_bench(na_back, pa_back):
+    """Each device carries a half sine forward; idnb twice as much. Backward shares as given."""
     vectors = bench()
     s = vectors["emf"]
-    vectors["idna"] = CURRENT * np.where(s < 0, -s, -0.1 * s)
+    vectors["idna"] = CURRENT * np.where(s < 0, -s, -na_back * s)
     vectors["idnb"] = 2 * CURRENT * np.maximum(0, s)
-    vectors["idpa"] = CURRENT * np.where(s > 0, s, 0.3 * s)
+    vectors["idpa"] = CURRENT * np.where(s > 0, s, pa_back * s)
     vectors["idpb"] = CURRENT * np.where(s < 0, -s, -0.05 * s)
-    figures = measure.reverse_charge(vectors, window_of(vectors))
+    return vectors
+
+
+def test_reverse_known():
+    figures = measure.reverse_charge(reverse_bench(0.1, 0.3), window_of(reverse_bench(0.1, 0.3)))
     assert figures["reverse_na_pct"] == pytest.approx(10, abs=0.01)
     assert figures["reverse_nb_pct"] == pytest.approx(0, abs=1e-9)
     assert figures["reverse_pa_pct"] == pytest.approx(30, abs=0.01)
     assert figures["reverse_pb_pct"] == pytest.approx(5, abs=0.01)
-    assert figures["reverse_pct"] == pytest.approx(100 * 0.45 / 5, abs=0.01)
+
+    # each pair over its own forward charge, never pooled over the four channels
+    assert figures["reverse_n_pct"] == pytest.approx(100 * 0.1 / 3, abs=0.01)
+    assert figures["reverse_p_pct"] == pytest.approx(100 * 0.35 / 2, abs=0.01)
+    assert figures["reverse_pct"] == pytest.approx(17.5, abs=0.01)
+
+
+@pytest.mark.parametrize("na_back, pa_back, expected", [
+    (0.6, 0.3, 100 * 0.6 / 3),     # NMOS pair the larger
+    (0.1, 0.6, 100 * 0.65 / 2),    # PMOS pair the larger
+    (0.9, 0.0, 100 * 0.9 / 3),
+    (0.0, 0.9, 100 * 0.95 / 2),
+])
+def test_reverse_takes_the_larger_pair(na_back, pa_back, expected):
+    vectors = reverse_bench(na_back, pa_back)
+    figures = measure.reverse_charge(vectors, window_of(vectors))
+    assert figures["reverse_pct"] == pytest.approx(expected, abs=0.01)
+    assert figures["reverse_pct"] == max(figures["reverse_n_pct"], figures["reverse_p_pct"])
 
 
 def test_reverse_without_forward_charge():
@@ -384,7 +408,28 @@ def test_reverse_without_forward_charge():
     figures, messages = run(vectors)
     assert "reverse_nb_pct" not in figures
     assert any("reverse_nb_pct" in message for message in messages)
-    assert figures["reverse_pct"] == pytest.approx(100 / 3, abs=0.01)
+    # na's forward half lies on the coarse time steps, nb's backward half on the fine ones
+    assert figures["reverse_n_pct"] == pytest.approx(100, abs=0.05)
+    assert figures["reverse_pct"] == figures["reverse_n_pct"]
+
+
+@pytest.mark.parametrize("pair", [("idna", "idnb"), ("idpa", "idpb")])
+def test_reverse_pair_without_forward_charge_fails(pair):
+    vectors = bench()
+    for name in pair:
+        vectors[name] = -np.abs(vectors[name])
+    with pytest.raises(measure.MeasureError, match="no forward charge"):
+        run(vectors)
+
+
+def test_reverse_garbled_current():
+    vectors = bench()
+    vectors["idpa"][500] = np.inf
+    with pytest.raises(measure.MeasureError, match="NaN or infinite"):
+        run(vectors)
+    del vectors["idpa"]
+    with pytest.raises(measure.MeasureError, match="idpa"):
+        run(vectors)
 
 
 # CONTROL CURRENT
