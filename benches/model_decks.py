@@ -179,7 +179,7 @@ RS1 sel1 0 10k
 
 * 4X
 XPB4 dec4 qb vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
-XNB4 dec4 qb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XNB4 dec4 qb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
 CD4 dec4 0 20f
 xdrv4 dec4 guard sel4 vctl 0 g1a g3a latrec_drv
 xnsw4 0 g1a g3a 0 latrec_nsw
@@ -188,7 +188,7 @@ CG3A g3a 0 60f
 
 * 1X
 XPB1 dec1 qb vctl vctl sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
-XNB1 dec1 qb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XNB1 dec1 qb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49
 CD1 dec1 0 20f
 xdrv1 dec1 guard sel1 vctl 0 g1b g3b latrec_drv
 xnsw1 0 g1b g3b 0 latrec_nsw

@@ -30,7 +30,7 @@ XPCL VCL PB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1 as=1 pd=5 ps=5  
 * It is switched by DL, which rises only after DEC falls, so the offset stays on until the
 * latch has flipped and ND does not stall halfway.
 XPO1 IOFF IOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
-XPO2 NO IOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=8 as=8 pd=33 ps=33  $ 1:4, so the calibration's own current stays small
+XPO2 NO IOFF VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41  $ 1:5, so the calibration's own current stays small
 XPO3 ND DL NO VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 
 * ON RAMP
@@ -93,7 +93,7 @@ XNK1 QB DEC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * OUTPUT BUFFER
 XP14 DEC QB VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49  $ drives driver, pulse and the other side
-XN14 DEC QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 ad=6 as=6 pd=25 ps=25
+XN14 DEC QB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=12 as=12 pd=49 ps=49  $ the off edge, into both pre-drivers
 
 * TURN-ON GUARD
 * GS rises once the own VAC falls below about one NMOS threshold. Its pull-up runs only

@@ -9,7 +9,11 @@ XNV VACLO GUARD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=4 as=4 pd=17 p
 
 * 1X PRE-DRIVER
 * N1 = NAND(DEC, VACLO)
-XP1A N1 DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
+* The 1X gate falls about 0.45 ns after the 3X gate. The 1X channel then still holds VAC
+* while the 3X gate's overlap charge leaves it, so the PMOS on the other side does not
+* carry that charge back from VOUT. A resistor gives the same delay at every VCTL.
+XP1A N1R DEC VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=20 as=20 pd=81 ps=81
+XRN1 N1R N1 VSS sky130_fd_pr__res_high_po_1p41 l=4  $ 1.2 kohm into the 1X final stage
 XP1B N1 VACLO VCTL VCTL sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2 as=2 pd=9 ps=9
 XN1A N1 VACLO S1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65
 XN1B S1 DEC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=0.5 ad=16 as=16 pd=65 ps=65

@@ -241,6 +241,16 @@ Fix: none for the limit cycle itself. Rows vcr and vcr_loops hold, and the fixtu
 Rerun on the levelled fixture, the dip bench at slow_cold missed row dip_back: VOUT came back within 1% of its level 10.96 us after the restore, against 10 us, with no READY or CALRDY fall and VOUT at least 1.803 V (`signoff sim benches/extra.toml dip --corner slow_cold` on commit eafc745, 2026-12-24). The cut came straight after the levelling schedule, where the reference held its amplitude within 0.07% and VOUT drifted -0.10% over its window, inside the 0.5% that a levelled run may drift. An exponential fit of VOUT after the restore tends to 1.8964 V with a time constant of 5.2 us, 0.41% below the 1.9043 V that the window read, so the recovery was judged against a level that VOUT itself was still leaving.
 Fix: the dip mode holds the reference EMF frozen for 12 us before the cut (`tpre` in benches/include/startup.sp), and the level is read just before it. VOUT levels at 1.897 V with a drift of -0.01% over the window, falls to 1.799 V in the dip, and is back within 1% 8.69 us after the restore, with no fall (the same command on commit 8b06895). The cells are unchanged; the former figure of 6.63 us came from the former fixture's reference (commit 40cfeee).
 
+## Reverse charge counted over four channels
+
+Row reverse divided the backward charge of all four switch channels by their forward charge. Every delivered coulomb passes one PMOS and one NMOS in series, so the forward sum counted it twice, while the PMOS's backward charge passes the PMOS alone. The PMOS pair's 2.5% therefore read 1.28% in the clean-clone run of commit e63d46d.
+Fix: measure.py takes the backward over the forward channel charge of each pair, and the row reads the larger. On the cells of that commit it read 2.48% at tt, a miss that the next entry mends.
+
+## PMOS carrying terminal charge back from VOUT
+
+After the opposite NMOS opens, the tank lifts that terminal from VSS towards VOUT while the PMOS whose gate it is still conducts, so the PMOS carries the terminal's whole charge backwards from VOUT, about C_VAC (VOUT - |Vtp|). At tt, 3.0 V, 200 ohm, 4X that was 11.8 pC a swing, with 2.8 pC more at the NMOS turn-off itself: the falling gates' overlap charge left the terminal through the tuning capacitor once both segments were off (doc/attempts/reverse.md).
+Fix: the 1X gate now falls about 0.47 ns after the 3X gate, delayed by a poly resistor in its pre-driver's pull-up, so the 1X channel takes the 3X gate's charge; a stronger DEC pull-down wins most of the off path back, and IOFF is mirrored 1:5 so the off preset still leads at slow_cold. The PMOS pair went from 4 to 3 mm. A narrower NMOS was tried too, but at the same IOFF it turns off later, and at slow_cold, 2.0 V the off loops sat on their preset with the NMOS returning 2.8%.
+
 ## CI time over the sessions
 
 These are the CI run times that the README listed until the sweep's commit, kept here once. They were measured on this machine (8 cores), with one ngspice thread a run.
