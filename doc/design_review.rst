@@ -46,7 +46,7 @@ First review
      - Reverse charge from terminal currents counted junction, overlap and gate charge.
      - serious
      - Channel current only, from the model's drain current with its direction taken from the
-       terminal voltages; MP at 4 mm.
+       terminal voltages.
      - pce prints ``reverse_na_pct``, ``reverse_nb_pct``, ``reverse_pa_pct`` and
        ``reverse_pb_pct``. Whole run of 2026-12-22, tt: 1.42% and 1.50% for the NMOS, 2.83% and 2.80% for the PMOS, 2.15% in all; fast_hot at 3.0 V: 2.16% in all. Over the 8 mismatch samples at tt 1.73 to 3.01% against the 2% limit (row reverse, pending): the PMOS's backward conduction is about three times its 1.0% budget.
    * - DR5
@@ -223,13 +223,10 @@ the plan. The revised plan was reviewed once more by reading and hand calculatio
        at every corner. pce prints each device's backward charge: at tt, 3.0 V, the NMOS return
        0.03% of their forward charge and the PMOS 2.5% (`signoff sim` pce, merged cells).
    * - DR18
-     - The reverse budget was read as shares that add up; the row is the mean of the four
-       devices' ratios.
-     - minor
-     - Budget on the row's mean; MP stays at 4 mm; the NMOS edges are cut first.
-     - pce with its 8 mismatch samples at tt (row reverse), whole run in the work tree: 1.27
-       to 1.32% (met). With the ramp fix the NMOS return almost nothing, and the PMOS about
-       2.5% a device at 4 mm, as the budget expects.
+     - Row reverse pooled four channels, counting each delivered coulomb twice: 2.5% read 1.28%.
+     - serious
+     - Each pair over its own forward charge; 1X gate falls after 3X; MP 3 mm.
+     - pce, 8 samples at tt, commit 34cb8bb: 1.76 to 1.78% (met).
    * - DR19
      - The bench's amplitude loop still moved in the window, and the amplitude printed 2 to 6%
        high at fast_hot.

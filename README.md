@@ -25,11 +25,11 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 | Cell | Function |
 |---|---|
-| latrec_psw | cross-coupled PMOS pair, 4 mm / 0.5 um each |
+| latrec_psw | cross-coupled PMOS pair, 3 mm / 0.5 um each |
 | latrec_nsw | one side's NMOS, 0.9 mm (1X) and 2.7 mm (added in 4X) |
 | latrec_start | start switch a side, gated from the opposite terminal while its own VAC is below VSS, cut by READY |
 | latrec_cmp | common-gate comparator, ION ramp, arming and blanking latches, turn-on guard |
-| latrec_drv | two-stage driver for G1 and G3, SEL4X gating, guard entry |
+| latrec_drv | two-stage driver for G1 and G3, SEL4X gating, guard entry, 1X gate falling after the 3X gate |
 | latrec_pulse | PON while the ramp runs below the guard level until G1 forms the channel, POFF after the later gate fall, GTH |
 | latrec_cal | T-switch samplers, hold pairs, proportional on and off integrators, ION and IOFF converters with their preset at 0 V; drawn |
 | latrec_bias | 10 uA reference, comparator and loop bias, CALRDY (drivers and loops) and READY (start switches) detectors |
@@ -48,22 +48,22 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME on 2026-12-24 (20.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME on 2026-12-25 (51.7 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
-| pce | at least 80 % | 89.401 | 90.192 | 88.529 | met | extracted loop |
-| pce_stretch | at least 88 % | 89.401 | - | - | met (stretch) | extracted loop |
-| vcr | at least 88 % | 94.107 | 94.79 | 94.032 | met | extracted loop |
-| function_tt | at least 80 % | 95.724 | - | - | met | extracted loop |
-| function | at least 80 % | 95.724 | 92.756 | 94.878 | met | extracted loop |
-| settle | at most 10 us | 0.36873 | 0.36873 | 0.36873 | met | extracted loop |
-| cal_overshoot | at most 20 % | 6.1314 | 6.481 | 10.354 | met | extracted loop |
-| reverse | at most 2 % | 1.2767 | - | - | met | extracted loop |
+| pce | at least 80 % | 88.594 | 89.534 | 87.713 | met | extracted loop |
+| pce_stretch | at least 88 % | 88.594 | - | - | met (stretch) | extracted loop |
+| vcr | at least 88 % | 94.154 | 94.392 | 93.551 | met | extracted loop |
+| function_tt | at least 80 % | 94.783 | - | - | met | extracted loop |
+| function | at least 80 % | 94.783 | 92.341 | 94.664 | met | extracted loop |
+| settle | at most 10 us | 0.58997 | 0.58997 | 0.58997 | met | extracted loop |
+| cal_overshoot | at most 20 % | 9.2829 | 3.306 | 16.568 | met | extracted loop |
+| reverse | at most 2 % | 1.7821 | - | - | met | extracted loop |
 | droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | at most 20 us | - | 14.562 | - | met | extracted loop |
-| ictl | at most 0.8 mA | 0.71127 | - | - | met | extracted loop |
-| model | at most 2 points | 0.62976 | - | - | met | model against transistors, extracted loop |
+| startup | at most 20 us | - | 14.561 | - | met | extracted loop |
+| ictl | at most 0.8 mA | 0.70998 | - | - | met | extracted loop |
+| model | at most 2 points | 0.81064 | - | - | met | model against transistors, extracted loop |
 | ready_fall | at least 1.45 V | - | 1.688 | - | met | schematic |
 | calrdy_fall | at least 1.6 V | - | 1.6368 | - | met | schematic |
 | calrdy_rise | at most 1.75 V | - | 1.6983 | - | met | schematic |
@@ -81,19 +81,19 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an em
 | on_step_late | at least 10 mV | 13.031 | 14.953 | 10.153 | met | extracted layout |
 | on_step_early | at least 10 mV | 25.654 | 20.469 | 28.125 | met | extracted layout |
 | acquire_max | at most 110 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
-| on_path | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
-| on_path_slow | at most 4 ns | - | 1.4377 | - | met | schematic |
-| off_path | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
-| off_path_slow | at most 5 ns | - | 3.7186 | - | met | schematic |
-| guard_early | at most 0 ns | -1.0058 | - | -0.4513 | met | schematic |
-| pon_end | at most 0.5 ns | 0.1815 | - | 0.1927 | met | schematic |
-| pon_end_slow | at most 0.5 ns | - | 0.3719 | - | met | schematic |
-| guard_early_slow | at most 0 ns | - | -2.2477 | - | met | schematic |
+| on_path | at most 2.5 ns | 0.4194 | - | 0.3541 | met | schematic |
+| on_path_slow | at most 4 ns | - | 1.4543 | - | met | schematic |
+| off_path | at most 2 ns | 1.8465 | - | 1.5109 | met | schematic |
+| off_path_slow | at most 5 ns | - | 3.8514 | - | met | schematic |
+| guard_early | at most 0 ns | -1.0058 | - | -0.45125 | met | schematic |
+| pon_end | at most 0.5 ns | 0.1833 | - | 0.193 | met | schematic |
+| pon_end_slow | at most 0.5 ns | - | 0.372 | - | met | schematic |
+| guard_early_slow | at most 0 ns | - | -2.2476 | - | met | schematic |
 | switch_ron_4x | at most 0.95 ohm | 0.65362 | 0.53972 | 0.75341 | met | schematic |
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-Every locked row is met in the clean-clone run of the table above, with latrec_cal extracted on both sides. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.4 us from their preset, and the model agrees with the transistors within 0.63 points at tt. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.07%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+Every locked row is met in the clean-clone run of the table above, with latrec_cal extracted on both sides. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.6 us from their preset at 200 ohm, 4X and 3.0 V (row settle), and the model agrees with the transistors within 0.81 points at tt. Row reverse takes the larger of the two pairs' backward over forward channel charge. The PMOS pair sets it, at 1.76 to 1.78% over the 8 mismatch samples at tt, and the same deck at 3.0 V gives 1.66% at slow_cold and 1.87% at fast_hot. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.22%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Commands
 
@@ -104,7 +104,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 20.1 minutes on this machine's 8 cores, with 150 minutes of CPU, the whole-circuit check's spec points 19.4 minutes of it: the eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 51.7 minutes on this machine's 8 cores, with 393 minutes of CPU, the whole-circuit check's spec points 50.4 minutes of it, against the 30 minutes that CI aims at. The machine was slow that morning: three 2 us runs of the pce deck side by side, the speed probe of the failure notes, took 167 s just after the run, against 69 to 150 s on 2026-12-23, when the run of commit e63d46d took 20.1 minutes. The cells did not slow it: a scratch copy of the pce deck ran in 784 s on the cells of commit 499025e and in 713 s on the present ones, each in a batch of five such runs. The eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
 - `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;
@@ -122,7 +122,7 @@ Where a figure in these notes names no run, it comes from `signoff sim` runs of 
 - Turn-on. Once a switch has turned off and its own VAC has risen past about VCTL/2, its turn-on is armed. The ramp waits until the opposite side has turned on and off again, so it never runs in the gap between the own turn-off and the other side's turn-on. When the opposite side's DEC falls, ION discharges the comparator's decision node, whose pull-up is cut while the ramp runs, and DEC rises when the ramp crosses the decision inverter, or earlier if the common-gate input sees VAC below VSS (the late backstop).
 - Guard. GUARD holds both gates at VSS while the own VAC is above about one NMOS threshold (0.65 V at tt, 1.0 V at slow_cold), because closing the switch there drags the other terminal down through the tuning capacitor and turns the PMOS on that side back on. It enters the driver ahead of its two final stages, so a decision that is already waiting reaches the gate within two stage delays once VAC falls. CALRDY enters through GUARD too.
 - Blank. After DEC rises, the latch holds until G1 is past a replica of the switch threshold and about 3 ns more.
-- Turn-off. Once the blank has run out, four times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages: 1.46 ns at tt and 3.72 ns at slow_cold with VCTL 1.6 V (path bench, whole run in the work tree, schematic).
+- Turn-off. Once the blank has run out, five times IOFF is injected into the decision node, so the comparator reads "off" while the current is still forward, by as much as the comparator and driver delays need. The reset acts on the latch directly, and the off path from the decision inverter to the gates is five stages. The 3X gate falls first and the 1X gate about 0.47 ns later, delayed by 1.2 kohm of poly in its pre-driver's pull-up, so the 1X channel still holds VAC while the 3X gate's overlap charge leaves it. Otherwise that charge would leave through the tuning capacitor, and the PMOS on the other side would carry it back from VOUT (2.8 pC a swing at 4 mm). To the later gate the off path takes 1.85 ns at tt and 3.85 ns at slow_cold with VCTL 1.6 V (rows off_path and off_path_slow in the run of the table above).
 - Width. At the preset IOFF is eight times larger in 1X than in 4X and ION half as large, so the stored state still fits after a change of width and the 1X ramp reaches the longer delays of light loads. G1 and G3 come from one decision through NANDs, and the 3X NAND takes SEL4X as its third input.
 
 ### Calibration loops

@@ -58,22 +58,22 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME on 2026-12-24 (20.1 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME on 2026-12-25 (51.7 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
-| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 89.401 | 90.192 | 88.529 | met | extracted loop |
-| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 89.401 | - | - | met (stretch) | extracted loop |
-| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.107 | 94.79 | 94.032 | met | extracted loop |
-| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 95.724 | - | - | met | extracted loop |
-| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 95.724 | 92.756 | 94.878 | met | extracted loop |
-| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.36873 | 0.36873 | 0.36873 | met | extracted loop |
-| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 6.1314 | 6.481 | 10.354 | met | extracted loop |
-| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch | at most 2 % | 1.2767 | - | - | met | extracted loop |
+| pce | PCE at 3.0 V amplitude, 200 ohm, 4X, calibration loops extracted on both sides | at least 80 % | 88.594 | 89.534 | 87.713 | met | extracted loop |
+| pce_stretch | PCE at typical, 3.0 V amplitude, 200 ohm, 4X (stretch) | at least 88 % | 88.594 | - | - | met (stretch) | extracted loop |
+| vcr | VCR at 3.0 V amplitude, 1 kohm, 1X | at least 88 % | 94.154 | 94.392 | 93.551 | met | extracted loop |
+| function_tt | active rectification at typical: VCR at 200 ohm, 4X, after settling from 0 V holds | at least 80 % | 94.783 | - | - | met | extracted loop |
+| function | active rectification at each corner's own amplitude (2.0, 3.0, 3.3 V): VCR at 200 ohm, 4X | at least 80 % | 94.783 | 92.341 | 94.664 | met | extracted loop |
+| settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.58997 | 0.58997 | 0.58997 | met | extracted loop |
+| cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 9.2829 | 3.306 | 16.568 | met | extracted loop |
+| reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch: backward over forward channel charge of the PMOS pair, and of the NMOS, the larger | at most 2 % | 1.7821 | - | - | met | extracted loop |
 | droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
-| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.562 | - | met | extracted loop |
-| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.71127 | - | - | met | extracted loop |
-| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.62976 | - | - | met | model against transistors, extracted loop |
+| startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.561 | - | met | extracted loop |
+| ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.70998 | - | - | met | extracted loop |
+| model | model PCE against the transistors, 3.0 V, 200 ohm, 4X | at most 2 points | 0.81064 | - | - | met | model against transistors, extracted loop |
 | ready_fall | READY falling threshold of VCTL, slow corner at -40 C | at least 1.45 V | - | 1.688 | - | met | schematic |
 | calrdy_fall | CALRDY falling threshold of VCTL, slow corner at -40 C | at least 1.6 V | - | 1.6368 | - | met | schematic |
 | calrdy_rise | CALRDY rising threshold of VCTL, below the settled VOUT at 2.0 V, slow corner at -40 C | at most 1.75 V | - | 1.6983 | - | met | schematic |
@@ -91,21 +91,21 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit e63d46d with an em
 | on_step_late | on filter's fall a cycle, VAC held 0.7 V below VSS at the end of PON, latrec_cal alone | at least 10 mV | 13.031 | 14.953 | 10.153 | met | extracted layout |
 | on_step_early | on filter's rise a cycle, VAC held 0.7 V above VSS at the end of PON, latrec_cal alone | at least 10 mV | 25.654 | 20.469 | 28.125 | met | extracted layout |
 | acquire_max | share of a 100 mV step that one sampling pulse acquires, at most | at most 110 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
-| on_path | on path, DEC rising to the later switch gate at its threshold, VCTL 0.9 of the amplitude | at most 2.5 ns | 0.4168 | - | 0.3516 | met | schematic |
-| on_path_slow | on path at the slow corner and -40 C with VCTL at the settled VOUT of 1.75 V | at most 4 ns | - | 1.4377 | - | met | schematic |
-| off_path | off path, decision inverter at VCTL/2 to the later switch gate below its threshold | at most 2 ns | 1.461 | - | 1.147 | met | schematic |
-| off_path_slow | off path at the slow corner and -40 C with VCTL at the calibration's lowest 1.6 V | at most 5 ns | - | 3.7186 | - | met | schematic |
-| guard_early | switch gate at its threshold against VAC reaching VSS with ION at full scale (negative = before) | at most 0 ns | -1.0058 | - | -0.4513 | met | schematic |
-| pon_end | end of PON after the 1X gate crosses the switch threshold, DR17 | at most 0.5 ns | 0.1815 | - | 0.1927 | met | schematic |
-| pon_end_slow | as pon_end, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0.5 ns | - | 0.3719 | - | met | schematic |
-| guard_early_slow | as guard_early, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0 ns | - | -2.2477 | - | met | schematic |
+| on_path | on path, DEC rising to the later switch gate at its threshold, VCTL 0.9 of the amplitude | at most 2.5 ns | 0.4194 | - | 0.3541 | met | schematic |
+| on_path_slow | on path at the slow corner and -40 C with VCTL at the settled VOUT of 1.75 V | at most 4 ns | - | 1.4543 | - | met | schematic |
+| off_path | off path, decision inverter at VCTL/2 to the later switch gate below its threshold | at most 2 ns | 1.8465 | - | 1.5109 | met | schematic |
+| off_path_slow | off path at the slow corner and -40 C with VCTL at the calibration's lowest 1.6 V | at most 5 ns | - | 3.8514 | - | met | schematic |
+| guard_early | switch gate at its threshold against VAC reaching VSS with ION at full scale (negative = before) | at most 0 ns | -1.0058 | - | -0.45125 | met | schematic |
+| pon_end | end of PON after the 1X gate crosses the switch threshold, DR17 | at most 0.5 ns | 0.1833 | - | 0.193 | met | schematic |
+| pon_end_slow | as pon_end, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0.5 ns | - | 0.372 | - | met | schematic |
+| guard_early_slow | as guard_early, at the slow corner and -40 C with VCTL at 1.6 and 1.75 V | at most 0 ns | - | -2.2476 | - | met | schematic |
 | switch_ron_4x | 4X NMOS on-resistance (XMN1 and XMN3 of latrec_nsw in parallel), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 0.95 ohm | 0.65362 | 0.53972 | 0.75341 | met | schematic |
 | switch_ron_1x | 1X NMOS on-resistance (XMN1 of latrec_nsw), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- rows: end -->
 
 ## Typical curves
 
-The model curves are drawn from the grids of the model section, with the transistor points of rows pce (200 ohm, 4X, open circles) and vcr (1 kohm, 1X) from the clean-clone run of commit dd15c52, whose every row figure the run of commit e63d46d above repeats to the digits printed, and the points of `make sweep` that levelled (filled markers, one shape an amplitude, coloured by corner). The settling and switching plots come from that run's pce point at tt and 3.0 V, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
+The model curves are drawn from the grids of the model section, with the transistor points of rows pce (200 ohm, 4X, open circles) and vcr (1 kohm, 1X) from the clean-clone run of commit dd15c52 and the points of `make sweep` that levelled (filled markers, one shape an amplitude, coloured by corner), all on the cells of that commit, with the PMOS pair at 4 mm. The settling and switching plots come from the pce point at tt and 3.0 V of the run of commit 34cb8bb above, and the layout picture from the GDS that `make layout` builds. All are drawn by `doc/plots.py` and `doc/layout_plot.py`.
 
 ![PCE and VCR against load from the model, with the transistor points](plots/model_curves.png)
 

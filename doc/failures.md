@@ -5,7 +5,7 @@ Each entry is a failure met while building the design, with its cause and the fi
 ## Turn-off about 12 ns late at 4X
 
 The common-gate comparator decides "off" slowly near its threshold, because the decision node charges from a few microamperes of net current. With IOFF at most about 5 uA at 4X, the off offset moved the trip point by only about 10 mV, which was not enough to cover that delay.
-The comparator now mirrors IOFF 1:4 into the decision node, so the calibration's own current stays small while the offset reaches about 20 uA at 4X and 80 uA at 1X.
+The comparator now mirrors IOFF into the decision node, 1:5 since the 1X gate falls after the 3X gate ("PMOS carrying terminal charge back from VOUT"), so the calibration's own current stays small while the offset reaches several times IOFF.
 
 ## On-loop dead zone
 
@@ -244,7 +244,7 @@ Fix: the dip mode holds the reference EMF frozen for 12 us before the cut (`tpre
 ## Reverse charge counted over four channels
 
 Row reverse divided the backward charge of all four switch channels by their forward charge. Every delivered coulomb passes one PMOS and one NMOS in series, so the forward sum counted it twice, while the PMOS's backward charge passes the PMOS alone. The PMOS pair's 2.5% therefore read 1.28% in the clean-clone run of commit e63d46d.
-Fix: measure.py takes the backward over the forward channel charge of each pair, and the row reads the larger. On the cells of that commit it read 2.48% at tt, a miss that the next entry mends.
+Fix: measure.py takes the backward over the forward channel charge of each pair, and the row reads the larger. On the cells of that commit it read 2.48% at tt, a miss that the next entry mends. In the clean-clone run of commit 34cb8bb it reads 1.76 to 1.78% over the 8 mismatch samples at tt.
 
 ## PMOS carrying terminal charge back from VOUT
 
@@ -259,6 +259,7 @@ The machine's speed changes from hour to hour: three 2 us runs of the pce deck s
 
 | Run | Time | Against |
 |---|---|---|
+| clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME, as for commit e63d46d, 2026-12-25, in a slow hour (the speed probe above took 167 s just after it) | 51.7 minutes, 393 minutes of CPU: spec 50.4 minutes, faults 54 s; SIGNOFF PASS for both | not met |
 | clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME, 24 signoff slots, the eight longest whole-circuit runs at nice 0 and the rest at nice 19, 2026-12-24 | 20.1 minutes, 150 minutes of CPU: spec 19.4 minutes, faults 33 s; startup ended at 15 minutes; SIGNOFF PASS for both | met |
 | clean-clone `CI=true bash .ci/run` of commit 5cd1a6f with an empty HOME, every whole-circuit run but startup at nice 10, 2026-12-24 | 31.7 minutes, 229 minutes of CPU: spec 30.9 minutes; startup ended at 19 minutes; SIGNOFF PASS for both | not met |
 | CI of commit eafc745 (the issue's stop 16), all runs at one priority | 30.1 minutes | not met |
