@@ -133,7 +133,7 @@ Second review
      - serious
      - The ramp's pull-up is cut while it runs, so its delay grows without bound as ION falls,
        and ION is a quarter in 1X. The vcr bench prints the loop checks (row vcr_loops).
-     - vcr at every corner. Whole run of 2026-12-22: loops off their rails and converged at 1 kohm at every corner (row vcr_loops met); VCR 93.8% at tt, 97.0% at slow_cold, 91.2% at fast_hot.
+     - vcr at every corner. Whole run of 2026-12-22: loops off their rails with no net drift at 1 kohm at every corner (row vcr_loops met); VCR 93.8% at tt, 97.0% at slow_cold, 91.2% at fast_hot.
    * - R3
      - READY released the loops at a supply where they do not work.
      - serious
@@ -345,3 +345,22 @@ The start-up figures below come from the clean-clone ``.ci/run`` of commit d8108
        the peak at 2.0 V, at 500 ohm, 4X and 2.0 V the on loops walk, and at 500 ohm, 1X,
        2.0 V and at fast_hot, 2 kohm, 3.3 V late turn-ons leave VOUT drifting. hold0 levels at
        1.872 V at 1 kohm, 1X and 1.882 V at 200 ohm, 4X (``make hold0`` on the same commit).
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DOC1
+     - The datasheet offered 4X at 100 and 500 ohm from 2.0 V; light-load loops called
+       converged.
+     - serious for users
+     - 4X at 2.0 V limited to 200 ohm; vcr_loops and sweep notes state what is checked.
+     - None.

@@ -94,7 +94,7 @@ def table(points):
         if "pulses_per_cycle_min" in figures:
             low, high = int(figures["pulses_per_cycle_min"]), int(figures["pulses_per_cycle_max"])
             pulses = f"{low}" if low == high else f"{low} to {high}"
-        loops = {1.0: "settled", 0.0: "on a rail or moving"}.get(figures.get("loops_ok"), "-")
+        loops = {1.0: "off rails, no drift", 0.0: "on a rail or drifting"}.get(figures.get("loops_ok"), "-")
         lines.append(f"| {point['corner']} | {point['rl_ohm']:g} ohm | {point['width'].upper()} | "
                      f"{point['amplitude_v']:.1f} | {cell(figures, 'pce_pct')} | "
                      f"{cell(figures, 'vcr_pct')} | {cell(figures, 'reverse_pct')} | "

@@ -51,7 +51,7 @@ def test_unlevelled_point_keeps_its_reason(tmp_path):
     points = sweep.collect(tmp_path)
     text, notes = sweep.table(points)
     assert [p["rl_ohm"] for p in points] == [100.0, 200.0, 500.0]
-    assert "| tt | 200 ohm | 4X | 3.0 | 88.50 | 95.25 | 1.30 | 0.700 | 1 | settled | 0.20 | -0.050 |" in text
+    assert "| tt | 200 ohm | 4X | 3.0 | 88.50 | 95.25 | 1.30 | 0.700 | 1 | off rails, no drift | 0.20 | -0.050 |" in text
     assert len(notes) == 2
     assert "100 ohm" in notes[0] and "amplitude +3.5% off its target" in notes[0]
     assert "500 ohm" in notes[1] and "did not finish" in notes[1]

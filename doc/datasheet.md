@@ -46,6 +46,8 @@ LATREC is a 13.56 MHz full-wave active rectifier for the wireless power receiver
 | Receiver coil, series loss | | 1 uH, Q 10 | | |
 | Tuning capacitance, rectifier input included | | 137.8 | | pF |
 
+4X at 2.0 V serves 200 ohm only. At 100 and 500 ohm the loops find no calibrated state near 2.0 V at tt, and at slow_cold, 100 ohm the rectifier stays passive at 2.0 V: no gate pulse, VOUT below CALRDY, and a start from 0 V output there with the EMF stepped on stays passive as well. The least amplitudes that the project's own runs show working are about 2.07 V of peak at 100 ohm (tt, at a fixed EMF with the bench's amplitude loop off; failure notes, "Turn-on late at 100 ohm, 4X and 2.0 V") and 2.5 V at 500 ohm, the next step of `make sweep` above 2.0 V, where both loads level with one pulse a side a cycle at tt (PCE 90.4% and 80.8%; Transistor points across load). No run covers slow_cold at 100 or 500 ohm above 2.0 V. These runs are on the cells of commit dd15c52, before the PMOS pair went from 4 to 3 mm.
+
 The corners of the rows below are tt (27 C, 3.0 V), slow_cold (ss, -40 C, 2.0 V, resistors and capacitors high) and fast_hot (ff, 85 C, 3.3 V, resistors and capacitors low). Rows with a condition at 3.0 V run at that amplitude at each corner's process and temperature.
 
 ## Electrical characteristics
@@ -81,7 +83,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an em
 | acquire | share of a 100 mV step that one sampling pulse acquires, VCTL 1.6 V at the slow corner | at least 90 % | 103.81 | 98.605 | 103.24 | met | extracted layout |
 | pulses_max | most rising gate edges a side in one cycle of the window, 200 ohm, 4X | at most 1 pulses | 1 | 1 | 1 | met | extracted loop |
 | pulses_min | fewest rising gate edges a side in one cycle of the window, 200 ohm, 4X | at least 1 pulses | 1 | 1 | 1 | met | extracted loop |
-| vcr_loops | calibration loops off their rails and converged at 1 kohm, 1X (1 = yes) | at least 1 | 1 | 1 | 1 | met | extracted loop |
+| vcr_loops | calibration loops at 1 kohm, 1X off their rails, with no net drift of any filter over the window (1 = yes) | at least 1 | 1 | 1 | 1 | met | extracted loop |
 | on_error_sign | held on-error negative with the on current at 0% of its range and positive at 100% (1 = yes) | at least 1 | 1 | - | - | met | extracted loop |
 | on_forced_25 | most rising gate edges a side in one cycle, on current forced to 25% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
 | on_forced_50 | most rising gate edges a side in one cycle, on current forced to 50% of its range | at most 1 pulses | 1 | - | - | met | extracted loop |
@@ -120,33 +122,33 @@ Points from `make sweep` on commit 22049e0, whose cells and fixture are those of
 | Corner | Load | Width | Amplitude (V) | PCE (%) | VCR (%) | Reverse (%) | Control (mA) | Pulses a side a cycle | Loops | Amplitude error (%) | VOUT drift (%) | Model PCE / VCR (%) | Gap PCE / VCR (points) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 100 ohm | 4X | 2.0 | - | - | - | - | - | - | 5.22 | 0.712 | 87.5 / 90.0 | - |
-| tt | 100 ohm | 4X | 2.5 | 90.38 | 92.99 | 0.75 | 0.535 | 1 | on a rail or moving | 0.05 | 0.002 | 89.7 / 92.6 | -0.7 / -0.4 |
-| tt | 100 ohm | 4X | 3.0 | 91.11 | 92.54 | 0.69 | 0.669 | 1 | settled | 0.36 | 0.009 | 90.8 / 93.9 | -0.3 / +1.4 |
-| tt | 100 ohm | 4X | 3.3 | 91.09 | 89.29 | 0.68 | 0.742 | 1 | settled | 0.30 | -0.013 | 91.2 / 94.4 | +0.1 / +5.1 |
-| tt | 200 ohm | 4X | 2.0 | 87.91 | 93.49 | 1.13 | 0.437 | 1 | on a rail or moving | -0.01 | 0.003 | 86.5 / 92.8 | -1.4 / -0.7 |
-| tt | 200 ohm | 4X | 2.5 | 89.02 | 94.78 | 1.17 | 0.553 | 1 | settled | 0.16 | 0.027 | 88.1 / 94.7 | -1.0 / -0.1 |
-| tt | 200 ohm | 4X | 3.0 | 89.40 | 95.72 | 1.25 | 0.711 | 1 | settled | 0.13 | 0.014 | 88.8 / 95.7 | -0.6 / -0.1 |
-| tt | 200 ohm | 4X | 3.3 | 89.35 | 95.66 | 1.29 | 0.821 | 1 | settled | 0.24 | 0.018 | 88.9 / 96.1 | -0.4 / +0.4 |
+| tt | 100 ohm | 4X | 2.5 | 90.38 | 92.99 | 0.75 | 0.535 | 1 | on a rail or drifting | 0.05 | 0.002 | 89.7 / 92.6 | -0.7 / -0.4 |
+| tt | 100 ohm | 4X | 3.0 | 91.11 | 92.54 | 0.69 | 0.669 | 1 | off rails, no drift | 0.36 | 0.009 | 90.8 / 93.9 | -0.3 / +1.4 |
+| tt | 100 ohm | 4X | 3.3 | 91.09 | 89.29 | 0.68 | 0.742 | 1 | off rails, no drift | 0.30 | -0.013 | 91.2 / 94.4 | +0.1 / +5.1 |
+| tt | 200 ohm | 4X | 2.0 | 87.91 | 93.49 | 1.13 | 0.437 | 1 | on a rail or drifting | -0.01 | 0.003 | 86.5 / 92.8 | -1.4 / -0.7 |
+| tt | 200 ohm | 4X | 2.5 | 89.02 | 94.78 | 1.17 | 0.553 | 1 | off rails, no drift | 0.16 | 0.027 | 88.1 / 94.7 | -1.0 / -0.1 |
+| tt | 200 ohm | 4X | 3.0 | 89.40 | 95.72 | 1.25 | 0.711 | 1 | off rails, no drift | 0.13 | 0.014 | 88.8 / 95.7 | -0.6 / -0.1 |
+| tt | 200 ohm | 4X | 3.3 | 89.35 | 95.66 | 1.29 | 0.821 | 1 | off rails, no drift | 0.24 | 0.018 | 88.9 / 96.1 | -0.4 / +0.4 |
 | tt | 500 ohm | 4X | 2.0 | - | - | - | - | - | - | 4.60 | -0.829 | - | - |
-| tt | 500 ohm | 4X | 2.5 | 80.81 | 92.26 | 8.28 | 0.533 | 1 | on a rail or moving | 0.16 | -0.129 | 79.9 / 96.1 | -1.0 / +3.9 |
-| tt | 500 ohm | 4X | 3.0 | 80.78 | 92.52 | 7.10 | 0.672 | 1 | settled | 0.19 | -0.012 | 80.3 / 96.8 | -0.5 / +4.3 |
-| tt | 500 ohm | 4X | 3.3 | 81.16 | 93.65 | 5.71 | 0.786 | 1 | settled | 0.12 | -0.146 | 80.3 / 97.1 | -0.9 / +3.5 |
+| tt | 500 ohm | 4X | 2.5 | 80.81 | 92.26 | 8.28 | 0.533 | 1 | on a rail or drifting | 0.16 | -0.129 | 79.9 / 96.1 | -1.0 / +3.9 |
+| tt | 500 ohm | 4X | 3.0 | 80.78 | 92.52 | 7.10 | 0.672 | 1 | off rails, no drift | 0.19 | -0.012 | 80.3 / 96.8 | -0.5 / +4.3 |
+| tt | 500 ohm | 4X | 3.3 | 81.16 | 93.65 | 5.71 | 0.786 | 1 | off rails, no drift | 0.12 | -0.146 | 80.3 / 97.1 | -0.9 / +3.5 |
 | tt | 500 ohm | 1X | 2.0 | - | - | - | - | - | - | -0.14 | -0.707 | - | - |
-| tt | 500 ohm | 1X | 2.5 | 85.97 | 90.80 | 5.44 | 0.383 | 1 | settled | 0.33 | -0.213 | - | - |
-| tt | 500 ohm | 1X | 3.0 | 87.04 | 93.01 | 3.73 | 0.468 | 1 | settled | 0.74 | -0.025 | - | - |
-| tt | 500 ohm | 1X | 3.3 | 87.42 | 94.03 | 3.57 | 0.530 | 1 | settled | 0.17 | -0.104 | - | - |
-| tt | 1000 ohm | 1X | 2.0 | 78.50 | 92.28 | 7.07 | 0.336 | 1 | on a rail or moving | -0.81 | -0.199 | 74.5 / 94.9 | -4.0 / +2.6 |
-| tt | 1000 ohm | 1X | 2.5 | 80.19 | 93.31 | 7.63 | 0.398 | 1 | settled | -0.67 | -0.249 | 75.8 / 96.0 | -4.4 / +2.7 |
-| tt | 1000 ohm | 1X | 3.0 | 80.79 | 94.11 | 6.58 | 0.483 | 1 | settled | 0.17 | -0.184 | 75.8 / 96.6 | -5.0 / +2.5 |
-| tt | 1000 ohm | 1X | 3.3 | 80.21 | 96.47 | 4.97 | 0.564 | 1 | settled | -0.05 | -0.028 | 75.4 / 96.8 | -4.8 / +0.3 |
-| tt | 2000 ohm | 1X | 2.0 | 65.34 | 93.55 | 15.29 | 0.343 | 1 | on a rail or moving | -0.04 | 0.097 | 61.5 / 96.1 | -3.8 / +2.5 |
-| tt | 2000 ohm | 1X | 2.5 | 68.21 | 94.75 | 13.53 | 0.404 | 1 | settled | -0.49 | -0.042 | 62.7 / 96.9 | -5.5 / +2.1 |
-| tt | 2000 ohm | 1X | 3.0 | 68.74 | 96.92 | 9.08 | 0.504 | 1 | settled | -0.17 | -0.023 | 62.4 / 97.3 | -6.3 / +0.4 |
-| tt | 2000 ohm | 1X | 3.3 | 68.04 | 97.00 | 8.86 | 0.578 | 1 | settled | 0.22 | 0.005 | 61.8 / 97.5 | -6.3 / +0.5 |
-| fast_hot | 100 ohm | 4X | 3.3 | 90.06 | 85.78 | 0.73 | 0.754 | 1 | settled | 0.31 | -0.005 | 90.6 / 93.9 | +0.5 / +8.1 |
+| tt | 500 ohm | 1X | 2.5 | 85.97 | 90.80 | 5.44 | 0.383 | 1 | off rails, no drift | 0.33 | -0.213 | - | - |
+| tt | 500 ohm | 1X | 3.0 | 87.04 | 93.01 | 3.73 | 0.468 | 1 | off rails, no drift | 0.74 | -0.025 | - | - |
+| tt | 500 ohm | 1X | 3.3 | 87.42 | 94.03 | 3.57 | 0.530 | 1 | off rails, no drift | 0.17 | -0.104 | - | - |
+| tt | 1000 ohm | 1X | 2.0 | 78.50 | 92.28 | 7.07 | 0.336 | 1 | on a rail or drifting | -0.81 | -0.199 | 74.5 / 94.9 | -4.0 / +2.6 |
+| tt | 1000 ohm | 1X | 2.5 | 80.19 | 93.31 | 7.63 | 0.398 | 1 | off rails, no drift | -0.67 | -0.249 | 75.8 / 96.0 | -4.4 / +2.7 |
+| tt | 1000 ohm | 1X | 3.0 | 80.79 | 94.11 | 6.58 | 0.483 | 1 | off rails, no drift | 0.17 | -0.184 | 75.8 / 96.6 | -5.0 / +2.5 |
+| tt | 1000 ohm | 1X | 3.3 | 80.21 | 96.47 | 4.97 | 0.564 | 1 | off rails, no drift | -0.05 | -0.028 | 75.4 / 96.8 | -4.8 / +0.3 |
+| tt | 2000 ohm | 1X | 2.0 | 65.34 | 93.55 | 15.29 | 0.343 | 1 | on a rail or drifting | -0.04 | 0.097 | 61.5 / 96.1 | -3.8 / +2.5 |
+| tt | 2000 ohm | 1X | 2.5 | 68.21 | 94.75 | 13.53 | 0.404 | 1 | off rails, no drift | -0.49 | -0.042 | 62.7 / 96.9 | -5.5 / +2.1 |
+| tt | 2000 ohm | 1X | 3.0 | 68.74 | 96.92 | 9.08 | 0.504 | 1 | off rails, no drift | -0.17 | -0.023 | 62.4 / 97.3 | -6.3 / +0.4 |
+| tt | 2000 ohm | 1X | 3.3 | 68.04 | 97.00 | 8.86 | 0.578 | 1 | off rails, no drift | 0.22 | 0.005 | 61.8 / 97.5 | -6.3 / +0.5 |
+| fast_hot | 100 ohm | 4X | 3.3 | 90.06 | 85.78 | 0.73 | 0.754 | 1 | off rails, no drift | 0.31 | -0.005 | 90.6 / 93.9 | +0.5 / +8.1 |
 | fast_hot | 2000 ohm | 1X | 3.3 | - | - | - | - | - | - | 3.13 | -1.804 | 59.7 / 97.2 | - |
-| slow_cold | 100 ohm | 4X | 2.0 | 70.58 | 66.40 | 1.46 | -0.079 | 0 | on a rail or moving | -0.07 | 0.120 | 87.3 / 90.3 | +16.7 / +23.9 |
-| slow_cold | 2000 ohm | 1X | 2.0 | 67.39 | 95.83 | 18.85 | 0.331 | 1 | on a rail or moving | -0.87 | 0.021 | 61.8 / 96.2 | -5.6 / +0.3 |
+| slow_cold | 100 ohm | 4X | 2.0 | 70.58 | 66.40 | 1.46 | -0.079 | 0 | on a rail or drifting | -0.07 | 0.120 | 87.3 / 90.3 | +16.7 / +23.9 |
+| slow_cold | 2000 ohm | 1X | 2.0 | 67.39 | 95.83 | 18.85 | 0.331 | 1 | on a rail or drifting | -0.87 | 0.021 | 61.8 / 96.2 | -5.6 / +0.3 |
 
 Points without steady-state figures, with what their measurement printed:
 
@@ -159,7 +161,7 @@ Points without steady-state figures, with what their measurement printed:
 What the points show:
 - At 100 ohm, 4X and 2.0 V the on filters rest at their preset and the turn-on still comes late enough that the body diode lifts each peak about 0.3 V above the flat top. The peak falls less than the flat top as the EMF falls, so the least peak that holds a calibrated state is about 2.07 V at tt (doc/failures.md). At slow_cold the rectifier stays passive there, with VOUT below CALRDY (the row with no pulses).
 - At 500 ohm in 4X and 2.0 V the on loops walk until the turn-on comes late and the peaks jump by up to 20%. At 500 ohm in 1X and 2.0 V, and at fast_hot, 2 kohm and 3.3 V, late turn-ons in the window leave VOUT drifting. 1X at 500 ohm and 4X at 1 kohm are outside the operating conditions, and a higher amplitude serves 500 ohm in 4X.
-- At 1 kohm and above in 1X the on loops limit-cycle with a period of about 0.6 us, and the reverse charge rises to 5 to 19%. This is what lowers the transistors' VCR against the model's (next section).
+- At 1 kohm and above in 1X the on and off loops limit-cycle, the on loops with a period of about 0.6 us, and do not settle; the reverse charge rises to 5 to 19%. This is what lowers the transistors' VCR against the model's (next section). The Loops column says only that the filters are off their rails with no net drift over the window, as row vcr_loops checks.
 - The model's PCE stands 3.8 to 6.3 points below the transistors' at 1 kohm and above in 1X, while in 4X it lies within 1.4 points. That difference at light load has not been traced.
 
 ## Behavioural model
@@ -217,7 +219,7 @@ The model bench puts the model 0.63 points from the transistors at tt, 3.0 V, 20
 The grids come from `make model` on commit 22049e0, whose cells and layout are those of the clean-clone runs of commits dd15c52 and e63d46d (2026-12-24). At tt the model finds no steady state at 500 ohm, 4X and 2.0 V, where its switching alternates between cycles, so `make model` exits non-zero after the other points. A grid point takes about 3 s of CPU.
 
 What the model leaves out:
-- the on loops' limit cycle at light load. At 1 kohm and above in 1X the on filters swing by about 22 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 12% over the floor of the peaks, so the mean peak that the transistor benches read stands about 3% above that floor. The model's edges hold still, and its VCR stands within 0.3 point of the transistors' VOUT over the floor: 94.9 against 95.2% at 1 kohm and 2.0 V, 96.6 against 96.8% at 1 kohm and 3.0 V, 96.1 against 96.4% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 92.3, 94.1 and 93.6% (tt, `make sweep` on commit 22049e0, doc/failures.md);
+- the loops' limit cycle at light load. At 1 kohm and above in 1X the on and off loops do not settle; the on filters swing by about 22 mV with a period of about 0.6 us, and the turn-on moves with them. The late turn-ons let the body diode lift the half-cycle peak by up to 12% over the floor of the peaks, so the mean peak that the transistor benches read stands about 3% above that floor. The model's edges hold still, and its VCR stands within 0.3 point of the transistors' VOUT over the floor: 94.9 against 95.2% at 1 kohm and 2.0 V, 96.6 against 96.8% at 1 kohm and 3.0 V, 96.1 against 96.4% at 2 kohm and 2.0 V, while the VCR over the mean peak reads 92.3, 94.1 and 93.6% (tt, `make sweep` on commit 22049e0, doc/failures.md);
 - the comparator and driver delays themselves, since the loops cancel them, and any error that the loops leave beyond their residual;
 - the start-up, the supply-ready thresholds and the settling of the loops, which only the transistor benches show;
 - mismatch, since every parameter comes from nominal block decks;
