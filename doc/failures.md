@@ -251,6 +251,11 @@ Fix: measure.py takes the backward over the forward channel charge of each pair,
 After the opposite NMOS opens, the tank lifts that terminal from VSS towards VOUT while the PMOS whose gate it is still conducts, so the PMOS carries the terminal's whole charge backwards from VOUT, about C_VAC (VOUT - |Vtp|). At tt, 3.0 V, 200 ohm, 4X that was 11.8 pC a swing, with 2.8 pC more at the NMOS turn-off itself: the falling gates' overlap charge left the terminal through the tuning capacitor once both segments were off (doc/attempts/reverse.md).
 Fix: the 1X gate now falls about 0.47 ns after the 3X gate, delayed by a poly resistor in its pre-driver's pull-up, so the 1X channel takes the 3X gate's charge; a stronger DEC pull-down wins most of the off path back, and IOFF is mirrored 1:5 so the off preset still leads at slow_cold. The PMOS pair went from 4 to 3 mm. A narrower NMOS was tried too, but at the same IOFF it turns off later, and at slow_cold, 2.0 V the off loops sat on their preset with the NMOS returning 2.8%.
 
+## Early turn-on unseen by a cut PON
+
+At slow_cold, 2.0 V, 200 ohm, 4X, two of the 8 mismatch samples of row reverse_corners read 10.54% and 6.20% (`signoff sim signoff/latrec.toml pce --corner slow_cold --at vdd=2.0 --samples 8` on the cells of commit 34cb8bb, 2026-12-25). On those samples a comparator decides while its VAC is still near 1.0 V, the gate follows the guard's release at about 0.9 V within a nanosecond, and the NMOS closes with VAC at +0.76 V. PON, released by the guard and ended by the gate, then rises for under a nanosecond to about 0.8 V, the on sampler does not close, and the loop keeps the last held error, a few mV late, so the edge stays early. The early turn-on pulls the other terminal down through the tuning capacitor and the opposite PMOS returns charge from VOUT. A third sample turns off late with the off filters on their 0 V preset, and a fourth does not level.
+Fix: none kept. Wider PON pull-ups let the loop see the early edge and bring six to eight of the nine runs under 1.5%, and a larger IOFF preset mends the late turn-off, but both lift row cal_overshoot at tt to 16.8 to 21.0% against 9.3% (attempts on row reverse, "At each corner's own amplitude", attempts 10 to 13). Row reverse_corners stands in `signoff/pending`.
+
 ## CI time over the sessions
 
 These are the CI run times that the README listed until the sweep's commit, kept here once. They were measured on this machine (8 cores), with one ngspice thread a run.
