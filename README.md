@@ -48,7 +48,7 @@ Every block is a hand-written transistor subcircuit, simulated on the schematic 
 
 <!-- results: begin -->
 <!-- made by doc/results.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME on 2026-12-25 (51.7 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
+Figures from the clean-clone `CI=true bash .ci/run` of commit 35893e2 with an empty HOME on 2026-12-25 (68.9 minutes, SIGNOFF OPEN for latrec with row reverse_corners in signoff/pending, SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner, over its points and mismatch samples; a dash means the row does not run there.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|
@@ -60,6 +60,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an em
 | settle | at most 10 us | 0.58997 | 0.58997 | 0.58997 | met | extracted loop |
 | cal_overshoot | at most 20 % | 9.2829 | 3.306 | 16.568 | met | extracted loop |
 | reverse | at most 2 % | 1.7821 | - | - | met | extracted loop |
+| reverse_corners | at most 2 % | - | not measured | not measured | not met | extracted loop |
 | droop | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | at most 20 us | - | 14.561 | - | met | extracted loop |
 | ictl | at most 0.8 mA | 0.70998 | - | - | met | extracted loop |
@@ -93,7 +94,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an em
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-Every locked row is met in the clean-clone run of the table above, with latrec_cal extracted on both sides. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.6 us from their preset at 200 ohm, 4X and 3.0 V (row settle), and the model agrees with the transistors within 0.81 points at tt. Row reverse takes the larger of the two pairs' backward over forward channel charge. The PMOS pair sets it, at 1.76 to 1.78% over the 8 mismatch samples at tt, and the same deck at 3.0 V gives 1.66% at slow_cold and 1.87% at fast_hot. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.22%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+Every locked row but reverse_corners is met in the clean-clone run of the table above, with latrec_cal extracted on both sides, so latrec's verdict is SIGNOFF OPEN and not a sign-off. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.6 us from their preset at 200 ohm, 4X and 3.0 V (row settle), and the model agrees with the transistors within 0.81 points at tt. Row reverse takes the larger of the two pairs' backward over forward channel charge. The PMOS pair sets it, at 1.76 to 1.78% over the 8 mismatch samples at tt, and the same deck at 3.0 V gives 1.66% at slow_cold and 1.87% at fast_hot. Row reverse_corners takes that measure at each corner's own amplitude and is not met. In the same run's pce points it reads 1.30 to 2.56% on six of the 8 samples at slow_cold, 2.0 V, but 6.20% and 10.54% on samples 5 and 4, and sample 7 prints no figure because its VOUT drifts 2.43% over the window, so signoff reports the row as not measured; at fast_hot, 3.3 V all 8 samples read 1.90 to 1.92%. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V, before the on loop can see it, and on sample 8 one turns off late with the off filters on their preset. Four recorded attempts brought the slow_cold samples that level under 1.5% but lifted row cal_overshoot at tt to 16.8 to 21.0%, so none is in the cells, and the row stands in `signoff/pending` with these figures. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.22%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Commands
 
@@ -104,7 +105,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 51.7 minutes on this machine's 8 cores, with 393 minutes of CPU, the whole-circuit check's spec points 50.4 minutes of it, against the 30 minutes that CI aims at. The machine was slow that morning: three 2 us runs of the pce deck side by side, the speed probe of the failure notes, took 167 s just after the run, against 69 to 150 s on 2026-12-23, when the run of commit e63d46d took 20.1 minutes. The cells did not slow it: a scratch copy of the pce deck ran in 784 s on the cells of commit 499025e and in 713 s on the present ones, each in a batch of five such runs. The eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 68.9 minutes on this machine's 8 cores, the whole-circuit check's spec points 68.1 minutes of it, against the 30 minutes that CI aims at. Row reverse_corners added 16 mismatch samples of the pce deck, so 28 pce points and the vcr points filled signoff's 24 slots and the start-up bench started only about 50 minutes in; scratch runs of the pce deck shared the machine for the first 28 minutes, and its CPU time was not recorded. The clean-clone run of commit 34cb8bb, on the same cells without row reverse_corners, took 51.7 minutes in a slow hour and that of commit e63d46d 20.1 minutes. The eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
 - `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;

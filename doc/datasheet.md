@@ -60,7 +60,7 @@ Every row of the specification and of the project's configuration, as signoff ju
 
 <!-- rows: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->
-Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME on 2026-12-25 (51.7 minutes, SIGNOFF PASS for latrec and for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
+Figures from the clean-clone `CI=true bash .ci/run` of commit 35893e2 with an empty HOME on 2026-12-25 (68.9 minutes, SIGNOFF OPEN for latrec with row reverse_corners in signoff/pending, SIGNOFF PASS for latrec_cal). Each cell is the worst figure at that corner over its points and mismatch samples, and a dash means that the row does not run there. "Extracted loop" means that latrec_cal comes from its extracted layout on both sides and every other block from its schematic.
 
 | Row | Condition | Limit | tt | slow_cold | fast_hot | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -72,6 +72,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an em
 | settle | calibration settling from 0 V holds to PCE within 2 points of its final value, 3.0 V, 200 ohm, 4X | at most 10 us | 0.58997 | 0.58997 | 0.58997 | met | extracted loop |
 | cal_overshoot | calibration loop stability: largest overshoot of an offset-control voltage past its final value, share of its move | at most 20 % | 9.2829 | 3.306 | 16.568 | met | extracted loop |
 | reverse | reverse charge per cycle over forward charge after calibration, 3.0 V, 200 ohm, 4X, with mismatch: backward over forward channel charge of the PMOS pair, and of the NMOS, the larger | at most 2 % | 1.7821 | - | - | met | extracted loop |
+| reverse_corners | reverse charge per cycle over forward charge after calibration at each corner's own amplitude (2.0 V slow_cold, 3.3 V fast_hot), 200 ohm, 4X, with mismatch: backward over forward channel charge of the PMOS pair, and of the NMOS, the larger | at most 2 % | - | not measured | not measured | not met | extracted loop |
 | droop | hold-capacitor droop over one carrier cycle at 85 C | at most 2 mV | 0.46862 | 0.48598 | 0.677 | met | extracted layout |
 | startup | start-up from 0 V output to 90% of final VOUT, 2.0 V amplitude, 1 kohm, 1X, slow corner at -40 C | at most 20 us | - | 14.561 | - | met | extracted loop |
 | ictl | control current of comparators, calibration and drivers, switch gate charge excluded, 3.0 V, 200 ohm, 4X | at most 0.8 mA | 0.70998 | - | - | met | extracted loop |
@@ -104,6 +105,8 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an em
 | switch_ron_4x | 4X NMOS on-resistance (XMN1 and XMN3 of latrec_nsw in parallel), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 0.95 ohm | 0.65362 | 0.53972 | 0.75341 | met | schematic |
 | switch_ron_1x | 1X NMOS on-resistance (XMN1 of latrec_nsw), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- rows: end -->
+
+Row reverse_corners is not met. Its table cells read "not measured" because signoff gives the row no figure when one sample prints none; the pce points of the same run print, at slow_cold, 2.0 V, 1.74% without mismatch, 1.30 to 2.56% on samples 1, 2, 3, 6 and 8, 6.20% on sample 5 and 10.54% on sample 4, and no figure on sample 7, whose VOUT drifts 2.43% over the window; at fast_hot, 3.3 V, 1.91% without mismatch and 1.90 to 1.92% on all 8 samples. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V before the on loop can see the early edge, and the opposite PMOS then returns charge from VOUT; on sample 8 an NMOS turns off after its current reverses, with the off filters on their preset. At slow_cold and 2.0 V, 200 ohm, 4X, a rectifier with such mismatch returns up to about a tenth of its forward charge. The row stands in `signoff/pending`.
 
 ## Typical curves
 
