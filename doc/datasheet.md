@@ -116,7 +116,7 @@ The model curves are drawn from the grids of the model section, with the transis
 
 ## Transistor points across load
 
-`make sweep` levels the whole circuit, with latrec_cal extracted, at tt over the loads, widths and amplitudes below, and at the slow corner (2.0 V) and the fast corner (3.3 V) at 100 ohm, 4X and 2 kohm, 1X. Each point runs the levelled deck of rows pce and vcr with its own load and width, and prints its figures only where its window shows the amplitude within 1% of its target and VOUT drifting less than 0.5%.
+`make sweep` levels the whole circuit, with latrec_cal extracted, at tt over the loads, widths and amplitudes below, and at the slow corner (2.0 V) and the fast corner (3.3 V) at 100 ohm, 4X and 2 kohm, 1X. Each point runs the levelled deck of rows pce and vcr with its own load and width, and prints its figures only where its window shows the amplitude within 1% of its target and VOUT drifting less than 0.5%. The points below were measured before row reverse took each pair's backward over forward charge: their Reverse column is the four channels' backward charge over their forward charge, the measure of that commit, not row reverse's.
 
 <!-- sweep: begin -->
 <!-- made by doc/datasheet.py; do not edit by hand -->

@@ -43,7 +43,7 @@ On the cells of commit 34cb8bb the row reads, at slow_cold, 1.74% without mismat
 
 | Attempt | Change | Result |
 |---|---|---|
-| 10 | PON = NOR(RAMPB, G1): the guard no longer starts the on sample, so PON is wide whenever the ramp runs | Not kept. Without mismatch at slow_cold the hold tracks VAC from about 0.9 V and lags it, the loop reads the edge less late than it is, the turn-on drifts to VAC -0.44 V and VOUT falls below CALRDY; 7 of the 9 runs do not level. |
+| 10 | PON = NOR(RAMPB, G1): the guard no longer starts the on sample, so PON is wide whenever the ramp runs | Not kept. Without mismatch at slow_cold the hold tracks VAC from about 0.9 V and lags it, the loop reads the edge less late than it is, the turn-on drifts to VAC -0.44 V and VOUT falls below CALRDY; 7 of the 8 runs read do not level (sample 8 was not read). |
 | 11 | PON's three pull-up PMOS 12 to 36 um, so a PON cut short by an early gate still reaches VCTL | Samples 4 and 5 read 1.25% and 1.97%, sample 8 2.71% (its NMOS returns 1.72% at the turn-off), samples 6 and 7 not levelled, 1.73% without mismatch. At tt, 3.0 V row cal_overshoot reads 16.8% against 9.3% on the cells (the on filters climb faster from their preset). Path bench (`signoff sim signoff/latrec.toml path --corner tt,fast_hot,slow_cold`): pon_end_slow 0.448 ns against its 0.5 ns, guard_early at fast_hot -0.34 ns. |
 | 12 | As 11, with IOFF mirrored 1:6 (and 1:7) into the decision node, so the off preset leads further at slow_cold | 1:6: 1.32% without mismatch, 1.18 to 1.46% on samples 1, 2, 3, 5, 6 and 8; sample 4 not levelled (its on edges alternate by about 0.3 V from cycle to cycle with the on filter near 0.2 V, amplitude 2.84% low), sample 7 not levelled. fast_hot, 3.3 V: 1.89 to 1.91% on samples 1 to 7. At tt, 3.0 V row cal_overshoot reads 21.0%, an on filter, against its 20%. 1:7: 6 of the 9 runs do not level. IOFF 1:6 alone, with PON as on the cells: cal_overshoot 13.0% at tt. |
 | 13 | As 12 (1:6) with the PON pull-ups at 24 um | slow_cold: 1.31% without mismatch, 1.16 to 1.43% on samples 1 to 6 and 8, sample 7 not levelled (VOUT drifts 2.41%). tt, 3.0 V: cal_overshoot 20.4% against its 20%, settle 0.81 us. |
