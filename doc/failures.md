@@ -254,7 +254,7 @@ Fix: the 1X gate now falls about 0.47 ns after the 3X gate, delayed by a poly re
 ## Early turn-on unseen by a cut PON
 
 At slow_cold, 2.0 V, 200 ohm, 4X, two of the 8 mismatch samples of row reverse_corners read 10.54% and 6.20% (`signoff sim signoff/latrec.toml pce --corner slow_cold --at vdd=2.0 --samples 8` on the cells of commit 34cb8bb, 2026-12-25). On those samples a comparator decides while its VAC is still near 1.0 V, the gate follows the guard's release at about 0.9 V within a nanosecond, and the NMOS closes with VAC at +0.76 V. PON, released by the guard and ended by the gate, then rises for under a nanosecond to about 0.8 V, the on sampler does not close, and the loop keeps the last held error, a few mV late, so the edge stays early. The early turn-on pulls the other terminal down through the tuning capacitor and the opposite PMOS returns charge from VOUT. A third sample turns off late with the off filters on their 0 V preset, and a fourth does not level.
-Fix: none kept. Wider PON pull-ups let the loop see the early edge and bring six to eight of the nine runs under 1.5%, and a larger IOFF preset mends the late turn-off, but both lift row cal_overshoot at tt to 16.8 to 21.0% against 9.3% (attempts on row reverse, "At each corner's own amplitude", attempts 10 to 13). Row reverse_corners stands in `signoff/pending`.
+Fix: none kept. Wider PON pull-ups let the loop see the early edge, and with a larger IOFF preset, which mends the late turn-off, seven or eight of the nine runs read under 1.5%; but the wider pull-ups lift row cal_overshoot at tt to 16.8% alone and to 20.4 to 21.0% with the larger preset, against 9.3% (attempts on row reverse, "At each corner's own amplitude", attempts 10 to 13). Row reverse_corners stands in `signoff/pending`.
 
 ## CI time over the sessions
 
