@@ -105,7 +105,7 @@ make run     # pce bench at typical: prints pce_pct, vcr_pct and ictl_ma
 make test    # signoff run on signoff/latrec.toml, with signoff/latrec_cal.toml and the project's own tests beside it
 ```
 
-The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 68.9 minutes on this machine's 8 cores, the whole-circuit check's spec points 68.1 minutes of it, against the 30 minutes that CI aims at. Row reverse_corners added 16 mismatch samples of the pce deck, so 28 pce points and the vcr points filled signoff's 24 slots and the start-up bench started only about 50 minutes in; scratch runs of the pce deck shared the machine for the first 28 minutes, and its CPU time was not recorded. The clean-clone run of commit 34cb8bb, on the same cells without row reverse_corners, took 51.7 minutes in a slow hour and that of commit e63d46d 20.1 minutes. The eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
+The project needs `signoff`, the machine's sign-off command, with ngspice 45 and the SKY130 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. The clean-clone `.ci/run` above took 68.9 minutes on this machine's 8 cores, the whole-circuit check's spec points 68.1 minutes of it, against the 30 minutes that CI aims at. Row reverse_corners added 16 mismatch samples of the pce deck, so 28 pce points and the vcr points filled signoff's 24 slots and the start-up bench started only about 50 minutes in; scratch runs of the pce deck shared the machine for the first 28 minutes, and its CPU time was not recorded. The clean-clone run of commit b5a04e0, which changes documents only, had the machine to itself and took 43.7 minutes with every figure of the table the same. The clean-clone run of commit 34cb8bb, on the same cells without row reverse_corners, took 51.7 minutes in a slow hour and that of commit e63d46d 20.1 minutes. The eight longest whole-circuit runs keep their priority and the shorter ones fill the cores as those end (doc/failures.md, "CI time over the sessions").
 
 `make pce`, `make vcr`, `make droop`, `make startup`, `make onforce` and `make ready` run one bench at `CORNER` (tt unless given), and `make layout` builds the drawn loop's GDS under `build/layout/`. Outside CI:
 - `make sweep` levels the whole circuit at tt across load, width and amplitude, and at the slow and fast corners at the heaviest and lightest loads, and collects the points into `build/sweep/sweep.json`;

@@ -264,6 +264,7 @@ The machine's speed changes from hour to hour: three 2 us runs of the pce deck s
 
 | Run | Time | Against |
 |---|---|---|
+| clean-clone `CI=true bash .ci/run` of commit b5a04e0 (documents only after 35893e2) with an empty HOME, 2026-12-25, the machine to itself | 43.7 minutes, CPU not recorded: spec 43.0 minutes, faults 28 s; every figure as in the run of 35893e2; SIGNOFF OPEN for latrec (row reverse_corners), PASS for latrec_cal | not met |
 | clean-clone `CI=true bash .ci/run` of commit 35893e2 with an empty HOME, 2026-12-25, with row reverse_corners's 16 mismatch samples added and scratch runs on the machine for its first 28 minutes | 68.9 minutes, CPU not recorded: spec 68.1 minutes, faults 33 s; the start-up bench started about 50 minutes in, once the 28 pce points and the vcr points had left signoff's 24 slots; SIGNOFF OPEN for latrec (row reverse_corners), PASS for latrec_cal | not met |
 | clean-clone `CI=true bash .ci/run` of commit 34cb8bb with an empty HOME, as for commit e63d46d, 2026-12-25, in a slow hour (the speed probe above took 167 s just after it) | 51.7 minutes, 393 minutes of CPU: spec 50.4 minutes, faults 54 s; SIGNOFF PASS for both | not met |
 | clean-clone `CI=true bash .ci/run` of commit e63d46d with an empty HOME, 24 signoff slots, the eight longest whole-circuit runs at nice 0 and the rest at nice 19, 2026-12-24 | 20.1 minutes, 150 minutes of CPU: spec 19.4 minutes, faults 33 s; startup ended at 15 minutes; SIGNOFF PASS for both | met |
