@@ -94,7 +94,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 35893e2 with an em
 | switch_ron_1x | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- results: end -->
 
-Every locked row but reverse_corners is met in the clean-clone run of the table above, with latrec_cal extracted on both sides, so latrec's verdict is SIGNOFF OPEN and not a sign-off. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.6 us from their preset at 200 ohm, 4X and 3.0 V (row settle), and the model agrees with the transistors within 0.81 points at tt. Row reverse takes the larger of the two pairs' backward over forward channel charge. The PMOS pair sets it, at 1.76 to 1.78% over the 8 mismatch samples at tt, and the same deck at 3.0 V gives 1.66% at slow_cold and 1.87% at fast_hot. Row reverse_corners takes that measure at each corner's own amplitude and is not met. In the same run's pce points it reads 1.30 to 2.56% on six of the 8 samples at slow_cold, 2.0 V, but 6.20% and 10.54% on samples 5 and 4, and sample 7 prints no figure because its VOUT drifts 2.43% over the window, so signoff reports the row as not measured; at fast_hot, 3.3 V all 8 samples read 1.90 to 1.92%. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V, before the on loop can see it, and on sample 8 one turns off late with the off filters on their preset. Of four recorded attempts the best brought every slow_cold run that levels to 1.16 to 1.43%, but lifted row cal_overshoot at tt to 20.4%, over its 20%, and left sample 7 unlevelled; none is in the cells, and the row stands in `signoff/pending` with the figures above. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.22%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
+Every locked row but reverse_corners is met in the clean-clone run of the table above, with latrec_cal extracted on both sides, so latrec's verdict is SIGNOFF OPEN and not a sign-off. The rectifier switches with one pulse a side a cycle at every corner's own amplitude, its loops settle within 0.6 us from their preset at 200 ohm, 4X and 3.0 V (row settle), and the model agrees with the transistors within 0.81 points at tt. Row reverse takes the larger of the two pairs' backward over forward channel charge. The PMOS pair sets it, at 1.76 to 1.78% over the 8 mismatch samples at tt, and the same deck at 3.0 V gives 1.66% at slow_cold and 1.87% at fast_hot. Row reverse_corners takes that measure at each corner's own amplitude and is not met. In the same run's pce points (extracted loop) it reads 1.30 to 2.56% on six of the 8 samples at slow_cold, 2.0 V, but 6.20% and 10.54% on samples 5 and 4, and sample 7 prints no figure because its VOUT drifts 2.43% over the window, so signoff reports the row as not measured; at fast_hot, 3.3 V all 8 samples read 1.90 to 1.92%. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V, before the on loop can see it, and on sample 8 one turns off late with the off filters on their preset. Of four recorded attempts the best brought every slow_cold run that levels to 1.16 to 1.43%, but lifted row cal_overshoot at tt to 20.4%, over its 20%, and left sample 7 unlevelled; none is in the cells, and the row stands in `signoff/pending` with the figures above. Row startup reads 14.56 us at slow_cold against a reference that holds its amplitude within 0.22%, with no READY or CALRDY fall after the release. Beyond the rows, `make sweep` levels the whole circuit at 24 of 28 points across load, width and amplitude, and `doc/datasheet.md` gives every point with its figures, the four that do not level among them. The off and on loops' steps at the ff_passives_high crossing stay under their floor and stand in `signoff/pending` with the runs kept outside CI. `doc/attempts/` records the attempts on the open rows, `doc/failures.md` the failures met while building, and `doc/crossings.md` the corner crossings.
 
 ## Commands
 

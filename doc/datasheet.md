@@ -46,7 +46,7 @@ LATREC is a 13.56 MHz full-wave active rectifier for the wireless power receiver
 | Receiver coil, series loss | | 1 uH, Q 10 | | |
 | Tuning capacitance, rectifier input included | | 137.8 | | pF |
 
-4X at 2.0 V serves 200 ohm only. At 100 and 500 ohm the loops find no calibrated state near 2.0 V at tt, and at slow_cold, 100 ohm the rectifier stays passive at 2.0 V: no gate pulse, VOUT below CALRDY, and a start from 0 V output there with the EMF stepped on stays passive as well. The least amplitudes that the project's own runs show working are about 2.07 V of peak at 100 ohm (tt, at a fixed EMF with the bench's amplitude loop off; failure notes, "Turn-on late at 100 ohm, 4X and 2.0 V") and 2.5 V at 500 ohm, the next step of `make sweep` above 2.0 V, where both loads level with one pulse a side a cycle at tt (PCE 90.4% and 80.8%; Transistor points across load). No run covers slow_cold at 100 or 500 ohm above 2.0 V. These runs are on the cells of commit dd15c52, before the PMOS pair went from 4 to 3 mm.
+4X at 2.0 V serves 200 ohm only. At 100 and 500 ohm the loops find no calibrated state near 2.0 V at tt, and at slow_cold, 100 ohm the rectifier stays passive at 2.0 V: no gate pulse, VOUT below CALRDY, and a start from 0 V output there with the EMF stepped on stays passive as well. The least amplitudes that the project's own runs show working are about 2.07 V of peak at 100 ohm (tt, at a fixed EMF with the bench's amplitude loop off; failure notes, "Turn-on late at 100 ohm, 4X and 2.0 V") and 2.5 V at 500 ohm, the next step of `make sweep` above 2.0 V, where both loads level with one pulse a side a cycle at tt (PCE 90.4% and 80.8%, extracted loop; Transistor points across load). No run covers slow_cold at 100 or 500 ohm above 2.0 V. These runs are on the cells of commit dd15c52, before the PMOS pair went from 4 to 3 mm.
 
 The corners of the rows below are tt (27 C, 3.0 V), slow_cold (ss, -40 C, 2.0 V, resistors and capacitors high) and fast_hot (ff, 85 C, 3.3 V, resistors and capacitors low). Rows with a condition at 3.0 V run at that amplitude at each corner's process and temperature.
 
@@ -106,7 +106,7 @@ Figures from the clean-clone `CI=true bash .ci/run` of commit 35893e2 with an em
 | switch_ron_1x | 1X NMOS on-resistance (XMN1 of latrec_nsw), 3.0 V gate drive, 50 mV drain to source, as the model reads it | at most 3.8 ohm | 2.6145 | 2.1589 | 3.0137 | met | schematic |
 <!-- rows: end -->
 
-Row reverse_corners is not met. Its table cells read "not measured" because signoff gives the row no figure when one sample prints none; the pce points of the same run print, at slow_cold, 2.0 V, 1.74% without mismatch, 1.30 to 2.56% on samples 1, 2, 3, 6 and 8, 6.20% on sample 5 and 10.54% on sample 4, and no figure on sample 7, whose VOUT drifts 2.43% over the window; at fast_hot, 3.3 V, 1.91% without mismatch and 1.90 to 1.92% on all 8 samples. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V before the on loop can see the early edge, and the opposite PMOS then returns charge from VOUT; on sample 8 an NMOS turns off after its current reverses, with the off filters on their preset. At slow_cold and 2.0 V, 200 ohm, 4X, a rectifier with such mismatch returns up to about a tenth of its forward charge. The row stands in `signoff/pending`.
+Row reverse_corners is not met. Its table cells read "not measured" because signoff gives the row no figure when one sample prints none; the pce points of the same run (extracted loop) print, at slow_cold, 2.0 V, 1.74% without mismatch, 1.30 to 2.56% on samples 1, 2, 3, 6 and 8, 6.20% on sample 5 and 10.54% on sample 4, and no figure on sample 7, whose VOUT drifts 2.43% over the window; at fast_hot, 3.3 V, 1.91% without mismatch and 1.90 to 1.92% on all 8 samples. On samples 4 and 5 an NMOS closes with its VAC at +0.76 V before the on loop can see the early edge, and the opposite PMOS then returns charge from VOUT; on sample 8 an NMOS turns off after its current reverses, with the off filters on their preset. At slow_cold and 2.0 V, 200 ohm, 4X, a rectifier with such mismatch returns up to about a tenth of its forward charge. The row stands in `signoff/pending`.
 
 ## Typical curves
 
